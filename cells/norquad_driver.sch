@@ -1,0 +1,58 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {norquad_driver: two inverters from TRIG to a pair of BigFET gates, supplied from VOR.
+Used twice: drv1 (VSS = VSS1, OUT = G1) and drv2 (VSS = VSS2, OUT = G2).} -260 -320 0 0 0.25 0.25 {}
+C {iopin.sym} -240 -220 0 0 {name=p1 lab=VOR}
+C {ipin.sym} -240 -180 0 0 {name=p2 lab=IN}
+C {opin.sym} -240 -140 0 0 {name=p3 lab=OUT}
+C {iopin.sym} -240 -100 0 0 {name=p4 lab=VSS}
+T {Inverter 1, unskewed (P/N = 3 for the
+hole mobility): trip near VOR/2 (DR-1).
+N 200 um pulls inverter 2's 5 pF input
+down within about 100 ps in a 200 ps edge.} -40 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -40 0 0 {name=MP1 l=0.4u w=600u ng=30 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -70 0 1 {name=l1 lab=VOR}
+C {lab_pin.sym} -20 -40 0 0 {name=l2 lab=IN}
+C {lab_pin.sym} 20 -10 0 1 {name=l3 lab=N1}
+C {lab_pin.sym} 20 -40 0 1 {name=l4 lab=VOR}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 80 0 0 {name=MN1 l=0.45u w=200u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 50 0 1 {name=l5 lab=N1}
+C {lab_pin.sym} -20 80 0 0 {name=l6 lab=IN}
+C {lab_pin.sym} 20 110 0 1 {name=l7 lab=VSS}
+C {lab_pin.sym} 20 80 0 1 {name=l8 lab=VSS}
+T {Weak always-on pull-up, 26 kohm (rppd
+1 x 100 um): N1 follows VOR from VOR = 0
+on power-up, so inverter 2 holds the gates
+off before inverter 1's PMOS can (DR-1).
+Costs 0.13 mA only while a zap holds N1 low.} 200 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 0 0 0 {name=RPU w=1e-6 l=100e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 -30 0 1 {name=l9 lab=VOR}
+C {lab_pin.sym} 200 30 0 1 {name=l10 lab=N1}
+T {Inverter 2, 2,000 um PMOS: charges two
+BigFET gates (about 2 x 13 pF) to Vgs(1 A)
+within a 200 ps edge (DR-2). N 300 um holds
+the gates off when powered.} 400 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -40 0 0 {name=MP2 l=0.4u w=2000u ng=100 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -70 0 1 {name=l11 lab=VOR}
+C {lab_pin.sym} 380 -40 0 0 {name=l12 lab=N1}
+C {lab_pin.sym} 420 -10 0 1 {name=l13 lab=OUT}
+C {lab_pin.sym} 420 -40 0 1 {name=l14 lab=VOR}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 80 0 0 {name=MN2 l=0.45u w=300u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 50 0 1 {name=l15 lab=OUT}
+C {lab_pin.sym} 380 80 0 0 {name=l16 lab=N1}
+C {lab_pin.sym} 420 110 0 1 {name=l17 lab=VSS}
+C {lab_pin.sym} 420 80 0 1 {name=l18 lab=VSS}
+T {estimated wiring until drawn} 600 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 600 0 0 0 {name=CW1 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 600 -30 0 1 {name=l19 lab=N1}
+C {lab_pin.sym} 600 30 0 1 {name=l20 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 700 0 0 0 {name=CW2 model=cparasitic C=200f spiceprefix=X}
+C {lab_pin.sym} 700 -30 0 1 {name=l21 lab=OUT}
+C {lab_pin.sym} 700 30 0 1 {name=l22 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 800 0 0 0 {name=CW3 model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 800 -30 0 1 {name=l23 lab=VOR}
+C {lab_pin.sym} 800 30 0 1 {name=l24 lab=VSS}

@@ -2,6 +2,10 @@
 #   make          the leaf netlists, from the xschem schematics
 #   make tlp      the main job: 1 A VDD1-to-VSS2 stress at typical, prints the clamp voltage
 #   make test     what CI runs: build, then signoff run, whole, on every configuration in signoff/
+#   make recorded the cases outside the rows (design review DR-7) and the detector's on-time, at
+#                 tt and ff_hot, into runs/recorded.txt (failures recorded too)
+#   make crossings the stress and ramp benches at the crossings of the specification's ranges,
+#                 outside CI, into runs/crossings.txt (failures recorded too)
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -11,7 +15,7 @@ CONFIGS  := $(wildcard signoff/*.toml)
 # xschem wants a writable ~/.xschem; give it one inside the build, so that an empty HOME serves.
 XHOME    := $(CURDIR)/build/xschem-home
 
-.PHONY: all netlists tlp test clean
+.PHONY: all netlists tlp test recorded crossings clean
 all: netlists
 
 netlists: $(NETLISTS)
@@ -33,6 +37,29 @@ test: netlists
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c || status=1; \
 	done; exit $$status
+
+RECORDED  := det_ontime rec_powerdown rec_preset rec_neighbour
+CROSSINGS := ss_bcs_cold ss_bcs_hot ff_wcs_hot ff_hot_3v0 ss_cold_3v6
+
+# Each line of the record is one bench at one corner, as signoff sim printed it; a run that
+# failed is kept with its message. The command and corner head each block.
+recorded: netlists
+	@mkdir -p runs
+	@{ echo "# make recorded: schematic cells, signoff sim on signoff/norquad.toml"; \
+	  for c in tt ff_hot; do for b in $(RECORDED); do \
+	    echo "## signoff sim signoff/norquad.toml $$b --corner $$c"; \
+	    signoff sim signoff/norquad.toml $$b --corner $$c --out build/recorded 2>&1 | grep -v '^row \|^Not a sign-off'; \
+	  done; done; } > runs/recorded.txt
+	@cat runs/recorded.txt
+
+crossings: netlists
+	@mkdir -p runs
+	@{ echo "# make crossings: schematic cells, signoff sim on crossings/norquad_crossings.toml"; \
+	  for c in $(CROSSINGS); do for b in tlp_cross vftlp_cross ramp; do \
+	    echo "## signoff sim crossings/norquad_crossings.toml $$b --corner $$c"; \
+	    signoff sim crossings/norquad_crossings.toml $$b --corner $$c --out build/crossings 2>&1 | grep -v '^Not a sign-off'; \
+	  done; done; } > runs/crossings.txt
+	@cat runs/crossings.txt
 
 clean:
 	rm -rf build

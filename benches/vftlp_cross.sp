@@ -1,13 +1,12 @@
-* vftlp_cross: 1 A pulse of 5 ns width and 200 ps rise, VDD1 zapped, VSS2 grounded, all unpowered
+* vftlp_cross: 1 A pulse of 5 ns width and 250 ps rise (200 ps from 10 to 90 %), VDD1 zapped, VSS2 grounded, all unpowered
 .include ../cells/norquad.spice
+.include stress.spice
 .option method=gear reltol=1e-4
 
 xdut vdd1 vss1 vdd2 vss2 norquad
 
-* Stress: 50 ohm x 1 A + the 6.0 V row limit = 56 V open circuit behind 50 ohm;
-* 0 to full in 250 ps (200 ps from 10 to 90 %), 5 ns wide at half height.
-vz src 0 pwl(0 0 250p 56 5n 56 5.25n 0)
-rz src vdd1 50
+* 1 A: 50 ohm x 1 A + the 6.0 V row limit = 56 V open circuit, into VDD1
+xz vdd1 0 zap_vf amp=56
 * VSS2 is the grounded pin; the floating ground VSS1 goes to it, VDD2 to its own ground
 vg vss2 0 0
 rf1 vss1 vss2 1meg
@@ -15,17 +14,20 @@ rf2 vdd2 vss2 1meg
 
 .control
 set num_threads=1
-save v(src) v(vdd1) v(vss1) v(vdd2) v(vss2) v(xdut.vor) v(xdut.vdd1b)
+save v(xz.src) v(vdd1) v(vss1) v(vdd2) v(vss2) v(xdut.vor) v(xdut.vdd1b)
 + v(xdut.g1) v(xdut.g2) v(xdut.s11) v(xdut.s12)
-* the isolbox's capacitance-only junction diodes stall the solver where the substrate
-* passes a quarter volt above the n-well; a lower knee for the depletion charge's linear
-* extension (fc, no DC effect) lets it through
-altermod xdut.xiso.xdnwpsub:doutcapcorner_mod fc=0.3
+* the kit's isolbox carries three capacitance-only junction diodes (is = 1e-25) that stall the
+* solver where the substrate or the p-well passes above the n-well (by a quarter volt at
+* 27 C, less when hot); a knee of 0.1 for their depletion charge's linear extension (fc:
+* no DC current changes) lets it through
+altermod xdut.xiso.xdnwpsub:doutcapcorner_mod fc=0.1
+altermod xdut.xiso.xdnwpsub:doutcaparea_mod fc=0.1
+altermod xdut.xiso.xdpwdnw:dincaparea_mod fc=0.1
 * every rail and inner node starts at 0 V
 tran 1p 8n uic
 let vcl = v(vdd1) - v(vss2)
 meas tran vpeak_v max vcl from=0 to=8n
-let idut = (v(src) - v(vdd1)) / 50
+let idut = (v(xz.src) - v(vdd1)) / 50
 meas tran idut_a min idut from=1n to=5n
 * gates to 2 V above their own BigFETs' sources, from the start of the edge
 let vg1 = v(xdut.g1) - v(xdut.s11)

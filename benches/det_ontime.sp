@@ -1,0 +1,80 @@
+* det_ontime: the detector's on-time in the whole clamp, 1 A from VDD1 to VSS2, all unpowered
+.include ../cells/norquad.spice
+.option method=gear reltol=1e-4
+
+xdut vdd1 vss1 vdd2 vss2 norquad
+
+* Stress: the 1 A source of the stress rows (55 V open circuit behind 50 ohm, 12.5 ns edge),
+* held for 2 us instead of 100 ns: the 100 ns stress ends long before TRIG decays, so it would
+* read the pulse width, not the detector. The on-time is the time the clamp holds 1 A at its
+* clamp voltage before inverter 1 trips; past the trip the clamp lets go and re-fires.
+vz src 0 pwl(0 0 12.5n 55 2u 55 2.0125u 0)
+rz src vdd1 50
+* VSS2 is the grounded pin; the floating ground VSS1 goes to it, VDD2 to its own ground
+vg vss2 0 0
+rf1 vss1 vss2 1meg
+rf2 vdd2 vss2 1meg
+
+.control
+set num_threads=1
+save v(src) v(vdd1) v(vss1) v(vss2) v(xdut.vor) v(xdut.trig) v(xdut.g1) v(xdut.g2) v(xdut.vss1b) v(xdut.vss2b)
+* the kit's isolbox carries three capacitance-only junction diodes (is = 1e-25) that stall the
+* solver where the substrate or the p-well passes above the n-well (by a quarter volt at
+* 27 C, less when hot); a knee of 0.1 for their depletion charge's linear extension (fc:
+* no DC current changes) lets it through
+altermod xdut.xiso.xdnwpsub:doutcapcorner_mod fc=0.1
+altermod xdut.xiso.xdnwpsub:doutcaparea_mod fc=0.1
+altermod xdut.xiso.xdpwdnw:dincaparea_mod fc=0.1
+* Past the on-time the stretched stress drives the clamp into a limit cycle of about 1 GHz
+* (clamp voltage -> VOR -> C -> TRIG -> both inverters -> gate: the loop's own delay makes it
+* ring), which the solver crawls through in picosecond steps: the analysis stops once G2 has
+* fallen below 1 V, the last figure it needs (G2 is read against VSS2, the 0 V node). G2
+* starts at 0 V, so the first halt waits for it to fire, the second for it to let go.
+stop when v(xdut.g2) > 1.5
+* every rail and inner node starts at 0 V; 10 ns steps at most, so the decay is well sampled
+tran 100p 2u 0 10n uic
+delete all
+stop when v(xdut.g2) < 1
+resume
+* inverter 1's trip: half of VOR (the driver is unskewed), while VOR sits at the clamp voltage
+let trip = v(xdut.trig) - 0.5 * v(xdut.vor)
+meas tran t_trip when trip=0 fall=1 from=15n
+* the gate drive collapses: G2 falls below 1 V over its own ground
+let g2s = v(xdut.g2) - v(vss2)
+meas tran t_g2off when g2s=1 fall=1 from=15n
+* driver 1 sits on the floating VSS1, which the ground diodes lift while the clamp carries
+* 1 A: its inverter 1 sees less of TRIG and lets G1 go first (M11 and M21 drop out)
+let g1s = v(xdut.g1) - v(vss1)
+meas tran t_g1off when g1s=1 fall=1 from=15n
+* TRIG decays through R1 and R2 towards the mean of the two ground buses, not towards 0 V:
+* the floating VSS1 rides up by the ground diodes' drop while the clamp carries 1 A
+let tx = v(xdut.trig) - 0.5 * (v(xdut.vss1b) + v(xdut.vss2b))
+* two points after the edge's overshoot has settled and before the earliest trip (ff_hot)
+meas tran tx1 find tx at=40n
+meas tran tx2 find tx at=120n
+meas tran trig40_v find v(xdut.trig) at=40n
+meas tran trig120_v find v(xdut.trig) at=120n
+meas tran vor40_v find v(xdut.vor) at=40n
+let idut = (v(src) - v(vdd1)) / 50
+meas tran idut_a min idut from=20n to=100n
+* on-time: the earlier of the two (TRIG at half of VOR, gate drive below 1 V)
+let ontime_ns = t_trip * 1e9
+if t_g2off < t_trip
+  let ontime_ns = t_g2off * 1e9
+end
+let trip_ns = t_trip * 1e9
+let g2off_ns = t_g2off * 1e9
+let g1off_ns = t_g1off * 1e9
+* the clamp voltage while the detector holds: as TRIG nears the trip, inverter 2's output
+* sags below VOR and the clamp voltage creeps up before the gates collapse
+let vcl = v(vdd1) - v(vss2)
+meas tran vhold_v max vcl from=20n to=$&t_trip
+* the fit needs both points above the asymptote; else tau_ns stays unset and the run fails
+if tx2 > 0
+  if tx1 > tx2
+    let tau_ns = (120 - 40) / ln(tx1 / tx2)
+  end
+end
+print ontime_ns tau_ns trip_ns g2off_ns g1off_ns vhold_v trig40_v trig120_v vor40_v idut_a
+.endc
+.end

@@ -49,6 +49,7 @@ recorded: netlists
 	  for c in tt ff_hot; do for b in $(RECORDED); do \
 	    echo "## signoff sim signoff/norquad.toml $$b --corner $$c"; \
 	    signoff sim signoff/norquad.toml $$b --corner $$c --out build/recorded 2>&1 | grep -v '^row \|^Not a sign-off'; \
+	    echo "   figures in its log:" $$(grep -E '^[a-z][a-z0-9_]* = ' build/recorded/spec/$$b/$$c/run.log | tr -s ' ' | tr '\n' ';'); \
 	  done; done; } > runs/recorded.txt
 	@cat runs/recorded.txt
 

@@ -56,3 +56,12 @@ C {lab_pin.sym} 700 30 0 1 {name=l22 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 800 0 0 0 {name=CW3 model=cparasitic C=50f spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 1 {name=l23 lab=VOR}
 C {lab_pin.sym} 800 30 0 1 {name=l24 lab=VSS}
+T {Gate pull-down, 30 kohm (rppd 1 x 115 um):
+holds OUT at VSS while VOR is still below the
+NMOS threshold on power-up, where inverter 2's
+NMOS is off and the drains couple the gate nets
+up (start-up row, DR-1). Draws nothing powered
+(OUT low) and 0.12 mA while a zap holds OUT high.} 900 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=RPD w=1e-6 l=115e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 -30 0 1 {name=l25 lab=OUT}
+C {lab_pin.sym} 900 30 0 1 {name=l26 lab=VSS}

@@ -74,9 +74,10 @@ Figures name the run that gave them; all are from the schematic (no cell is draw
   0.2 V, plan target 0.05 V) (`signoff sim signoff/norquad.toml ramp --corner ss_cold`).
 - Cause: until VOR reaches the NMOS threshold, inverter 2's NMOS is off and the gate nets
   float; the rising BigFET drains couple them up and inverter 2's PMOS leaks into them.
-- Status: within the limit at every corner with 8 samples; the 0.05 V target is not met
-  and stays in signoff/pending. A rppd pull-down of about 30 kohm on each driver output gave
-  0.028 V at ss_cold with an ideal resistor in a trial copy; not yet in the driver.
+- Fix: a 30 kohm rppd pull-down on each driver output. gate_max_v = 0.024 V at tt and
+  0.029 V at ss_cold over 8 samples (same command, `--corner tt` and `--corner ss_cold`);
+  vftlp_cross and tlp_cross at tt moved by under 2 mV. It draws nothing when powered (the
+  gates are low) and 0.12 mA from VOR while a zap holds a gate net up.
 
 ## Recorded cases outside the specification (DR-7)
 - Symptom: a zap with VOR preset to 3.6 V, or with the neighbour domain powered at 3.0 or

@@ -72,7 +72,8 @@ Tools the project needs: `signoff` (the project's sign-off: only a run whose las
 list), ngspice, xschem, GNU make, and the IHP SG13G2 kit under `$PDK_ROOT`.
 
     make tlp     # the main job: 1 A VDD1-to-VSS2 stress at typical; prints the clamp voltage
-    make test    # the tests: build the netlists, then `signoff run` on each configuration in signoff/
+    make test    # the tests: build the netlists, run the known-answer tests of the benches'
+                 # measurements (tests/measures), then `signoff run` on each configuration in signoff/
 
 Other targets: `make` (leaf netlists from the xschem schematics), `make recorded` and
 `make crossings` (records under runs/, outside CI).
@@ -88,5 +89,10 @@ Other targets: `make` (leaf netlists from the xschem schematics), `make recorded
   configuration), `pending` (open items).
 - `crossings/`: the configuration for the crossing corners run outside CI.
 - `tests/faults/`: planted faults, each a patch that signoff applies to a copy.
+- `tests/measures/run.py` and `tests/cases/`: known-answer tests of the benches' own
+  measurements. Each case is a stand-in for the clamp made of ideal sources with known
+  waveforms (unequal values in both orders wherever a bench picks a worst, a clamp that
+  never fires, a garbled netlist that must fail); the real deck runs on it under ngspice.
+  Known misses are listed in `tests/measures/misses.txt`.
 - `docs/review.md`: the review table; `docs/design-notes.md`: design failures met and fixed.
 - `.ci/run`: CI, which calls `make test`.

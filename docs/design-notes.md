@@ -81,7 +81,7 @@ Figures name the run that gave them; all are from the schematic (no cell is draw
 
 ## Recorded cases outside the specification (DR-7)
 - Symptom: a zap with VOR preset to 3.6 V, or with the neighbour domain powered at 3.0 or
-  3.6 V, let VDD1 pass BVDSS about 2.2-2.5 ns into the edge with the BigFET gates still off
+  3.6 V, let VDD1 pass BVDSS (5.3 V) 2.3-2.6 ns into the edge with the BigFET gates still off
   (`make recorded`, tt and ff_hot). The zap 10 us after a 1 us power-down fired normally
   (VOR bled to 0.25 V at tt before the zap).
 - Cause: the detector's C holds the starting VOR across it with TRIG at 0 V, and inverter 1

@@ -16,7 +16,7 @@ ss_cold, ss_hot and ff_hot, from `signoff run signoff/norquad.toml`.
 | DR-4 | gates-fired row against BigFET size | rows fires_cross (as fires_cross_unpowered, every corner) and fires_all_four (tt, four directions) | fires_all_four 1.52 V at tt (limit 1.0 V, target 1.3 V); fires_cross worst of four 1.49 V at ff_hot. BigFET 3,000 um, ground diodes 3,000 um each. Met. |
 | DR-5 | model fitted at a bias the clamp never sees | row model_agreement | not built yet: the Verilog-A model comes after the corners and layout (signoff/pending). |
 | DR-6 | model's VOR has no memory and a fixed trip | model against transistors on an ff_hot ramp and a preset-VOR zap | not built yet (with the model). The transistor side of the preset-VOR zap is recorded (rec_preset, below). |
-| DR-7 | pre-charged VOR delays the trigger | recorded benches rec_neighbour, rec_preset, rec_powerdown (`make recorded`, tt and ff_hot; runs/recorded.txt) | A zap 10 us after a 1 us power-down fires normally: VOR bled to 0.23 V (tt) and 0.005 V (ff_hot), vclamp_v 2.17 / 2.22 V. With the neighbour powered at 3.0 or 3.6 V, or VOR preset to 3.6 V, VDD1 passes BVDSS 2.4-2.6 ns into the edge with the gates off (Vgs(M12) under 0.01 V): the clamp needs VOR near twice its starting voltage before inverter 1 trips. Outside the specification's rows; open in signoff/pending (dr7_preset_neighbour), to be stated in the datasheet. |
+| DR-7 | pre-charged VOR delays the trigger | recorded benches rec_neighbour, rec_preset, rec_powerdown (`make recorded`, tt and ff_hot; runs/recorded.txt) | A zap 10 us after a 1 us power-down fires normally: VOR bled to 0.23 V (tt) and 0.005 V (ff_hot), vclamp_v 2.17 / 2.22 V. With the neighbour powered at 3.0 or 3.6 V, or VOR preset to 3.6 V, VDD1 passes BVDSS (5.3 V) 2.3-2.6 ns into the edge with the gates off (Vgs(M12) under 0.01 V): the clamp needs VOR near twice its starting voltage before inverter 1 trips. Outside the specification's rows; open in signoff/pending (dr7_preset_neighbour), to be stated in the datasheet. |
 | DR-8 | latch-up and the shared substrate | top netlist carries the kit's isolbox for the VSS2 isolated p-well | isolbox in cells/norquad.spice, 160 x 150 um, iso p-well on VSS2, substrate on VSS1; its ring and nBuLay on VDD2, not VOR (design notes: 22 pF of junction on VOR held VOR 2.8 V below a 200 ps edge). Latch-up itself is not simulated: no model here carries the steering well's parasitic PNPN. The floorplan with the rings waits for the layout. |
 | DR-9 | settle figure's reference | row ramp_settle | the ramp bench reads the same one-domain bias's standby current from 130 to 150 us of the same transient; settle_ua at most 3.7e-7 uA at tt over 8 samples (limit 1 uA). Met. |
 

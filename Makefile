@@ -35,8 +35,7 @@ measures:
 tlp: netlists
 	signoff sim signoff/norquad.toml tlp_cross --corner tt
 
-test: netlists
-	python3 tests/measures/run.py
+test: netlists measures
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@status=0; for c in $(CONFIGS); do \
 	  case $$c in *.limits.toml) continue;; esac; \

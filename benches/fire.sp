@@ -54,8 +54,8 @@ altermod xc.xiso.xdpwdnw:dincaparea_mod fc=0.1
 altermod xd.xiso.xdnwpsub:doutcapcorner_mod fc=0.1
 altermod xd.xiso.xdnwpsub:doutcaparea_mod fc=0.1
 altermod xd.xiso.xdpwdnw:dincaparea_mod fc=0.1
-* A clamp that lets a zapped supply pass BVDSS (5.3 V at least, kit process specification) has failed:
-* no model here carries breakdown, and past it the kit's models stall the solver. The run
+* A clamp that lets a zapped supply pass BVDSS (5.3 V at least, kit process specification)
+* has failed: no model here carries breakdown, and past it the kit's models stall the solver. The run
 * stops there, and every figure is then taken over the run so far, where it fails its row.
 stop when v(a1) > 5.3
 stop when v(b1) > 5.3

@@ -136,7 +136,7 @@ def main():
         try:
             ok, message = run(case)
         except CaseError as error:
-            ok, message, broken = False, f"case can't be read: {error}", broken + 1
+            ok, message = False, f"case can't be read: {error}"
         if ok:
             passed += 1
             print(f"PASS {case.stem}: {message}")

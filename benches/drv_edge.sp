@@ -1,12 +1,16 @@
-* drv_edge: the driver block under a vf-TLP edge. One norquad_steer feeds one norquad_driver,
-* whose OUT drives two norquad_bigfet gates; both drains on the zapped rail, both sources on
-* the ground. The driver's IN is TRIG of a real norquad_detector (5 pF cap_cmim from VOR, its
-* two rppd to ground), so TRIG follows VOR as it does in the clamp. All unpowered at the start.
-* Leaf cells only (no top netlist, no isolbox): one ground, no rail resistance.
+* drv_edge: the driver block under a vf-TLP edge, fed through the steering pair, all unpowered
+* One norquad_driver drives two norquad_bigfet gates, both drains on the zapped rail, both
+* sources on the ground. Its IN is TRIG of a real norquad_detector, so TRIG follows VOR as in
+* the clamp. Leaf cells only (no top netlist, no isolbox): one ground, no rail resistance.
 .include stress.spice
 .option method=gear reltol=1e-4
 
-xsteer rail vdd2 vor norquad_steer
+* The steering pair is not drawn, and a drawn block's row runs on drawn cells only: its four
+* devices stand here as a fixture, at norquad_steer's sizes (cross pair, then diode pair).
+xmx1 vor vdd2 rail vor sg13_hv_pmos w=8000u l=0.4u ng=400
+xmx2 vor rail vdd2 vor sg13_hv_pmos w=8000u l=0.4u ng=400
+xmd1 vor vor rail vor sg13_hv_pmos w=200u l=0.4u ng=20
+xmd2 vor vor vdd2 vor sg13_hv_pmos w=200u l=0.4u ng=20
 xdet   vor trig 0 0 norquad_detector
 xdrv   vor trig out 0 norquad_driver
 xma    rail out 0 norquad_bigfet

@@ -29,11 +29,12 @@ let vcl = v(vdd1) - v(vss2)
 meas tran vpeak_v max vcl from=0 to=8n
 let idut = (v(xz.src) - v(vdd1)) / 50
 meas tran idut_a min idut from=1n to=5n
-* gates to 2 V above their own BigFETs' sources, from the start of the edge
+* gates to 1 V above their own BigFETs' sources (the fired level of the rows), from the
+* start of the edge; at 1 A M11 settles near 1.5 V, so a 2 V mark is never met there
 let vg1 = v(xdut.g1) - v(xdut.s11)
 let vg2 = v(xdut.g2) - v(xdut.s12)
-meas tran t_g1 when vg1=2 rise=1
-meas tran t_g2 when vg2=2 rise=1
+meas tran t_g1 when vg1=1 rise=1
+meas tran t_g2 when vg2=1 rise=1
 let drop = v(xdut.vdd1b) - v(xdut.vor)
 meas tran vor_drop_v max drop from=0 to=5.25n
 let t_gate_ps = t_g1 * 1e12

@@ -3,10 +3,13 @@
 * one per ground; they turn on four BigFETs, one for each supply-to-ground pair. Anti-parallel
 * ground diodes join VSS1 and VSS2. The leaf cells come from their xschem schematics.
 *
-* Rails: the kit's Rparasitic (follows the resistor corner, TC1 = 3.53e-3/K). Each value is a
-* metal estimate until the cells are drawn: layer, length x width, squares x sheet resistance
-* (TopMetal2 11, TopMetal1 18 mohm/sq). Pad stem + drain strap + source strap + ground stem
-* = 33 + 20 + 20 + 33 = 106 mohm for each clamp path at 27 C (budget 230 mohm).
+* Rails: the kit's Rparasitic (follows the resistor corner, TC1 = 3.53e-3/K). Extraction gives
+* capacitance only, so every strap that carries the clamp current is here: layer, length x
+* width, squares x sheet resistance (TopMetal2 11, TopMetal1 18, Metal2-5 88 mohm/sq). The
+* BigFET's own straps come from layout/norquad_bigfet.tcl, which prints them; the pad stems
+* and the buses from the BigFET cell to them are estimates, since the top level is not drawn.
+* Pad stem + drain + source + ground stem = 33 + 25 + 19 + 33 = 110 mohm a clamp path at
+* 27 C (budget 230 mohm).
 *
 * Substrate (design review DR-8): VSS1 taps the common p-substrate. M12, M22, drv2's NMOS and
 * the ground diode with its body on VSS2 sit in one isolated p-well on VSS2 over nBuLay, ringed
@@ -28,18 +31,23 @@ xdet   vor trig vss1b vss2b norquad_detector
 xdrv1  vor trig g1 vss1b norquad_driver
 xdrv2  vor trig g2 vss2b norquad_driver
 
-* BigFET straps, TopMetal1 90 x 80 um = 1.1 sq: 20 mohm each, drain and source
-XRD11 vdd1b d11 Rparasitic R=0.020
-XRS11 s11 vss1b Rparasitic R=0.020
+* BigFET drain, 25 mohm: in the cell, Metal3+Metal4 bands 16.5 x 15.6 um = 1.06 sq at
+* 44 mohm/sq, 8 in parallel (5.8) and TopMetal1 76 x 102 um = 0.75 sq (13.5); bus to the pad
+* stem, TopMetal2 50 x 100 um = 0.5 sq (5.5, estimate)
+* BigFET source, 19 mohm: in the cell, Metal5 28 x 102 um = 0.27 sq (23.8) carrying the far
+* row's half of the current (12) and the TopMetal1 bar 7 x 102 um = 0.07 sq (1.3); bus to the
+* ground stem as the drain's (5.5, estimate)
+XRD11 vdd1b d11 Rparasitic R=0.025
+XRS11 s11 vss1b Rparasitic R=0.019
 xm11 d11 g1 s11 norquad_bigfet
-XRD21 vdd2b d21 Rparasitic R=0.020
-XRS21 s21 vss1b Rparasitic R=0.020
+XRD21 vdd2b d21 Rparasitic R=0.025
+XRS21 s21 vss1b Rparasitic R=0.019
 xm21 d21 g1 s21 norquad_bigfet
-XRD12 vdd1b d12 Rparasitic R=0.020
-XRS12 s12 vss2b Rparasitic R=0.020
+XRD12 vdd1b d12 Rparasitic R=0.025
+XRS12 s12 vss2b Rparasitic R=0.019
 xm12 d12 g2 s12 norquad_bigfet
-XRD22 vdd2b d22 Rparasitic R=0.020
-XRS22 s22 vss2b Rparasitic R=0.020
+XRD22 vdd2b d22 Rparasitic R=0.025
+XRS22 s22 vss2b Rparasitic R=0.019
 xm22 d22 g2 s22 norquad_bigfet
 
 * ground diodes, TopMetal1 straps 60 x 60 um = 1 sq: 18 mohm each side

@@ -13,13 +13,15 @@ C {iopin.sym} -240 -100 0 0 {name=p4 lab=VSS}
 T {Inverter 1, unskewed (P/N = 3 for the
 hole mobility): trip near VOR/2 (DR-1).
 N 200 um pulls inverter 2's 5 pF input
-down within about 100 ps in a 200 ps edge.} -40 -160 0 0 0.2 0.2 {}
+down within about 100 ps in a 200 ps edge.
+N in 5 um fingers to fit the NMOS row
+under the PMOS row of 20 um fingers.} -40 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -40 0 0 {name=MP1 l=0.4u w=600u ng=30 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -70 0 1 {name=l1 lab=VOR}
 C {lab_pin.sym} -20 -40 0 0 {name=l2 lab=IN}
 C {lab_pin.sym} 20 -10 0 1 {name=l3 lab=N1}
 C {lab_pin.sym} 20 -40 0 1 {name=l4 lab=VOR}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 80 0 0 {name=MN1 l=0.45u w=200u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 80 0 0 {name=MN1 l=0.45u w=200u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 50 0 1 {name=l5 lab=N1}
 C {lab_pin.sym} -20 80 0 0 {name=l6 lab=IN}
 C {lab_pin.sym} 20 110 0 1 {name=l7 lab=VSS}
@@ -35,33 +37,24 @@ C {lab_pin.sym} 200 30 0 1 {name=l10 lab=N1}
 T {Inverter 2, 2,000 um PMOS: charges two
 BigFET gates (about 2 x 13 pF) to Vgs(1 A)
 within a 200 ps edge (DR-2). N 300 um holds
-the gates off when powered.} 400 -160 0 0 0.2 0.2 {}
+the gates off when powered. Fingers as in
+inverter 1 (P 20 um, N 5 um).} 400 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -40 0 0 {name=MP2 l=0.4u w=2000u ng=100 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -70 0 1 {name=l11 lab=VOR}
 C {lab_pin.sym} 380 -40 0 0 {name=l12 lab=N1}
 C {lab_pin.sym} 420 -10 0 1 {name=l13 lab=OUT}
 C {lab_pin.sym} 420 -40 0 1 {name=l14 lab=VOR}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 80 0 0 {name=MN2 l=0.45u w=300u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 80 0 0 {name=MN2 l=0.45u w=300u ng=60 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 50 0 1 {name=l15 lab=OUT}
 C {lab_pin.sym} 380 80 0 0 {name=l16 lab=N1}
 C {lab_pin.sym} 420 110 0 1 {name=l17 lab=VSS}
 C {lab_pin.sym} 420 80 0 1 {name=l18 lab=VSS}
-T {estimated wiring until drawn} 600 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 0 0 0 {name=CW1 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 600 -30 0 1 {name=l19 lab=N1}
-C {lab_pin.sym} 600 30 0 1 {name=l20 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 700 0 0 0 {name=CW2 model=cparasitic C=200f spiceprefix=X}
-C {lab_pin.sym} 700 -30 0 1 {name=l21 lab=OUT}
-C {lab_pin.sym} 700 30 0 1 {name=l22 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 800 0 0 0 {name=CW3 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 800 -30 0 1 {name=l23 lab=VOR}
-C {lab_pin.sym} 800 30 0 1 {name=l24 lab=VSS}
 T {Gate pull-down, 30 kohm (rppd 1 x 115 um):
 holds OUT at VSS while VOR is still below the
 NMOS threshold on power-up, where inverter 2's
 NMOS is off and the drains couple the gate nets
 up (start-up row, DR-1). Draws nothing powered
-(OUT low) and 0.12 mA while a zap holds OUT high.} 900 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=RPD w=1e-6 l=115e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 900 -30 0 1 {name=l25 lab=OUT}
-C {lab_pin.sym} 900 30 0 1 {name=l26 lab=VSS}
+(OUT low) and 0.12 mA while a zap holds OUT high.} 600 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RPD w=1e-6 l=115e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 -30 0 1 {name=l19 lab=OUT}
+C {lab_pin.sym} 600 30 0 1 {name=l20 lab=VSS}

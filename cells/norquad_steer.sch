@@ -9,24 +9,24 @@ All four PMOS share one n-well on VOR (ringed in layout: p+ on VSS1, outer n-wel
 C {iopin.sym} -240 -220 0 0 {name=p1 lab=VDD1}
 C {iopin.sym} -240 -180 0 0 {name=p2 lab=VDD2}
 C {iopin.sym} -240 -140 0 0 {name=p3 lab=VOR}
-T {Cross pair, 4,000 um each (200 x 20 um):
+T {Cross pair, 8,000 um each (400 x 20 um):
 in a zap the gate sees the other, unpowered
 supply, so VOR reaches the zapped rail with no
 threshold drop and the drivers' gate charge
 flows in the channel, not the p+/n-well junction
 (DR-3); after power-down it bleeds VOR to about
 one threshold (DR-7). L = 0.4 um, the kit's
-shortest sg13_hv PMOS. 4,000 rather than 2,000:
-vf-TLP peak 5.05 -> 4.90 V at tt (200 ps edge);
-the drop VDDx - VOR stays about 0.85 V, set by
+shortest sg13_hv PMOS. vf-TLP peak at ss_hot
+5.48 V at 4,000 um, 5.36 at 8,000, 5.33 at 12,000.
+The drop VDDx - VOR stays about 0.87 V, set in
 the edge's first 150 ps, where VDDx - VDDy is
-still near |Vtp| (channel, not junction, carries).} -40 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MX1 l=0.4u w=4000u ng=200 m=1 model=sg13_hv_pmos spiceprefix=X}
+still near |Vtp| (channel, not junction, carries)} -40 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MX1 l=0.4u w=8000u ng=400 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VDD2}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VOR}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VOR}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=MX2 l=0.4u w=4000u ng=200 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=MX2 l=0.4u w=8000u ng=400 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l5 lab=VDD2}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=VDD1}
 C {lab_pin.sym} 220 30 0 1 {name=l7 lab=VOR}

@@ -1,8 +1,8 @@
 * bench: vftlp_cross
-* Known answer: the rail peaks at 5.0 V at 300 ps; G2 reaches 2 V at 200 ps, G1 at 400 ps,
-* so the gates are both up at 400 ps; VOR 0.4 V below the rail.
+* Known answer: the rail peaks at 5.0 V at 300 ps; G2 reaches 1 V at 100 ps, G1 at 200 ps,
+* so the gates are both up at 200 ps; VOR 0.4 V below the rail.
 * expect: vpeak_v 5.0
-* expect: t_gate_ps 400
+* expect: t_gate_ps 200
 * expect: vor_drop_v 0.4
 * expect: idut_a 1.07
 * Stand-in for the clamp: ideal sources with known waveforms (a test case, not the IP).

@@ -1,6 +1,6 @@
 * bench: vftlp_cross
-* Known answer in the other order: G1 reaches 2 V at 200 ps, G2 at 400 ps.
-* expect: t_gate_ps 400
+* Known answer in the other order: G1 reaches 1 V at 100 ps, G2 at 200 ps.
+* expect: t_gate_ps 200
 * Stand-in for the clamp: ideal sources with known waveforms (a test case, not the IP).
 .subckt norquad VDD1 VSS1 VDD2 VSS2
 vcl VDD1 VSS2 pwl(0 0 300p 5.0 1n 2.5 8n 2.5)

@@ -1,0 +1,65 @@
+# Magic's ext2spice output into the netlist that the benches simulate
+
+# raw: the ext2spice text; ports: the schematic's port order. Returns the new text.
+proc pex_netlist {cell raw ports} {
+    if {![llength $ports]} {error "no ports for $cell"}
+
+    # ports in the schematic's order; the kit's MOS models add their own overlap and
+    # fringe capacitance unless pre_layout=0, and extraction has them already
+    set lines {}
+    set found 0
+    foreach line [split [string map {"\n+" ""} $raw] "\n"] {
+        if {[regexp -nocase {^\.subckt +(\S+) *(.*)$} $line -> name extracted]} {
+            if {$name ne $cell} {error "extraction left a subcircuit $name"}
+            if {[lsort $extracted] ne [lsort $ports]} {
+                error "ports [lsort $extracted] against the schematic's [lsort $ports]"
+            }
+            set line ".subckt $cell $ports"
+            incr found
+        } elseif {[regexp {^X\S* .* sg13_(hv|lv)_(nmos|pmos) } $line]} {
+            append line " pre_layout=0"
+        }
+        lappend lines $line
+    }
+    if {$found != 1} {error "no subcircuit $cell in the extraction"}
+    set ends [lsearch -exact $lines .ends]
+    if {$ends < 0} {error "no .ends in the extraction"}
+
+    # device nets, and the substrate: the body of the first NMOS or resistor
+    set wired $ports
+    set substrate ""
+    foreach line $lines {
+        if {[regexp {^X\S* (.*)$} $line -> rest]} {
+            set nodes [lrange [regexp -all -inline {\S+} [regsub { [A-Za-z_]+=.*$} $rest ""]] 0 end-1]
+            lappend wired {*}$nodes
+            if {$substrate eq "" && [regexp { (sg13_(hv|lv)_nmos|rppd|rhigh|rsil) } $line]} {
+                set substrate [lindex $nodes end]
+            }
+        }
+    }
+
+    # Nets that only capacitors reach (resistor bodies) leave the operating point singular:
+    # tie each to the substrate through 1e15 ohm, a DC path only.
+    set floating {}
+    foreach line $lines {
+        if {[regexp {^C\S* (\S+) (\S+) } $line -> a b]} {
+            foreach net [list $a $b] {
+                if {$net ni $wired && $net ni $floating} {lappend floating $net}
+            }
+        }
+    }
+    if {[llength $floating] && $substrate eq ""} {error "no NMOS or resistor body to find the substrate net"}
+    set ties {}
+    set k 0
+    foreach net $floating {lappend ties "Rfloat[incr k] $net $substrate 1e15"}
+    return [join [linsert $lines $ends {*}$ties] "\n"]
+}
+
+# port order of an xschem netlist (its *.iopin, *.ipin and *.opin lines)
+proc schematic_ports {text} {
+    set ports {}
+    foreach line [split $text "\n"] {
+        if {[regexp {^\*\.(iopin|ipin|opin) +(\S+)} $line -> kind port]} {lappend ports $port}
+    }
+    return $ports
+}

@@ -10,8 +10,10 @@ SG13G2 and ngspice have no snapback or SCR model, so each of the reference's SCR
 sg13_hv NMOS BigFET here; a MOSFET conducts as soon as its gate is up, which suits fast
 (CDM-like) edges. Its main figure: VDD1-to-VSS2 clamp voltage under 1 A, 100 ns, 10 ns rise.
 
-Status: first cut on schematic transistors at all four signed-off corners; no cell is drawn
-yet and the Verilog-A model is not built. Open items: `signoff/pending`.
+Status: the detector, the driver and the BigFET are drawn in Magic, pass the kit's DRC and
+LVS, and every row runs on their extracted netlists; the steering pair and the ground diodes
+are still schematics. Every locked row but model_agreement is met at all four signed-off
+corners. The Verilog-A model is not built. Open items: `signoff/pending`.
 
 ## Block diagram
 
@@ -28,71 +30,110 @@ yet and the Verilog-A model is not built. Open items: `signoff/pending`.
  BigFETs (norquad_bigfet, 3,000 um sg13_hv NMOS + 11 pF D-S MIM each):
    M11 VDD1->VSS1 (G1)   M21 VDD2->VSS1 (G1)   M12 VDD1->VSS2 (G2)   M22 VDD2->VSS2 (G2)
  VSS1 ---- norquad_gnddiode: two diode-connected NMOS, anti-parallel, 3,000 um each ---- VSS2
- VSS2 devices in an isolated p-well (kit isolbox), its ring on VDD2; rails as metal estimates.
+ VSS2 devices in an isolated p-well (kit isolbox), its ring on VDD2; rails from the drawn straps.
 ```
+
+| cell | content | drawn | size |
+|---|---|---|---|
+| norquad_steer | cross pair 8,000 um each, diode pair 200 um each (sg13_hv PMOS) | no | - |
+| norquad_detector | 4 x 1.27 pF cap_cmim; R1, R2 as 12 rppd segments each, interdigitated with end dummies | yes | 107 x 72 um |
+| norquad_driver | inverter 1 (600/200 um), 26 kohm pull-up, inverter 2 (2,000/300 um), 30 kohm pull-down | yes | 117 x 36 um |
+| norquad_bigfet | 3,000 um sg13_hv NMOS in two rows of 100 fingers, 9 x 1.2 pF D-S cap_cmim over them | yes | 102 x 94 um |
+| norquad_gnddiode | two diode-connected sg13_hv NMOS, 3,000 um each | no | - |
+
+Sizes are the cells' boxes as `make layout` draws them (`doc/layout_*.png`).
 
 ## Results
 
-Every figure below is from the schematic cells (estimated wire loads, kit junction areas),
-none from an extracted layout, made by `signoff run signoff/norquad.toml` (whole, all four
-corners) and by the command named in the row at tt. "tt" is 3.3 V and 27 C; powered rows run
-at 3.6 V as the specification asks.
+The figures below come from `signoff run signoff/norquad.toml` (whole, all four corners),
+with the detector, driver and BigFET extracted from their layouts (capacitance only) and
+the steering pair and ground diodes as schematics; "extracted" in the table means that view.
+"tt" is 3.3 V and 27 C; powered rows run at 3.6 V as the specification asks. The command
+in the last column gives the row at tt alone.
 
-| row | limit | figure at tt | worst of tt, ss_cold, ss_hot, ff_hot | from | status | command at tt |
+| row | limit | tt | worst of tt, ss_cold, ss_hot, ff_hot | view | status | command at tt |
 |---|---|---|---|---|---|---|
-| cross_clamp_1a (1 A, VDD1-VSS2, 20-100 ns) | <= 5.0 V | 2.17 V | 2.49 V (ss_hot) | schematic | met as cross_clamp_1a_unpowered; locked row pending (tool) | `make tlp` |
-| same_clamp_1a (1 A, VDD1-VSS1) | <= 4.5 V | 2.16 V | 2.48 V (ss_hot) | schematic | met as same_clamp_1a_unpowered; locked row pending (tool) | `signoff sim signoff/norquad.toml tlp_same --corner tt` |
-| receiver_vgs (VDD2-domain receiver) | <= 5.0 V | 2.18 V | 2.51 V (ss_hot) | schematic | met as receiver_vgs_unpowered; locked row pending (tool) | `make tlp` |
-| cdm_peak (1 A, 5 ns, 200 ps rise) | <= 6.0 V | 4.89 V | 5.48 V (ss_hot) | schematic | met as cdm_peak_unpowered; locked row pending (tool) | `signoff sim signoff/norquad.toml vftlp_cross --corner tt` |
-| fires_all_four (four zap directions) | >= 1.0 V | 1.52 V | tt only | schematic | met | `signoff sim signoff/norquad.toml fire --corner tt` |
-| fires_cross (1 A cross) | >= 1.0 V | 1.52 V | 1.49 V (ff_hot) | schematic | met as fires_cross_unpowered; locked row pending (tool) | `make tlp` |
-| ramp_peak (10 us ramp, 8 samples) | <= 5 mA | 0.025 mA | tt only (samples) | schematic | met | `signoff sim signoff/norquad.toml ramp --corner tt` |
-| ramp_settle (8 samples) | <= 1 uA | 3.7e-7 uA | tt only (samples) | schematic | met | same |
-| ramp_gates_off (8 samples) | <= 0.2 V | 0.024 V | tt only (samples) | schematic | met | same |
-| leak_tt (3.6 V, 27 C) | <= 200 nA | 2.7 nA | tt only | schematic | met | `signoff sim signoff/norquad.toml standby --corner tt` |
-| leak_ff_hot (3.6 V, 105 C) | <= 20,000 nA | - | 859 nA (ff_hot) | schematic | met | `signoff sim signoff/norquad.toml standby --corner ff_hot` |
+| cross_clamp_1a (1 A, VDD1-VSS2, 20-100 ns) | <= 5.0 V | 2.17 V | 2.49 V (ss_hot) | extracted | met | `make tlp` |
+| same_clamp_1a (1 A, VDD1-VSS1) | <= 4.5 V | 2.16 V | 2.48 V (ss_hot) | extracted | met | `signoff sim signoff/norquad.toml tlp_same --corner tt` |
+| receiver_vgs (VDD2-domain receiver) | <= 5.0 V | 2.17 V | 2.49 V (ss_hot) | extracted | met | `make tlp` |
+| cdm_peak (1 A, 5 ns, 200 ps rise) | <= 6.0 V | 4.70 V | 5.21 V (ss_hot) | extracted | met, 0.79 V margin | `signoff sim signoff/norquad.toml vftlp_cross --corner tt` |
+| fires_all_four (four zap directions) | >= 1.0 V | 1.52 V | tt only | extracted | met | `signoff sim signoff/norquad.toml fire --corner tt` |
+| fires_cross (1 A cross) | >= 1.0 V | 1.52 V | 1.49 V (ff_hot) | extracted | met | `make tlp` |
+| ramp_peak (10 us ramp, 8 samples) | <= 5 mA | 0.029 mA | tt only (samples) | extracted | met | `signoff sim signoff/norquad.toml ramp --corner tt` |
+| ramp_settle (8 samples) | <= 1 uA | 1.3e-7 uA | tt only (samples) | extracted | met | same |
+| ramp_gates_off (8 samples) | <= 0.2 V | 0.028 V | tt only (samples) | extracted | met | same |
+| leak_tt (3.6 V, 27 C) | <= 200 nA | 1.9 nA | tt only | extracted | met | `signoff sim signoff/norquad.toml standby --corner tt` |
+| leak_ff_hot (3.6 V, 105 C) | <= 20,000 nA | - | 826 nA (ff_hot) | extracted | met | `signoff sim signoff/norquad.toml standby --corner ff_hot` |
 | model_agreement | <= 10 % | - | - | - | pending: model not built | - |
-| cross_clamp_2a (stretch, 2 A) | <= 6.0 V | 3.07 V | 3.55 V (ss_hot) | schematic | printed (stretch) | `signoff sim signoff/norquad.toml tlp2a_cross --corner tt` |
+| cross_clamp_2a (stretch, 2 A) | <= 6.0 V | 3.08 V | 3.57 V (ss_hot) | extracted | printed (stretch) | `signoff sim signoff/norquad.toml tlp2a_cross --corner tt` |
+| letgo_refires (project row) | 0 | 0 | 0 | extracted | met | `signoff sim signoff/norquad.toml letgo --corner tt` |
+| letgo_rail (project row) | <= 0 V | 2.49 V | 3.07 V (ff_hot) | extracted | missed, listed | same |
 
-The locked stress rows stay open with a 'tool:' reason: signoff asks a row whose deck never
-uses the corner's supply to say so in its reason, the locked rows carry none, and every
-stress starts unpowered. The project's rows `*_unpowered` judge the same figures against the
-same limits at every corner until the lock gives those rows that reason.
+The let-go rows hold 1 A for 100 ns and then let the current fall to zero over 1 us. The
+gates slide off smoothly with no re-fire, but while 0.3-0.5 A still flows, so the rail
+climbs above its 1 A clamp voltage (to 5.29 V at ff_hot). One attempt at a longer detector
+time constant is recorded in `doc/design-notes.md`; the row stays in `signoff/pending`.
+The on-time under that stress is 701 ns (ff_hot) to 906 ns (ss_cold).
 
-Recorded outside the rows (`make recorded`, runs/recorded.txt): detector on-time 617 ns at tt
-and 555 ns at ff_hot; a zap 10 us after a 1 us power-down clamps at 2.17 V (tt); a zap with
-the neighbour domain powered, or with VOR preset to 3.6 V, does not fire before VDD1 passes
-BVDSS (design review DR-7; docs/review.md). Crossings of the specification's ranges
-(`make crossings`, runs/crossings.txt): worst vftlp peak 5.58 V at ss with bcs passives, 105 C.
+Each drawn cell also has its own configuration, which passes DRC, LVS, extraction and one
+row on that block alone at all four corners (`signoff run signoff/norquad_CELL.toml`):
+
+| cell | row | limit | tt | worst corner |
+|---|---|---|---|---|
+| norquad_detector | det_tau: TRIG's decay time constant, both grounds at 0 V | 200-1,000 ns | 387 ns | 265 ns (ff_hot), 625 ns (ss_cold) |
+| norquad_driver | drv_edge: output to 2 V into two BigFET gates, 250 ps edge | <= 500 ps | 327 ps | 331 ps (ss_cold) |
+| norquad_bigfet | bigfet_path: D-S voltage at 1 A, gate from the drain through a 2,000 um PMOS | <= 3.5 V | 2.51 V | 2.88 V (ss_hot) |
+
+Fast-edge margin: vftlp_cross peaks at 5.21 V (ss_hot) at the four corners and at 5.35 V
+(ss with bcs passives, 105 C) over the crossings (`make crossings`, runs/crossings.txt),
+against 6.0 V and the plan's 5.5 V target on the extracted cells. The macro's pad stems are
+not drawn. With 27 pH in each stem (TopMetal2, 60 x 20 um, argued in `benches/rec_stem_l.sp`)
+the peak seen at the pads is 4.89 V at tt and 5.04 V at ff_hot against 4.70 and 4.83 V at the
+pins (`make recorded`, runs/recorded.txt).
+
+Recorded outside the rows (`make recorded`, runs/recorded.txt): a zap 10 us after a 1 us
+power-down clamps at 2.17 V (tt); a zap with the neighbour domain powered, or with VOR
+preset to 3.6 V, does not fire before VDD1 passes BVDSS (design review DR-7). The review
+table is `doc/design_review.rst`.
 
 ## Use
 
 Tools the project needs: `signoff` (the project's sign-off: only a run whose last line is
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means everything that failed is on the pending
-list), ngspice, xschem, GNU make, and the IHP SG13G2 kit under `$PDK_ROOT`.
+list), ngspice, xschem, Magic, KLayout, Tcl, GNU make, and the IHP SG13G2 kit under
+`$PDK_ROOT`.
 
     make tlp     # the main job: 1 A VDD1-to-VSS2 stress at typical; prints the clamp voltage
-    make test    # the tests: build the netlists, run the known-answer tests of the benches'
-                 # measurements (tests/measures), then `signoff run` on each configuration in signoff/
+    make test    # the tests: build the netlists and layouts, run the known-answer tests of
+                 # the benches' measurements and of the extraction step, then `signoff run`
+                 # on each configuration in signoff/
 
-Other targets: `make` (leaf netlists from the xschem schematics), `make recorded` and
-`make crossings` (records under runs/, outside CI).
+Other targets: `make` (leaf netlists, GDS and extracted netlists), `make recorded` and
+`make crossings` (records under runs/, outside CI), `make plots` (the layout pictures under
+doc/, with `$PYTHON_EXE`, a Python that has KLayout's module).
 
 ## Files
 
 - `cells/`: the five leaf cells as xschem schematics (norquad_steer, norquad_detector,
   norquad_driver, norquad_bigfet, norquad_gnddiode), netlisted by xschem into build/netlist;
-  `cells/norquad.spice`, the hand-written top level with the rail resistors and the isolbox.
+  `cells/norquad.spice`, the hand-written top level with the rail resistors (each with its
+  layer, size and squares) and the isolbox.
+- `layout/`: one Magic Tcl script per drawn cell, writing build/gds/CELL.gds;
+  `add_extblock.py` adds the EXTBlock layer that Magic leaves out around poly resistors;
+  `extract.tcl` and `pex_netlist.tcl` extract each GDS into build/pex/CELL.spice with
+  parallel fingers merged (the netlist every row simulates).
 - `benches/`: plain ngspice decks; `benches/interface.spice` is the receiver fixture,
   `benches/stress.spice` the 50 ohm stress sources.
 - `signoff/`: `norquad.limits.toml` (copy of the locked specification), `norquad.toml` (the
-  configuration), `pending` (open items).
+  whole clamp), `norquad_detector.toml`, `norquad_driver.toml`, `norquad_bigfet.toml` (one
+  per drawn cell, kind analog), `pending` (open items).
 - `crossings/`: the configuration for the crossing corners run outside CI.
-- `tests/faults/`: planted faults, each a patch that signoff applies to a copy.
-- `tests/measures/run.py` and `tests/cases/`: known-answer tests of the benches' own
-  measurements. Each case is a stand-in for the clamp made of ideal sources with known
-  waveforms (unequal values in both orders wherever a bench picks a worst, a clamp that
-  never fires, a garbled netlist that must fail); the real deck runs on it under ngspice.
-  Known misses are listed in `tests/measures/misses.txt`.
-- `docs/review.md`: the review table; `docs/design-notes.md`: design failures met and fixed.
+- `tests/faults/`: planted faults, each a patch that signoff applies to a copy: the driver
+  with inverter 2 on IN (schematic and layout alike, caught by fires_cross) and a BigFET
+  row whose gates are left unjoined (caught by LVS).
+- `tests/measures/run.py`, `tests/extract/run.tcl` and `tests/cases/`: known-answer tests
+  of the benches' measurements (stand-ins for the clamp made of ideal sources) and of the
+  extraction's netlist step. Known misses are listed in `tests/measures/misses.txt`.
+- `doc/`: `design_review.rst` (the review table), `design-notes.md` (design failures met and
+  fixed), `plot_layout.py` and the layout pictures it makes.
 - `.ci/run`: CI, which calls `make test`.

@@ -1,0 +1,207 @@
+# Norquad design notes
+
+Each design failure met while building Norquad: what was seen, why, and what changed.
+Figures name the run that gave them. Notes up to the let-go are from the schematic cells;
+the layout notes and later figures say which cells were extracted.
+
+## Solver stall at the isolated p-well's junction capacitance
+- Symptom: every stress bench stopped at 0.6 ns with "Timestep too small ... trouble with
+  node vdd1" (`signoff sim signoff/norquad.toml tlp_cross --corner tt`); without the
+  top netlist's isolbox it ran. Once past that, vftlp_cross stopped 65 ps into the edge at
+  ss_hot and crawled for over 13 minutes at ff_hot, and tlp_same crawled at ss_hot.
+- Cause: the floating VSS1 (the substrate) or VSS2 (the iso p-well) rides above the
+  isolation n-well early in a stress. Three of the kit's isolbox diodes carry only junction
+  capacitance (is = 1e-25): dincaparea in dpwdnw, doutcapcorner and doutcaparea in
+  ddnwpsub. Near their forward-bias knee (fc = 0.5 of the junction potential, about a
+  quarter volt at 27 C and less when hot) the solver stalls. Removing one of them, or
+  lowering fc, let the run through; solver options (gmin, rshunt, reltol, trap, maxord, a
+  smaller step) did not, and fc = 0.3 was not enough at 105 C.
+- Fix: each bench that includes the top netlist sets fc = 0.1 on these three models with
+  `altermod` before `tran`, with a comment beside it. fc only moves where the depletion
+  charge's linear extension starts in forward bias: no DC current changes, and vpeak_v moved
+  by under 0.01 V. The isolbox stays in the circuit (design review DR-8).
+
+## The isolation ring on VOR held VOR back on a 200 ps edge
+- Symptom: vftlp_cross at tt gave vor_drop_v = 2.77 V and vpeak_v = 5.37 V against the
+  plan's 0.5 V steering budget and 5.0 V target
+  (`signoff sim signoff/norquad.toml vftlp_cross --corner tt`).
+- Cause: the isolbox puts the iso p-well to nBuLay junction, about 1 fF/um2 (22 pF for
+  160 x 150 um), between VSS2 and whatever the n-well ring is tied to. On VOR, the
+  steering pair had to charge it within the edge.
+- Fix: the ring and nBuLay go to VDD2, the isolated domain's own supply, where that
+  capacitance is a rail decoupling capacitor. VDD2 never falls below VSS2 in a stress or
+  when powered, so the junction stays off. Same run after the change: vor_drop_v = 0.85 V,
+  vpeak_v = 5.05 V.
+
+## Steering: wider cross pair for the 200 ps edge; the VOR budget is not met
+- Symptom: with the ring off VOR, vftlp_cross gave vpeak_v = 5.05 V at tt (target 5.0 V)
+  and 5.69 V at ss_hot, vor_drop_v = 0.85 V against the plan's 0.5 V budget.
+- Cause: VOR has to charge the drivers' PMOS junctions, the detector's C and two inverter-2
+  gates within the edge, through a cross pair whose gate drive (VDD1 less the floating VDD2,
+  coupled up to about 1 V) is near threshold for the first 150 ps. Near the peak the cross
+  pair's channel already carries 0.28 A against 1-4 mA in its body junction: the drop is set
+  early, by gate drive, not by the junction taking the charge.
+- Fix: cross pair 2,000 -> 4,000 um each. vpeak_v = 4.89 V at tt and at most 5.48 V (ss_hot)
+  at the four corners (`signoff sim signoff/norquad.toml vftlp_cross --corner NAME`).
+  Tried and not kept: inverter 1 at N 400-800 / P 1,200-2,400 um (4.98-4.99 V, later gates,
+  more load on TRIG); inverter 2 PMOS at 1,000 um (5.11 V) and 4,000 um (5.02 V); D-S MIM at
+  95 and 100 um square (4.94 and 4.87 V, 20,000 um2 more in all). vor_drop_v stays at
+  0.83-0.91 V at every corner, 6,000 um of cross pair included: the 0.5 V budget (DR-3)
+  stays open in signoff/pending.
+- Later, with the detector, driver and BigFET drawn, the cross pair went to 8,000 um each:
+  vftlp_cross at ss_hot fell from 5.48 to 5.36 V on the schematic (12,000 um gave 5.33 V)
+  and to 5.21 V on the extracted cells (5.33 V there with 4,000 um). The drop on the
+  extracted cells is 1.02-1.10 V at the four corners with either width, higher than on the
+  schematic because the drawn drivers load VOR with more than the old wire estimates.
+
+## A clamp that fails to fire stalled the bench instead of failing the row
+- Symptom: with a driver stage missing (the planted fault), tlp_cross ended in "Timestep
+  too small" at VDD1 = 5.8 V, which signoff reads as a bench that could not run.
+- Cause: with the gates held off, the rail runs into the hv transistors' impact ionisation;
+  the kit has no breakdown or snapback model and the solver stalls there.
+- Fix: tlp_cross, tlp_same and fire stop the transient where a zapped supply passes BVDSS
+  (5.3 V at least, kit process specification) and take every figure over the run so far
+  (printing t_bvdss_ns), so a dead clamp fails its rows with figures (vclamp_v 5.29 V,
+  vgs_min_v 0 V) rather than crashing the run.
+
+## The receiver fixture's driver sat low through the edge
+- Symptom: with the fixture's driver input on VSS1 through 1 Mohm, as first planned, the
+  driver's output stayed low for tens of ns (0.42 V at 5 ns against VDD1 = 1.5 V; 1.0 V at
+  12 ns against 2.15 V; full only by about 50 ns), so the receiver's gate did not see the
+  edge (tlp_cross at tt, the fixture edited by hand).
+- Cause: VDD1 lifts the undriven input through the driver's gate capacitance (about
+  0.07 pF), which 1 Mohm drains only in about 70 ns.
+- Fix: the driver's input sits on VSS1 itself, and tlp_cross fails unless the driver's
+  output stays within 0.25 V of VDD1 wherever its PMOS has 1.5 V of gate drive (tx_lag_v;
+  0.005 V at tt).
+
+## Power-up gate margin
+- Symptom: ramp_gates_off gave gate_max_v = 0.093 V at tt and 0.13 V at ss_cold (limit
+  0.2 V, plan target 0.05 V) (`signoff sim signoff/norquad.toml ramp --corner ss_cold`).
+- Cause: until VOR reaches the NMOS threshold, inverter 2's NMOS is off and the gate nets
+  float; the rising BigFET drains couple them up and inverter 2's PMOS leaks into them.
+- Fix: a 30 kohm rppd pull-down on each driver output. gate_max_v = 0.024 V at tt and
+  0.029 V at ss_cold over 8 samples (same command, `--corner tt` and `--corner ss_cold`);
+  vftlp_cross and tlp_cross at tt moved by under 2 mV. It draws nothing when powered (the
+  gates are low) and 0.12 mA from VOR while a zap holds a gate net up.
+
+## Recorded cases outside the specification (DR-7)
+- Symptom: a zap with VOR preset to 3.6 V, or with the neighbour domain powered at 3.0 or
+  3.6 V, let VDD1 pass BVDSS (5.3 V) 2.3-2.6 ns into the edge with the BigFET gates still off
+  (`make recorded`, tt and ff_hot). The zap 10 us after a 1 us power-down fired normally
+  (VOR bled to 0.25 V at tt before the zap).
+- Cause: the detector's C holds the starting VOR across it with TRIG at 0 V, and inverter 1
+  trips at VOR/2, so the clamp needs VOR near twice its starting voltage before it fires.
+- Status: outside the specification's rows (stress starts unpowered); stated in the
+  datasheet when it is written. A trigger per supply (one CR from each VDD, OR-ed into
+  inverter 2) would remove it; listed in signoff/pending.
+
+## The clamp lets go under current and the rail rises past the clamp voltage
+- Symptom: in det_ontime (1 A held for 2 us) at ff_hot the clamp rang at about 1 GHz from
+  540 ns and then sat above BVDSS with the gates half on. The let-go bench (1 A to 100 ns,
+  then falling linearly to zero over 1 us) shows the same loop on a stress whose current
+  falls: the gates slide off from about 600 ns while 0.3-0.5 A still flows, and the rail
+  climbs 1.47 V (ss_cold) to 3.05 V (ff_hot, 5.27 V peak) above its 1 A clamp voltage.
+  G2 falls smoothly, with no re-fire through 1 V, at all four corners
+  (`signoff sim signoff/norquad.toml letgo --corner NAME`, schematic).
+- Cause: the trigger is a loop (rail, VOR, C, TRIG, two inverters, gates, rail). Once TRIG
+  decays to inverter 1's trip, a rising rail couples TRIG back up through C, so the loop
+  settles where C dV/dt holds TRIG at the trip. The rail then rises at whatever rate keeps
+  the gates just on, and with the current still high that ends near BVDSS.
+- Attempt (one design change, tried on R1 and R2): a longer detector time constant, so the
+  gates hold until the current has nearly gone. Same bench and corners:
+
+  | R1 = R2 | rail above the 1 A clamp voltage (tt, ss_cold, ss_hot, ff_hot) | G2 re-fires | ramp peak at ff with wcs passives |
+  |---|---|---|---|
+  | 160 kohm (as built) | 2.17, 1.47, 1.68, 3.05 V | 0, 0, 0, 0 | 0.026 mA |
+  | 320 kohm | 0, 0.38, 0, 0.32 V | 0, 21, 0, 0 | 0.57 mA |
+  | 480 kohm | 0, 0, 0, 0 V | 13, 1, 8, 0 | 4.82 mA |
+
+  At 480 kohm the rail never rises above the clamp voltage, but the loop then oscillates in
+  the tail (0.1-0.2 A, VOR near 1.2 V, where inverter 1's trip of VOR/2 meets TRIG), with a
+  period of about 7 ns, and a 10 us ramp lifts TRIG far enough to draw 4.82 mA at the ff/wcs
+  crossing against the 5 mA ramp row. Hysteresis in inverter 1 was not tried: after a clean
+  let-go the falling current still has to charge the rail, which couples TRIG back over any
+  hysteresis we could afford within the ramp rows.
+- Status: not kept; R1 = R2 stay at 160 kohm. The let-go rows are project rows at every
+  corner: letgo_refires is met and letgo_rail is listed in signoff/pending. On the extracted
+  detector, driver and BigFET the rail rises 2.49, 1.58, 1.93 and 3.07 V (tt, ss_cold,
+  ss_hot, ff_hot; `signoff run signoff/norquad.toml`).
+
+## Layout: Metal2 too close to the kit generator's gate bar
+- Symptom: 202-204 M2.b errors (0.105-0.15 um against 0.21 um) at both ends of every
+  finger in the BigFET and the driver's NMOS (`signoff run signoff/norquad_bigfet.toml`).
+- Cause: with `conn_gates 1`, the kit's sg13_hv_nmos generator draws its Metal2 gate bar
+  close to the ends of full-length source and drain Metal2 strips. The PMOS (L = 0.4 um)
+  lands at exactly 0.21 um and passes.
+- Fix: `viasrc 90 viadrn 90` on the NMOS, which pulls the strips back; the BigFET's gate
+  bars are widened on Metal2 to carry the gate current.
+
+## Layout: guard ring ties made wide metal next to the gate bar
+- Symptom: M1.e (BigFET) and M1.b/M1.e (driver) errors where the p+ ring is tied to the
+  source or to a resistor's guard ring.
+- Cause: a wide Metal1 tie merged with the ring's 0.16 um Metal1 line, which runs 0.185 um
+  from the gate bar, and the merged shape counts as wide metal.
+- Fix: the BigFET's tie stops 0.35 um short of the ring and meets it through 0.2 um necks
+  every 2 um. The driver's rppd have no guard ring (`guard 0`), so the NMOS rings are the
+  cell's only substrate tie, and RPD's VSS end goes up to the VSS strap on Metal3.
+
+## Layout: Magic's GDS has no EXTBlock over the poly resistors
+- Symptom: the first extraction of the detector failed LVS with "the resistor ... has no
+  EXTBlock (111/0), so it is no device", and the kit's DRC deck flags the rppd heads.
+- Cause: Magic's GDS output leaves that layer out.
+- Fix: `layout/add_extblock.py` (KLayout) runs after Magic in the GDS recipe. It draws
+  EXTBlock 0.18 um round each poly resistor strip and merges gaps under 0.31 um, as the
+  kit's own resistor cells draw it.
+
+## Layout: a GDS written in spite of errors
+- Symptom: "202 problems occurred. See feedback entries." in Magic's log, yet a GDS was
+  written and make carried on (a script error had left the strip Via2 regions too narrow
+  for any cut).
+- Cause: Magic writes the GDS whatever its feedback says.
+- Fix: the BigFET script deletes its GDS when `feedback count` is above zero, so make
+  stops there.
+
+## Extracted BigFETs made the whole-clamp benches 200 times slower
+- Symptom: tlp_cross at tt took 3 min 22 s on the extracted cells against 1 s on the
+  schematic, and bigfet_path about 48 s a corner against 1.3 s; every row at four corners
+  plus the 8-sample ramps would have run for hours.
+- Cause: the extraction gives each of the 200 fingers of each BigFET as its own PSP
+  instance, 800 in the clamp, where the schematic has one instance with ng = 200.
+- Fix: `layout/extract.tcl` extracts the same GDS with Magic and `ext2spice merge
+  aggressive`, so parallel fingers become one device with m set to their count, adds
+  `pre_layout=0` to every MOS (the kit's models leave out their own overlap and fringe
+  estimate then), and keeps every coupling capacitor. The configurations sign off on this
+  netlist (`extracted`), and signoff's LVS matches it against the schematic. bigfet_path at
+  ss_hot gave 2.882517 V on both netlists, in 0.5 s instead of 43 s; tlp_cross at tt now
+  takes 10 s.
+
+## Extraction: capacitance-only nets left the operating point singular
+- Symptom: rec_preset, the one stress bench that starts from an operating point, failed
+  with "VOR did not start at its 3.6 V preset" and "singular matrix: check node
+  xdut.xdet.rrow/a_n3800_n5150#".
+- Cause: Magic extracts the body of each rppd segment as a net that only capacitors reach,
+  26 in the detector and 2 in the driver.
+- Fix: the extraction's netlist step ties each such net to the cell's substrate net through
+  1e15 ohm, a DC path only (tests/extract/run.tcl checks it).
+
+## Detector: a point label does not come back as a port
+- Symptom: the detector's extraction had no ports on its subcircuit line.
+- Cause: its labels were points; read back from the GDS they are not ports.
+- Fix: each pin label covers 0.2 x 0.2 um of its metal.
+
+## Detector time constant read too fast
+- Symptom: with points at 60 and 260 ns, det_tau read 292 ns at tt.
+- Cause: near inverter 1's trip (about 1.6 V) the inverters' Miller capacitance holds TRIG
+  on a plateau around 1.2 V, so the decay there is not one exponential.
+- Fix: the fit uses 30 and 110 ns, where TRIG stays above the trip at every corner:
+  tau_ns 387 (tt) to 625 ns (ss_cold), 265 ns at ff_hot
+  (`signoff run signoff/norquad_detector.toml`, extracted).
+
+## vf-TLP gate time measured against a level M11 never reaches
+- Symptom: on the extracted cells cdm_peak gave no value at any corner ("the measure t_g1
+  found nothing").
+- Cause: t_gate_ps timed each gate to 2 V over its source, and at 1 A M11 settles with
+  1.53 V of gate drive (tt), so its mark was never met and the deck lost every figure.
+- Fix: the gates are timed to 1 V, the rows' fired level (t_gate_ps 354-376 ps at the four
+  corners).

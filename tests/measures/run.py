@@ -5,7 +5,9 @@ Each case in tests/cases/*.spice is a stand-in for the clamp (and, where named, 
 receiver fixture) made of ideal sources with known waveforms. This runs the real bench
 deck with its `.include ../cells/norquad.spice` (and any other include the case names)
 pointed at the stand-in, under plain ngspice with the kit's typical models, and compares
-the figures the deck prints with the answers the case states.
+the figures the deck prints with the answers the case states. A block bench, which
+instantiates leaf cells and includes no top netlist, gets the case's stand-ins for those
+cells (header `* cells:`) included after its title line.
 
 Case header lines (comments at the top of the case file):
   * bench: NAME                 the deck benches/NAME.sp
@@ -13,6 +15,7 @@ Case header lines (comments at the top of the case file):
                                 (written as FILE => CASEFILE)
   * expect: FIGURE VALUE [TOL]  the printed figure within TOL (default 1 %, relative)
   * expect: fails               the deck must stop with an ngspice error or lack a figure
+  * cells: NAME [NAME ...]      a block bench: the case defines these leaf cells
 Cases listed in tests/measures/misses.txt are known misses: run and printed, not failing.
 Prints one line a case and, last, 'N passed, N failed'; exits 1 on an unlisted failure or
 on a case that could not be read.
@@ -41,12 +44,14 @@ class CaseError(Exception):
 
 def read_case(path):
     head = [line[1:].strip() for line in path.read_text().split("\n") if line.startswith("*")]
-    bench, replace, expect, fails = None, {}, {}, False
+    bench, replace, expect, fails, cells = None, {}, {}, False, []
     for line in head:
         key, _, rest = line.partition(":")
         words = rest.split()
         if key == "bench":
             bench = words[0]
+        elif key == "cells":
+            cells = words
         elif key == "replace":
             if len(words) != 3 or words[1] != "=>":
                 raise CaseError(f"{path.name}: replace needs 'FILE => CASEFILE'")
@@ -62,7 +67,7 @@ def read_case(path):
         raise CaseError(f"{path.name}: no bench, or no deck benches/{bench}.sp")
     if not expect and not fails:
         raise CaseError(f"{path.name}: states no answer")
-    return bench, replace, expect, fails
+    return bench, replace, expect, fails, cells
 
 
 def figures(text):
@@ -80,21 +85,27 @@ def figures(text):
 
 def run(path):
     """(passed, message) for one case."""
-    bench, replace, expect, fails = read_case(path)
+    bench, replace, expect, fails, cells = read_case(path)
     with tempfile.TemporaryDirectory() as folder:
         work = pathlib.Path(folder)
         for other in (ROOT / "benches").glob("*.spice"):
             shutil.copy(other, work)
         shutil.copy(KIT / ".spiceinit", work)
         deck = (ROOT / "benches" / f"{bench}.sp").read_text()
-        targets = {"../cells/norquad.spice": path, **replace}
+        targets = replace if cells else {"../cells/norquad.spice": path, **replace}
+        for cell in cells:
+            if not re.search(rf"(?mi)^x\S*\s.*\s{cell}\s*$", deck):
+                raise CaseError(f"{path.name}: benches/{bench}.sp has no instance of {cell}")
+            if not re.search(rf"(?mi)^\.subckt\s+{cell}\s", path.read_text()):
+                raise CaseError(f"{path.name}: the case defines no {cell}")
         for name, stand_in in targets.items():
             line = f".include {name}\n"
             if line not in deck:
                 raise CaseError(f"{path.name}: benches/{bench}.sp has no '.include {name}'")
             deck = deck.replace(line, f".include {stand_in}\n")
         title, _, body = deck.partition("\n")
-        (work / "deck.sp").write_text(f"{title}\n{MODELS}\n.param vdd=3.6 vdd2=3.6\n{body}")
+        stand_ins = f".include {path}\n" if cells else ""
+        (work / "deck.sp").write_text(f"{title}\n{MODELS}\n.param vdd=3.6 vdd2=3.6\n{stand_ins}{body}")
         env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parents[2]), SPICE_USERINIT_DIR=str(work))
         try:
             done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=work, env=env, capture_output=True, text=True, timeout=300)

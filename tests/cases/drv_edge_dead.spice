@@ -1,0 +1,18 @@
+* bench: drv_edge
+* cells: norquad_driver norquad_detector norquad_bigfet
+* A driver whose output never rises: the bench must fail, not print a delay.
+* expect: fails
+* expect: t_drv_ps 0
+* Stand-ins for the three cells: ideal sources with known waveforms (a test case, not the IP).
+.subckt norquad_driver VOR IN OUT VSS
+vout OUT VSS 0
+vvor VOR VSS pwl(0 0 300p 4.6 1n 2.1 3n 2.1)
+.ends norquad_driver
+.subckt norquad_detector VOR TRIG VSS1 VSS2
+rtr TRIG VSS1 1k
+.ends norquad_detector
+.subckt norquad_bigfet D G S
+vd dint S pwl(0 0 300p 5.0 1n 2.5 3n 2.5)
+rd D dint 1m
+rg G S 1meg
+.ends norquad_bigfet

@@ -1,0 +1,20 @@
+* bench: drv_edge
+* cells: norquad_driver norquad_detector norquad_bigfet
+* Known answer: OUT rises 0 to 3 V in 400 ps, so it passes 2 V at 266.7 ps; the rail peaks
+* at 5.0 V at 300 ps and VOR follows 0.4 V below it.
+* expect: t_drv_ps 266.67
+* expect: vpeak_v 5.0
+* expect: vor_drop_v 0.4
+* Stand-ins for the three cells: ideal sources with known waveforms (a test case, not the IP).
+.subckt norquad_driver VOR IN OUT VSS
+vout OUT VSS pwl(0 0 400p 3 3n 3)
+vvor VOR VSS pwl(0 0 300p 4.6 1n 2.1 3n 2.1)
+.ends norquad_driver
+.subckt norquad_detector VOR TRIG VSS1 VSS2
+rtr TRIG VSS1 1k
+.ends norquad_detector
+.subckt norquad_bigfet D G S
+vd dint S pwl(0 0 300p 5.0 1n 2.5 3n 2.5)
+rd D dint 1m
+rg G S 1meg
+.ends norquad_bigfet

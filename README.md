@@ -132,7 +132,7 @@ doc/, with `$PYTHON_EXE`, a Python that has KLayout's module).
   with inverter 2 on IN (schematic and layout alike, caught by fires_cross) and a BigFET
   row whose gates are left unjoined (caught by LVS).
 - `tests/measures/run.py`, `tests/extract/run.tcl` and `tests/cases/`: known-answer tests
-  of the benches' measurements (stand-ins for the clamp made of ideal sources) and of the
+  of the benches' measurements (stand-ins for the clamp or its cells made of ideal sources) and of the
   extraction's netlist step. Known misses are listed in `tests/measures/misses.txt`.
 - `doc/`: `design_review.rst` (the review table), `design-notes.md` (design failures met and
   fixed), `plot_layout.py` and the layout pictures it makes.

@@ -5,8 +5,8 @@
 
 * Each pad stem is TopMetal2, 60 um long and 20 um wide (3 um thick): a straight bar's partial
 * self-inductance 2e-7 l [ln(2 l / (w + t)) + 0.5 + 0.2235 (w + t) / l] gives 27 pH. The stems
-* are drawn inside the macro (cells/norquad.spice carries only their resistance), so the bench
-* puts the inductance in series with each pin, where it adds to the stem's resistance.
+* belong to the macro's top level, which is not drawn; cells/norquad.spice carries only their
+* resistance, so the bench puts the inductance in series with each pin.
 .param lstem = 27p
 
 xdut vdd1 vss1 vdd2 vss2 norquad

@@ -126,7 +126,8 @@ doc/, with `$PYTHON_EXE`, a Python that has KLayout's module).
   `benches/stress.spice` the 50 ohm stress sources.
 - `signoff/`: `norquad.limits.toml` (copy of the locked specification), `norquad.toml` (the
   whole clamp), `norquad_detector.toml`, `norquad_driver.toml`, `norquad_bigfet.toml` (one
-  per drawn cell, kind analog), `pending` (open items).
+  per drawn cell, kind analog, sharing the corners in `common/drawn_cell.toml`), `pending`
+  (open items).
 - `crossings/`: the configuration for the crossing corners run outside CI.
 - `tests/faults/`: planted faults, each a patch that signoff applies to a copy: the driver
   with inverter 2 on IN (schematic and layout alike, caught by fires_cross) and a BigFET

@@ -1,8 +1,10 @@
 # Norquad build and checks.
-#   make          the leaf netlists (xschem) and the drawn cells: GDS and extracted netlists
+#   make          the leaf netlists (xschem), the drawn cells (GDS and extracted netlists)
+#                 and the Verilog-A model (OpenVAF)
 #   make tlp      the main job: 1 A VDD1-to-VSS2 stress at typical, prints the clamp voltage
 #   make test     what CI runs: build, the known-answer tests of the benches' measurements
-#                 (tests/measures) and of the extraction's netlist step (tests/extract), then
+#                 (tests/measures), of the extraction's netlist step (tests/extract) and of
+#                 the model's fits (tests/model), then
 #                 signoff run, whole, on every configuration in signoff/
 #   make recorded the cases outside the rows (design review DR-7), the detector's on-time and
 #                 the pad stems' inductance, at tt and ff_hot, into runs/recorded.txt
@@ -22,8 +24,8 @@ PEX      := $(DRAWN:%=build/pex/%.spice)
 # xschem wants a writable ~/.xschem; give it one inside the build, so that an empty HOME serves.
 XHOME    := $(CURDIR)/build/xschem-home
 
-.PHONY: all netlists layout tlp test measures recorded crossings plots clean
-all: netlists layout
+.PHONY: all netlists layout model tlp test measures recorded crossings plots clean
+all: netlists layout model
 
 netlists: $(NETLISTS)
 
@@ -54,14 +56,22 @@ build/pex/%.spice: build/gds/%.gds build/netlist/%.spice layout/extract.tcl
 	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl > build/magic/$*.pex.log 2>&1 < /dev/null
 	@test -s $@ || { echo "no extraction for $*"; grep -i error build/magic/$*.pex.log; exit 1; }
 
+# The model, compiled for ngspice; the model bench (model/model.tcl) fits it at each corner.
+model: build/model/norquad.osdi
+
+build/model/norquad.osdi: model/norquad.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
 measures:
 	python3 tests/measures/run.py
 	tclsh tests/extract/run.tcl
+	tclsh tests/model/run.tcl
 
 tlp: netlists layout
 	signoff sim signoff/norquad.toml tlp_cross --corner tt
 
-test: netlists layout measures
+test: netlists layout model measures
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@status=0; for c in $(CONFIGS); do \
 	  case $$c in *.limits.toml) continue;; esac; \

@@ -1,0 +1,27 @@
+* model fit: the detector's step and decay, loaded by both drivers
+.include @HEADER@
+.include @NETLIST@
+.option method=gear reltol=1e-4
+
+xdet vor trig 0 0 norquad_detector
+xdrv1 vor trig out1 0 norquad_driver
+xdrv2 vor trig out2 0 norquad_driver
+
+* VOR from 0 V to the supply in 1 ns, held stiff (2 ohm) so that the drivers' current
+* draws no droop that TRIG would follow
+vs src 0 pwl(0 0 1n {vdd})
+rs src vor 2
+
+.control
+set num_threads=1
+save v(vor) v(trig)
+* every node starts at 0 V
+tran 20p 120n 0 1n uic
+meas tran step_v find v(trig) at=3n
+meas tran vor_v find v(vor) at=3n
+* as benches/det_tau.sp: two points past the edge, above inverter 1's trip
+meas tran trig30_v find v(trig) at=30n
+meas tran trig110_v find v(trig) at=110n
+print step_v vor_v trig30_v trig110_v
+.endc
+.end

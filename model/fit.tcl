@@ -1,0 +1,124 @@
+# Fits of the model's parameters to block runs: the arithmetic, kept apart from the runs
+
+proc tcl::mathfunc::atanh {x} {
+    return [expr {0.5 * log((1.0 + $x) / (1.0 - $x))}]
+}
+
+# figures printed as "name = number", as a dict; a name asked for must be there and be a number
+proc figures {text names} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)} $line -> name value]} {
+            dict set found [string tolower $name] $value
+        }
+    }
+    set result {}
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            error "no figure $name in the run's output"
+        }
+        set value [dict get $found $name]
+        if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+            error "figure $name is not a number: $value"
+        }
+        dict set result $name $value
+    }
+    return $result
+}
+
+# straight line V = V0 + I Ron through two (I, V) points, in either order
+proc line_fit {p q} {
+    lassign $p i1 v1
+    lassign $q i2 v2
+    if {abs($i2 - $i1) < 1e-3 * max(abs($i1), abs($i2))} {
+        error "line fit: the two currents are equal ($i1, $i2)"
+    }
+    set ron [expr {($v2 - $v1) / ($i2 - $i1)}]
+    if {$ron <= 0} {
+        error "line fit: voltage falls as current rises ($p, $q)"
+    }
+    set v0 [expr {$v1 - $i1 * $ron}]
+    return [list $ron $v0]
+}
+
+# time constant of a decay through two samples (t, v), in either order
+proc decay_tau {p q} {
+    lassign [lsort -real -index 0 [list $p $q]] early late
+    lassign $early t1 v1
+    lassign $late t2 v2
+    if {$t2 <= $t1} {
+        error "decay: the two samples are at the same time"
+    }
+    if {$v2 <= 0 || $v1 <= $v2} {
+        error "decay: the samples do not fall towards zero ($early, $late)"
+    }
+    return [expr {($t2 - $t1) / log($v1 / $v2)}]
+}
+
+# knee of I = Isat tanh(V / Vdsat) from one point below saturation
+proc knee {isat i v} {
+    if {$isat <= 0 || $v <= 0 || $i <= 0} {
+        error "knee: current and voltage must be positive (isat $isat, i $i, v $v)"
+    }
+    set ratio [expr {$i / $isat}]
+    if {$ratio >= 1} {
+        error "knee: the point is saturated ($i A of $isat A)"
+    }
+    return [expr {$v / atanh($ratio)}]
+}
+
+# linear-region switch I = g (Vgate - Vt) Vds from two gate levels: {g Vt}
+proc switch_fit {p q} {
+    lassign $p vg1 i1 v1
+    lassign $q vg2 i2 v2
+    set g1 [expr {$i1 / $v1}]
+    set g2 [expr {$i2 / $v2}]
+    if {abs($vg2 - $vg1) < 1e-3} {
+        error "switch fit: the two gate levels are equal"
+    }
+    set g [expr {($g2 - $g1) / ($vg2 - $vg1)}]
+    if {$g <= 0} {
+        error "switch fit: conductance falls as the gate rises ($p, $q)"
+    }
+    return [list $g [expr {$vg1 - $g1 / $g}]]
+}
+
+# smooth step 0.5 (1 + tanh(x / vs)) through its 25 % and 75 % points: {k vs} of a trip k x vsupply
+proc trip_fit {vsupply in25 in50 in75} {
+    if {!($in25 < $in50 && $in50 < $in75)} {
+        error "trip: the output's 25, 50 and 75 % points are out of order ($in25 $in50 $in75)"
+    }
+    set vs [expr {($in75 - $in25) / (2.0 * atanh(0.5))}]
+    return [list [expr {$in50 / $vsupply}] $vs]
+}
+
+# detector: TRIG's own capacitance from the coupled step (its height after a decay time
+# `since`), then R1 and R2 scaled together, as in their DC ratio, to give the measured decay:
+# {ctrig r1 r2}
+proc detector_fit {c r1 r2 step vor since tau} {
+    if {$c <= 0 || $r1 <= 0 || $r2 <= 0 || $tau <= 0 || $since < 0} {
+        error "detector: C, R1, R2, tau must be positive ($c $r1 $r2 $tau)"
+    }
+    set share [expr {$step / $vor * exp($since / $tau)}]
+    if {$share <= 0 || $share > 1} {
+        error "detector: TRIG's step is not a share of VOR's ($step of $vor)"
+    }
+    set ctrig [expr {$c * (1.0 / $share - 1.0)}]
+    set rpar [expr {$tau / ($c + $ctrig)}]
+    set scale [expr {$rpar * (1.0 / $r1 + 1.0 / $r2)}]
+    return [list $ctrig [expr {$r1 * $scale}] [expr {$r2 * $scale}]]
+}
+
+# rail resistors of the top netlist, by instance: "XRD11 a b Rparasitic R=0.025"
+proc rails {text} {
+    set result {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(XR\w+)\s+\S+\s+\S+\s+Rparasitic\s+R\s*=\s*(\S+)} $line -> name value]} {
+            if {![string is double -strict $value]} {
+                error "rail $name: resistance $value is not a number"
+            }
+            dict set result [string toupper $name] $value
+        }
+    }
+    return $result
+}

@@ -1,0 +1,107 @@
+// norquad: behavioural model of the cross-domain clamp, parameters from block runs
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+// smooth max(x, 0) over a width w, and a smooth 0-to-1 step
+`define SOFTPLUS(x, w) (max(x, 0.0) + (w) * ln(1.0 + exp(-abs(x) / (w))))
+`define STEP(x) (0.5 * (1.0 + tanh(x)))
+`define SMAX(a, b, w) ((b) + `SOFTPLUS((a) - (b), w))
+
+module norquad(vdd1, vss1, vdd2, vss2);
+    inout vdd1, vss1, vdd2, vss2;
+    electrical vdd1, vss1, vdd2, vss2;
+    electrical vor, trig;
+
+    // supply-OR: each cross PMOS joins its supply to VOR while the other supply sits a threshold
+    // below the higher of the two, in the linear region: I = gsteer (Vov) (Vds)
+    parameter real gsteer = 0.5 from (0:inf);
+    parameter real vtp = 0.7 from [0:inf);
+    parameter real cvor = 5e-12 from [0:inf);
+    parameter real rwell = 1e9 from (0:inf);
+
+    // detector
+    parameter real c = 5e-12 from (0:inf);
+    parameter real ctrig = 0.5e-12 from [0:inf);
+    parameter real r1 = 160e3 from (0:inf);
+    parameter real r2 = 160e3 from (0:inf);
+
+    // drivers: trip at k x VOR, sharpness vs
+    parameter real k = 0.5 from (0:1);
+    parameter real vs = 0.02 from (0:inf);
+
+    // paths on the self-biased gate: I = (Vgs - V0) / Ron, saturated above vdsat
+    parameter real v0_11 = 1.1;
+    parameter real ron_11 = 1.4 from (0:inf);
+    parameter real v0_12 = 1.1;
+    parameter real ron_12 = 1.4 from (0:inf);
+    parameter real v0_21 = 1.1;
+    parameter real ron_21 = 1.4 from (0:inf);
+    parameter real v0_22 = 1.1;
+    parameter real ron_22 = 1.4 from (0:inf);
+    parameter real vdsat = 0.4 from (0:inf);
+    parameter real cd = 12e-12 from [0:inf);
+
+    // BigFET body diodes (source to drain), ground diodes both ways
+    parameter real vfb = 0.8;
+    parameter real rdb = 0.5 from (0:inf);
+    parameter real vf12 = 0.8;
+    parameter real rd12 = 0.5 from (0:inf);
+    parameter real vf21 = 0.8;
+    parameter real rd21 = 0.5 from (0:inf);
+
+    // VDD2 well: to the isolated p-well (VSS2) and to the substrate (VSS1)
+    parameter real cw_vss2 = 0 from [0:inf);
+    parameter real cw_vss1 = 0 from [0:inf);
+
+    // smoothing width of every knee
+    parameter real vw = 0.025 from (0:inf);
+
+    real vg1, vg2;
+
+    // one BigFET: drain d, source s, absolute gate voltage vg, saturated current (vgs - v0) / ron
+    analog function real bigfet;
+        input vd, vs_, vg, v0, ron, vsat, w;
+        real vd, vs_, vg, v0, ron, vsat, w, vgs;
+        begin
+            // the lower terminal is the source
+            vgs = (vd >= vs_) ? vg - vs_ : vg - vd;
+            bigfet = `SOFTPLUS(vgs - v0, w) / ron * tanh((vd - vs_) / vsat);
+        end
+    endfunction
+
+    analog begin
+        // supply-OR
+        I(vdd1, vor) <+ gsteer * `SOFTPLUS(`SMAX(V(vdd1), V(vor), vw) - V(vdd2) - vtp, vw) * V(vdd1, vor);
+        I(vdd2, vor) <+ gsteer * `SOFTPLUS(`SMAX(V(vdd2), V(vor), vw) - V(vdd1) - vtp, vw) * V(vdd2, vor);
+        I(vor, vss1) <+ cvor * ddt(V(vor, vss1)) + V(vor, vss1) / rwell;
+
+        // detector: C from VOR to TRIG, R1 and R2 to the grounds, the drivers' inputs on TRIG
+        I(vor, trig) <+ c * ddt(V(vor, trig));
+        I(trig, vss1) <+ V(trig, vss1) / r1 + 0.5 * ctrig * ddt(V(trig, vss1));
+        I(trig, vss2) <+ V(trig, vss2) / r2 + 0.5 * ctrig * ddt(V(trig, vss2));
+
+        // drivers: each gate follows VOR once TRIG passes k x VOR above its own ground
+        vg1 = V(vss1) + `SOFTPLUS(V(vor, vss1), vw) * `STEP((V(trig, vss1) - k * V(vor, vss1)) / vs);
+        vg2 = V(vss2) + `SOFTPLUS(V(vor, vss2), vw) * `STEP((V(trig, vss2) - k * V(vor, vss2)) / vs);
+
+        // four paths
+        I(vdd1, vss1) <+ bigfet(V(vdd1), V(vss1), vg1, v0_11, ron_11, vdsat, vw) + cd * ddt(V(vdd1, vss1));
+        I(vdd2, vss1) <+ bigfet(V(vdd2), V(vss1), vg1, v0_21, ron_21, vdsat, vw) + cd * ddt(V(vdd2, vss1));
+        I(vdd1, vss2) <+ bigfet(V(vdd1), V(vss2), vg2, v0_12, ron_12, vdsat, vw) + cd * ddt(V(vdd1, vss2));
+        I(vdd2, vss2) <+ bigfet(V(vdd2), V(vss2), vg2, v0_22, ron_22, vdsat, vw) + cd * ddt(V(vdd2, vss2));
+
+        // body diodes
+        I(vss1, vdd1) <+ `SOFTPLUS(V(vss1, vdd1) - vfb, vw) / rdb;
+        I(vss1, vdd2) <+ `SOFTPLUS(V(vss1, vdd2) - vfb, vw) / rdb;
+        I(vss2, vdd1) <+ `SOFTPLUS(V(vss2, vdd1) - vfb, vw) / rdb;
+        I(vss2, vdd2) <+ `SOFTPLUS(V(vss2, vdd2) - vfb, vw) / rdb;
+
+        // ground diodes
+        I(vss1, vss2) <+ `SOFTPLUS(V(vss1, vss2) - vf12, vw) / rd12 - `SOFTPLUS(V(vss2, vss1) - vf21, vw) / rd21;
+
+        // VDD2 well
+        I(vdd2, vss2) <+ cw_vss2 * ddt(V(vdd2, vss2));
+        I(vdd2, vss1) <+ cw_vss1 * ddt(V(vdd2, vss1));
+    end
+endmodule

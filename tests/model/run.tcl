@@ -1,0 +1,110 @@
+# Known-answer tests of the model's fits (model/fit.tcl)
+
+source [file join [file dirname [info script]] .. .. model fit.tcl]
+
+set failures 0
+set count 0
+
+proc close_to {name got want {tolerance 1e-6}} {
+    global failures count
+    incr count
+    if {abs($got - $want) > $tolerance * max(abs($want), 1e-30)} {
+        puts "FAIL $name: got $got, want $want"
+        incr failures
+    }
+}
+
+proc refuses {name script pattern} {
+    global failures count
+    incr count
+    if {![catch {uplevel 1 $script} message]} {
+        puts "FAIL $name: accepted"
+        incr failures
+    } elseif {![string match $pattern $message]} {
+        puts "FAIL $name: refused for another reason: $message"
+        incr failures
+    }
+}
+
+# path: V = 1.13 + 1.4 I
+lassign [line_fit {0.75 2.18} {1.25 2.88}] ron v0
+close_to "line ron" $ron 1.4
+close_to "line v0" $v0 1.13
+lassign [line_fit {1.25 2.88} {0.75 2.18}] ron v0
+close_to "line ron, swapped" $ron 1.4
+close_to "line v0, swapped" $v0 1.13
+refuses "line, equal currents" {line_fit {1.0 2.5} {1.0 2.6}} "*equal*"
+refuses "line, falling" {line_fit {0.75 2.88} {1.25 2.18}} "*falls*"
+
+# decay: 2 V exp(-t / 400 ns)
+set p [list 30e-9 [expr {2.0 * exp(-30.0 / 400.0)}]]
+set q [list 110e-9 [expr {2.0 * exp(-110.0 / 400.0)}]]
+close_to "tau" [decay_tau $p $q] 400e-9
+close_to "tau, swapped" [decay_tau $q $p] 400e-9
+refuses "tau, rising" {decay_tau [list 30e-9 1.0] [list 110e-9 1.5]} "*do not fall*"
+refuses "tau, through zero" {decay_tau [list 30e-9 1.0] [list 110e-9 -0.1]} "*do not fall*"
+
+# knee: 0.3 A of a 1 A saturation at 0.6 V x atanh(0.3)
+close_to "knee" [knee 1.0 0.3 [expr {0.6 * atanh(0.3)}]] 0.6
+close_to "knee, 2 A saturation" [knee 2.0 0.6 [expr {0.45 * atanh(0.3)}]] 0.45
+refuses "knee, saturated" {knee 1.0 1.2 0.5} "*saturated*"
+refuses "knee, no current" {knee 1.0 0 0.5} "*positive*"
+
+# steering switch: I = 0.7 (Vg - 0.45) Vds
+set lo [list 1.2 0.05 [expr {0.05 / (0.7 * 0.75)}]]
+set hi [list 2.2 0.05 [expr {0.05 / (0.7 * 1.75)}]]
+lassign [switch_fit $lo $hi] g vt
+close_to "switch g" $g 0.7
+close_to "switch vt" $vt 0.45
+lassign [switch_fit $hi $lo] g vt
+close_to "switch g, swapped" $g 0.7
+close_to "switch vt, swapped" $vt 0.45
+refuses "switch, weaker at the higher gate" {switch_fit [list 1.2 0.05 0.05] [list 2.2 0.05 0.10]} "*falls*"
+
+# trip at 0.49 x 2.5 V, sharpness 2 mV
+set x [expr {atanh(0.5) * 0.002}]
+lassign [trip_fit 2.5 [expr {1.225 - $x}] 1.225 [expr {1.225 + $x}]] k vs
+close_to "trip k" $k 0.49
+close_to "trip vs" $vs 0.002
+refuses "trip, falling output" {trip_fit 2.5 [expr {1.225 + $x}] 1.225 [expr {1.225 - $x}]} "*out of order*"
+
+# detector: C 5 pF, TRIG's own 1 pF, R1 = R2 = 160 kohm, tau 480 ns; read 2.5 ns late
+set tau 480e-9
+set step [expr {3.3 * 5.0 / 6.0 * exp(-2.5e-9 / $tau)}]
+lassign [detector_fit 5e-12 160e3 160e3 $step 3.3 2.5e-9 $tau] ctrig r1 r2
+close_to "detector ctrig" $ctrig 1e-12
+close_to "detector r1" $r1 160e3
+close_to "detector r2" $r2 160e3
+# a decay 1.2 times slower: both resistors 1.2 times, R1 : R2 kept
+set tau [expr {1.2 * 6e-12 * 75e3}]
+set step [expr {3.3 * 5.0 / 6.0 * exp(-2.5e-9 / $tau)}]
+lassign [detector_fit 5e-12 100e3 300e3 $step 3.3 2.5e-9 $tau] ctrig r1 r2
+close_to "detector r1, unequal" $r1 120e3
+close_to "detector r2, unequal" $r2 360e3
+lassign [detector_fit 5e-12 300e3 100e3 $step 3.3 2.5e-9 $tau] ctrig r1 r2
+close_to "detector r1, unequal swapped" $r1 360e3
+close_to "detector r2, unequal swapped" $r2 120e3
+refuses "detector, step above VOR" {detector_fit 5e-12 160e3 160e3 3.5 3.3 2.5e-9 $tau} "*share*"
+
+# figures
+set text "Doing analysis at TEMP = 27\nlo_i11 = 7.5e-01\nlo_v11 = 2.18\nKNEE_V = 1.9e-01\n"
+set got [figures $text {lo_i11 lo_v11 knee_v}]
+close_to "figures lo_i11" [dict get $got lo_i11] 0.75
+close_to "figures knee_v, upper case" [dict get $got knee_v] 0.19
+refuses "figures, missing" {figures $text {lo_i11 hi_i11}} "*no figure hi_i11*"
+refuses "figures, garbled" {figures "lo_i11 = 7.5e-0x1\n" {lo_i11}} "*not a number*"
+refuses "figures, nan" {figures "lo_i11 = nan\n" {lo_i11}} "*not a number*"
+
+# rails
+set got [rails "* stems\nXRP1 VDD1 vdd1b Rparasitic R=0.033\nXRD11 vdd1b d11 Rparasitic R=0.025\nxm11 d11 g1 s11 norquad_bigfet\n"]
+close_to "rails XRP1" [dict get $got XRP1] 0.033
+close_to "rails XRD11" [dict get $got XRD11] 0.025
+incr count
+if {[dict size $got] != 2} {
+    puts "FAIL rails: [dict size $got] resistors, want 2"
+    incr failures
+}
+refuses "rails, garbled" {rails "XRP1 VDD1 vdd1b Rparasitic R=0.0x3\n"} "*not a number*"
+
+puts "model fits: [expr {$count - $failures}] of $count cases pass"
+exit [expr {$failures > 0}]

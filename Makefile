@@ -63,6 +63,14 @@ build/model/norquad.osdi: model/norquad.va
 	@mkdir -p build/model
 	openvaf $< -o $@
 
+# The model card that the model bench fitted at one corner, for the sweeps and records.
+build/fit/%/norquad_fit.spice: model/norquad.va model/model.tcl model/fit.tcl $(wildcard model/decks/*.sp) $(NETLISTS) $(PEX) build/model/norquad.osdi
+	@mkdir -p build/fit/$*
+	signoff sim signoff/norquad.toml model --corner $* --out build/fit/$*/sim > build/fit/$*/sim.txt 2>&1 \
+	  || { cat build/fit/$*/sim.txt; exit 1; }
+	@test -s build/fit/$*/sim/spec/model/$*/norquad_fit.spice || { cat build/fit/$*/sim.txt; exit 1; }
+	cp build/fit/$*/sim/spec/model/$*/norquad_fit.spice $@
+
 measures:
 	python3 tests/measures/run.py
 	tclsh tests/extract/run.tcl

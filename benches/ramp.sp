@@ -130,5 +130,7 @@ end
 let sb_a_na = 1e9 * ia_sb
 let sb_b_na = 1e9 * ib_sb
 print peak_ma settle_ua gate_max_v sb_a_na sb_b_na sb_drift_na
+* waveforms for the datasheet's plot (doc/plot_datasheet.py), in this run's own folder
+wrdata ramp_wave.txt ia ib
 .endc
 .end

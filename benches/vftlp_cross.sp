@@ -42,5 +42,7 @@ if t_g2 > t_g1
   let t_gate_ps = t_g2 * 1e12
 end
 print vpeak_v t_gate_ps vor_drop_v idut_a
+* waveforms for the datasheet's plot (doc/plot_datasheet.py), in this run's own folder
+wrdata vftlp_wave.txt vcl idut vg2
 .endc
 .end

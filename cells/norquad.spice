@@ -13,10 +13,11 @@
 *
 * Substrate (design review DR-8): VSS1 taps the common p-substrate. M12, M22, drv2's NMOS and
 * the ground diode with its body on VSS2 sit in one isolated p-well on VSS2 over nBuLay, ringed
-* by an n-well: the kit's isolbox (iso p-well, n-well, substrate), sized 160 x 150 um. The ring
-* and nBuLay are on VDD2, the isolated domain's own supply, not on VOR: the p-well to nBuLay
-* junction is about 1 fF/um2 (22 pF here), and on VOR it held VOR 2.8 V below a 200 ps edge
-* (design notes). VDD2 >= VSS2 in every stress and when powered, so the junction stays off.
+* by an n-well: the kit's isolbox (iso p-well, n-well, substrate), sized 226 x 162 um as the
+* datasheet's floorplan places those cells (doc/plot_datasheet.py). The ring and nBuLay are
+* on VDD2, the isolated domain's own supply, not on VOR: the p-well to nBuLay junction is
+* about 1 fF/um2, and on VOR it held VOR 2.8 V below a 200 ps edge (design notes). VDD2 >=
+* VSS2 in every stress and when powered, so the junction stays off.
 
 .subckt norquad VDD1 VSS1 VDD2 VSS2
 * pad stems, TopMetal2 60 x 20 um = 3 sq: 33 mohm each
@@ -56,5 +57,5 @@ XRGB gd2 vss2b Rparasitic R=0.018
 xgd gd1 gd2 norquad_gnddiode
 
 * VSS2 isolated p-well: iso p-well, n-well ring and nBuLay on VDD2, substrate
-xiso vss2b vdd2b vss1b isolbox w=160u l=150u
+xiso vss2b vdd2b vss1b isolbox w=226u l=162u
 .ends norquad

@@ -1,0 +1,191 @@
+#!/usr/bin/env python3
+"""The datasheet's plots: TLP I-V, vf-TLP waveform, ramp current and the floorplan.
+
+Run from the project's root by `make plots` after `make` and `make sweep`; it reruns the
+vf-TLP and ramp benches through signoff into build/plots and reads runs/sweep.txt.
+"""
+
+import pathlib
+import re
+import subprocess
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib.patches import Rectangle  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+DOC = ROOT / "doc"
+BUILD = ROOT / "build" / "plots"
+SIZE = (6.4, 3.6)
+DPI = 100
+
+
+def sim(bench, corner):
+    """Run one bench at one corner through signoff; return its run folder."""
+    out = BUILD / bench
+    done = subprocess.run(["signoff", "sim", "signoff/norquad.toml", bench, "--corner", corner, "--out", str(out)],
+                          cwd=ROOT, capture_output=True, text=True)
+    print(done.stdout.strip().splitlines()[0] if done.stdout.strip() else done.stderr.strip())
+    folders = sorted((out / "spec" / bench).glob(f"{corner}*"))
+    if done.returncode or not folders:
+        sys.exit(f"{bench} at {corner} did not run:\n{done.stdout}{done.stderr}")
+    return folders[0]
+
+
+def columns(path, count):
+    """wrdata's file: each vector as a (time, value) pair of columns."""
+    if not path.is_file():
+        sys.exit(f"no waveform file {path}")
+    rows = [[float(word) for word in line.split()] for line in path.read_text().splitlines() if line.strip()]
+    if not rows or any(len(row) != 2 * count for row in rows):
+        sys.exit(f"{path}: expected {count} vectors in every line")
+    time = [row[0] for row in rows]
+    return time, [[row[2 * k + 1] for row in rows] for k in range(count)]
+
+
+def save(figure, name):
+    figure.tight_layout()
+    figure.savefig(DOC / name, dpi=DPI)
+    plt.close(figure)
+    print(f"wrote doc/{name}")
+
+
+# ---- TLP I-V: model lines and transistor points from runs/sweep.txt
+
+def sweep_points(text):
+    """Points of the stress sweep at tt: {(path, view): [(current, voltage)]}."""
+    points = {}
+    for line in text.splitlines():
+        match = re.match(r"\s*stress\s+tt\s+(p\w+)\s+(model|xtor)\s+(\S+)\s+A\s+(\S+)\s+V", line)
+        if match:
+            path, view, current, volts = match.groups()
+            points.setdefault((path, view), []).append((float(current), float(volts)))
+    return points
+
+
+def tlp_iv():
+    record = ROOT / "runs" / "sweep.txt"
+    if not record.is_file():
+        sys.exit("no runs/sweep.txt: run make sweep first")
+    points = sweep_points(record.read_text())
+    if not points:
+        sys.exit("runs/sweep.txt holds no stress points at tt")
+    figure, axes = plt.subplots(figsize=SIZE)
+    names = {"p12": "VDD1-VSS2", "p11": "VDD1-VSS1", "pgg": "VSS1-VSS2"}
+    for path, colour in (("p12", "C0"), ("p11", "C1"), ("pgg", "C2")):
+        model = sorted(points.get((path, "model"), []))
+        xtor = sorted(points.get((path, "xtor"), []))
+        if not model or not xtor:
+            sys.exit(f"runs/sweep.txt: no model or transistor points for {path} at tt")
+        axes.plot([v for _, v in model], [i for i, _ in model], "-", color=colour, label=f"{names[path]}, model")
+        axes.plot([v for _, v in xtor], [i for i, _ in xtor], "o", color=colour, label=f"{names[path]}, transistors")
+    axes.set_xlabel("clamp voltage, 20-100 ns (V)")
+    axes.set_ylabel("TLP current (A)")
+    axes.set_title("100 ns TLP at tt (model; transistors with extracted core)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    save(figure, "tlp_iv.png")
+
+
+# ---- vf-TLP waveform, tt and the worst corner
+
+def vftlp():
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
+    for corner, colour in (("tt", "C0"), ("ss_hot", "C3")):
+        folder = sim("vftlp_cross", corner)
+        time, (volts, amps, gate) = columns(folder / "vftlp_wave.txt", 3)
+        ns = [t * 1e9 for t in time]
+        top.plot(ns, volts, color=colour, label=f"VDD1-VSS2, {corner}")
+        top.plot(ns, gate, "--", color=colour, label=f"G2-S12, {corner}")
+        bottom.plot(ns, amps, color=colour, label=corner)
+    top.axhline(6.0, color="k", lw=0.8, ls=":")
+    top.set_ylabel("V")
+    top.set_title("1 A vf-TLP, 200 ps rise (transistors, extracted core)")
+    top.legend(fontsize=7)
+    bottom.set_ylabel("current (A)")
+    bottom.set_xlabel("time (ns)")
+    for axes in (top, bottom):
+        axes.grid(True, alpha=0.3)
+    save(figure, "vftlp.png")
+
+
+# ---- Ramp current, one sample at tt
+
+def ramp():
+    folder = sim("ramp", "tt")
+    time, (first, second) = columns(folder / "ramp_wave.txt", 2)
+    us = [t * 1e6 for t in time]
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.plot(us, [1e3 * i for i in first], label="VDD1 ramped")
+    axes.plot(us, [1e3 * i for i in second], "--", label="VDD2 ramped")
+    axes.set_xlim(0, 30)
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("supply current (mA)")
+    axes.set_title("10 us ramp to 3.6 V, other domain at 0 V (tt, extracted core)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    save(figure, "ramp.png")
+
+
+# ---- Floorplan: drawn cells at their drawn size, the rest estimated
+
+# name, x, y, width, height (um), drawn
+BLOCKS = [
+    ("M11", 0, 0, 102, 94, True),
+    ("M21", 108, 0, 102, 94, True),
+    ("gnddiode A", 0, 100, 102, 50, False),
+    ("drv1", 108, 100, 117, 36, True),
+    ("detector", 108, 142, 107, 72, True),
+    ("M12", 246, 6, 102, 94, True),
+    ("M22", 354, 6, 102, 94, True),
+    ("gnddiode B", 246, 106, 102, 50, False),
+    ("drv2", 354, 106, 117, 36, True),
+    ("steering pair", 246, 176, 200, 140, False),
+]
+# VSS2 isolated p-well over nBuLay, its n-well ring on VDD2; drv2's PMOS half stays outside
+ISOLATED = (240, 0, 226, 162)
+
+
+def overlaps(first, second):
+    _, x1, y1, w1, h1, _ = first
+    _, x2, y2, w2, h2, _ = second
+    return x1 < x2 + w2 and x2 < x1 + w1 and y1 < y2 + h2 and y2 < y1 + h1
+
+
+def floorplan():
+    for k, block in enumerate(BLOCKS):
+        for other in BLOCKS[k + 1:]:
+            if overlaps(block, other):
+                sys.exit(f"floorplan: {block[0]} overlaps {other[0]}")
+    width = max(x + w for _, x, _, w, _, _ in BLOCKS)
+    height = max(y + h for _, _, y, _, h, _ in BLOCKS)
+    cells = sum(w * h for _, _, _, w, h, _ in BLOCKS)
+    figure, axes = plt.subplots(figsize=(6.4, 4.6))
+    x, y, w, h = ISOLATED
+    axes.add_patch(Rectangle((x, y), w, h, fill=True, color="#dde8f7", ec="#3060a0", lw=2))
+    axes.text(x + w - 4, y + h + 3, "VSS2 iso p-well, ring on VDD2", ha="right", fontsize=7, color="#3060a0")
+    for name, x, y, w, h, drawn in BLOCKS:
+        axes.add_patch(Rectangle((x, y), w, h, fill=True, color="#f0f0f0" if drawn else "#fff4d8",
+                                 ec="k", lw=1, ls="-" if drawn else "--"))
+        axes.text(x + w / 2, y + h / 2, f"{name}\n{w} x {h}", ha="center", va="center", fontsize=7)
+    _, x, y, w, h, _ = BLOCKS[-1]
+    axes.add_patch(Rectangle((x + 12, y + 12), w - 24, h - 24, fill=False, ec="#a05000", lw=1))
+    axes.text(x + w / 2, y + 4, "p+ ring on VSS1, outer n-well ring", ha="center", fontsize=6, color="#a05000")
+    axes.set_xlim(-10, width + 10)
+    axes.set_ylim(-10, height + 20)
+    axes.set_aspect("equal")
+    axes.set_xlabel("um")
+    axes.set_title(f"floorplan estimate: {width} x {height} um = {width * height / 1e6:.3f} mm2 "
+                   f"(cells {cells / 1e6:.3f} mm2); dashed = not drawn", fontsize=8)
+    save(figure, "floorplan.png")
+    print(f"floorplan {width} x {height} um, cells {cells} um2")
+
+
+if __name__ == "__main__":
+    BUILD.mkdir(parents=True, exist_ok=True)
+    wanted = sys.argv[1:] or ["floorplan", "vftlp", "ramp", "tlp_iv"]
+    for name in wanted:
+        {"floorplan": floorplan, "vftlp": vftlp, "ramp": ramp, "tlp_iv": tlp_iv}[name]()

@@ -109,6 +109,28 @@ proc detector_fit {c r1 r2 step vor since tau} {
     return [list $ctrig [expr {$r1 * $scale}] [expr {$r2 * $scale}]]
 }
 
+# floor of a trip SMAX(k vsupply, vtn): vtn from the trip at a low supply, where
+# SMAX(a, b) = b + w ln(1 + exp((a - b) / w))
+proc trip_floor {k vsupply trip w} {
+    set ratio [expr {$k * $vsupply}]
+    if {$trip <= $ratio + $w} {
+        error "trip floor: the trip at $vsupply V ($trip V) is no floor above k x VOR ($ratio V)"
+    }
+    # solve trip = vtn + w ln(1 + exp((ratio - vtn) / w)) by bisection between ratio and trip
+    set low $ratio
+    set high $trip
+    for {set n 0} {$n < 60} {incr n} {
+        set vtn [expr {($low + $high) / 2.0}]
+        set value [expr {$vtn + $w * log(1.0 + exp(($ratio - $vtn) / $w))}]
+        if {$value > $trip} {
+            set high $vtn
+        } else {
+            set low $vtn
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
 # rail resistors of the top netlist, by instance: "XRD11 a b Rparasitic R=0.025"
 proc rails {text} {
     set result {}

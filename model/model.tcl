@@ -121,10 +121,15 @@ dict set params r1 [expr {1e3 * [dict get $run r1_kohm]}]
 dict set params r2 [expr {1e3 * [dict get $run r2_kohm]}]
 
 # ---- Driver trip at the 1 A gate level
-set run [figures [run_deck trip [dict create {{vgate}} $vgate]] {in25_v in50_v in75_v vor_v}]
+set run [figures [run_deck trip [dict create {{vgate}} $vgate]] {in25_v in50_v in75_v vor_v low50_v vorl_v}]
 lassign [trip_fit [dict get $run vor_v] [dict get $run in25_v] [dict get $run in50_v] [dict get $run in75_v]] k vs
 dict set params k $k
 dict set params vs $vs
+# the model's smoothing width, which the floor's fit must share
+set width 0.025
+dict set params vw $width
+set vtn [trip_floor $k [dict get $run vorl_v] [dict get $run low50_v] $width]
+dict set params vtn $vtn
 
 # ---- Capacitances at 1 MHz
 set caps [figures [run_deck ac [dict create @ISOLBOX@ $isolbox]] {c_pf cdet_pf cload_pf cd_pf cw_all_pf cw_vss1_pf}]
@@ -178,6 +183,7 @@ puts "gsteer = $gsteer"
 puts "vtp_v = $vtp"
 puts "trip_k = $k"
 puts "trip_vs_mv = [expr {1e3 * $vs}]"
+puts "trip_vtn_v = $vtn"
 puts "r1_kohm = [expr {1e-3 * $r1}]"
 puts "r2_kohm = [expr {1e-3 * $r2}]"
 puts "r1_dc_kohm = [expr {1e-3 * $r1_dc}]"

@@ -26,9 +26,10 @@ module norquad(vdd1, vss1, vdd2, vss2);
     parameter real r1 = 160e3 from (0:inf);
     parameter real r2 = 160e3 from (0:inf);
 
-    // drivers: trip at k x VOR, sharpness vs
+    // drivers: trip at k x VOR, sharpness vs, never below inverter 1's NMOS threshold vtn
     parameter real k = 0.5 from (0:1);
     parameter real vs = 0.02 from (0:inf);
+    parameter real vtn = 0.6 from [0:inf);
 
     // paths on the self-biased gate: I = (Vgs - V0) / Ron, saturated above vdsat
     parameter real v0_11 = 1.1;
@@ -81,9 +82,9 @@ module norquad(vdd1, vss1, vdd2, vss2);
         I(trig, vss1) <+ V(trig, vss1) / r1 + 0.5 * ctrig * ddt(V(trig, vss1));
         I(trig, vss2) <+ V(trig, vss2) / r2 + 0.5 * ctrig * ddt(V(trig, vss2));
 
-        // drivers: each gate follows VOR once TRIG passes k x VOR above its own ground
-        vg1 = V(vss1) + `SOFTPLUS(V(vor, vss1), vw) * `STEP((V(trig, vss1) - k * V(vor, vss1)) / vs);
-        vg2 = V(vss2) + `SOFTPLUS(V(vor, vss2), vw) * `STEP((V(trig, vss2) - k * V(vor, vss2)) / vs);
+        // drivers: each gate follows VOR once TRIG passes the trip above its own ground
+        vg1 = V(vss1) + `SOFTPLUS(V(vor, vss1), vw) * `STEP((V(trig, vss1) - `SMAX(k * V(vor, vss1), vtn, vw)) / vs);
+        vg2 = V(vss2) + `SOFTPLUS(V(vor, vss2), vw) * `STEP((V(trig, vss2) - `SMAX(k * V(vor, vss2), vtn, vw)) / vs);
 
         // four paths
         I(vdd1, vss1) <+ bigfet(V(vdd1), V(vss1), vg1, v0_11, ron_11, vdsat, vw) + cd * ddt(V(vdd1, vss1));

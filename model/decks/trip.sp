@@ -1,4 +1,5 @@
-* model fit: the driver's trip, with VOR where a 1 A zap puts it
+* model fit: the driver's trip, with VOR where a 1 A zap puts it and at 1 V, where inverter
+* 1's NMOS threshold sets it
 .include @HEADER@
 .include @NETLIST@
 .option method=gear reltol=1e-4
@@ -6,6 +7,8 @@
 
 xdrv vor in out 0 norquad_driver
 vvor vor 0 {vgate}
+xlow vorl in outl 0 norquad_driver
+vvorl vorl 0 1
 vin in 0 0
 
 .control
@@ -16,6 +19,9 @@ meas dc in25_v when vout=0.25 rise=1
 meas dc in50_v when vout=0.5 rise=1
 meas dc in75_v when vout=0.75 rise=1
 meas dc vor_v find v(vor) at=0
-print in25_v in50_v in75_v vor_v
+let voutl = v(outl) / v(vorl)
+meas dc low50_v when voutl=0.5 rise=1
+meas dc vorl_v find v(vorl) at=0
+print in25_v in50_v in75_v vor_v low50_v vorl_v
 .endc
 .end

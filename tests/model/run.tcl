@@ -68,6 +68,13 @@ close_to "trip k" $k 0.49
 close_to "trip vs" $vs 0.002
 refuses "trip, falling output" {trip_fit 2.5 [expr {1.225 + $x}] 1.225 [expr {1.225 - $x}]} "*out of order*"
 
+# trip floor: SMAX(0.49 x 1 V, 0.57 V) over a 25 mV width
+set trip [expr {0.57 + 0.025 * log(1.0 + exp((0.49 - 0.57) / 0.025))}]
+close_to "trip floor" [trip_floor 0.49 1.0 $trip 0.025] 0.57 1e-6
+set trip [expr {0.80 + 0.025 * log(1.0 + exp((0.49 * 1.2 - 0.80) / 0.025))}]
+close_to "trip floor, higher" [trip_floor 0.49 1.2 $trip 0.025] 0.80 1e-6
+refuses "trip floor, none" {trip_floor 0.49 1.0 0.5 0.025} "*no floor*"
+
 # detector: C 5 pF, TRIG's own 1 pF, R1 = R2 = 160 kohm, tau 480 ns; read 2.5 ns late
 set tau 480e-9
 set step [expr {3.3 * 5.0 / 6.0 * exp(-2.5e-9 / $tau)}]

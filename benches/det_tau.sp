@@ -13,6 +13,34 @@ xn1 out1 trig 0 0 sg13_hv_nmos w=200u l=0.45u ng=10
 xp2 out2 trig vor vor sg13_hv_pmos w=600u l=0.4u ng=30
 xn2 out2 trig 0 0 sg13_hv_nmos w=200u l=0.45u ng=10
 
+* the holds of drv1 and drv2 with OUT low (drivers idle), each 12 rppd segments of
+* 1 x 128.6 um as the driver's RFB. Once the clamp fires, OUT is at VOR and the holds pull
+* TRIG up, which makes the decay in the clamp longer by design.
+xh1_0 trig h1_1 0 rppd w=1e-6 l=128.6e-6 b=0
+xh1_1 h1_1 h1_2 0 rppd w=1e-6 l=128.6e-6 b=0
+xh1_2 h1_2 h1_3 0 rppd w=1e-6 l=128.6e-6 b=0
+xh1_3 h1_3 h1_4 0 rppd w=1e-6 l=128.6e-6 b=0
+xh1_4 h1_4 h1_5 0 rppd w=1e-6 l=128.6e-6 b=0
+xh1_5 h1_5 h1_6 0 rppd w=1e-6 l=128.6e-6 b=0
+xh1_6 h1_6 h1_7 0 rppd w=1e-6 l=128.6e-6 b=0
+xh1_7 h1_7 h1_8 0 rppd w=1e-6 l=128.6e-6 b=0
+xh1_8 h1_8 h1_9 0 rppd w=1e-6 l=128.6e-6 b=0
+xh1_9 h1_9 h1_10 0 rppd w=1e-6 l=128.6e-6 b=0
+xh1_10 h1_10 h1_11 0 rppd w=1e-6 l=128.6e-6 b=0
+xh1_11 h1_11 0 0 rppd w=1e-6 l=128.6e-6 b=0
+xh2_0 trig h2_1 0 rppd w=1e-6 l=128.6e-6 b=0
+xh2_1 h2_1 h2_2 0 rppd w=1e-6 l=128.6e-6 b=0
+xh2_2 h2_2 h2_3 0 rppd w=1e-6 l=128.6e-6 b=0
+xh2_3 h2_3 h2_4 0 rppd w=1e-6 l=128.6e-6 b=0
+xh2_4 h2_4 h2_5 0 rppd w=1e-6 l=128.6e-6 b=0
+xh2_5 h2_5 h2_6 0 rppd w=1e-6 l=128.6e-6 b=0
+xh2_6 h2_6 h2_7 0 rppd w=1e-6 l=128.6e-6 b=0
+xh2_7 h2_7 h2_8 0 rppd w=1e-6 l=128.6e-6 b=0
+xh2_8 h2_8 h2_9 0 rppd w=1e-6 l=128.6e-6 b=0
+xh2_9 h2_9 h2_10 0 rppd w=1e-6 l=128.6e-6 b=0
+xh2_10 h2_10 h2_11 0 rppd w=1e-6 l=128.6e-6 b=0
+xh2_11 h2_11 0 0 rppd w=1e-6 l=128.6e-6 b=0
+
 .control
 set num_threads=1
 save v(vor) v(trig)

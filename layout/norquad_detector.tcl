@@ -31,9 +31,9 @@ proc report {what layer w l} {
 }
 
 # ---- Resistor row
-# 26 segments of 1 x 51.5 um: D A B B A A B B A ... A B B A D, A = R1, B = R2.
-# Each resistor is 12 segments in series, 618 um of rppd, about 160 kohm.
-set lseg 51.5
+# 26 segments of 1 x 85.8 um: D A B B A A B B A ... A B B A D, A = R1, B = R2.
+# Each resistor is 12 segments in series, 1,030 um of rppd, about 266 kohm.
+set lseg 85.8
 set pitch 1.48
 set rp [dict merge [sg13g2::rppd_defaults] \
     [list w 1 l $lseg nx 26 guard 0 bar 0 vias 0]]
@@ -84,7 +84,7 @@ foreach k {2 6 10 14 18 22} {
 
 # ---- Substrate ring, VSS1
 set rx 21.5
-set ry 29.0
+set ry [expr {$lseg / 2.0 + 3.25}]
 foreach {x1 y1 x2 y2} [list \
         -$rx [expr {$ry - 0.5}] $rx $ry \
         -$rx -$ry $rx [expr {0.5 - $ry}] \
@@ -113,9 +113,12 @@ set xc0 [expr {$xm - $cpitch / 2.0}]
 set xc1 [expr {$xm + $cpitch / 2.0}]
 set yedge [expr {$cpitch - 0.3}]
 
+# TRIG and VOR straps clear both the ring and the plates
+set yclear [expr {max($ry + 3.5, $yedge + 2.0)}]
+
 # ---- TRIG: R1 and R2 heads, Metal2 over the ring, stack to the top plates
-set ytrig0 32.5
-set ytrig1 35.0
+set ytrig0 $yclear
+set ytrig1 [expr {$yclear + 2.5}]
 head_bar 1 2 1
 head_via 1 1
 head_via 2 1
@@ -133,6 +136,7 @@ foreach xc [list $xc0 $xc1] {
     rect metal6 [expr {$xc - 0.82}] $yedge [expr {$xc + 0.82}] $ytrig0
 }
 report "TRIG top plates" TopMetal1 [expr {$ytrig1 - $ytrig0}] [expr {$xc1 + 0.82 - $xt0}]
+report "TRIG plate risers" TopMetal1 1.64 [expr {$ytrig0 - $yedge}]
 report "TRIG riser" Metal2 [expr {$xt1 - $xt0}] [expr {$ytrig1 - $yhead}]
 
 # ---- VSS2: R2's foot to the top edge
@@ -141,14 +145,15 @@ head_via 23 1
 rect metal2 [expr {[xseg 23] - 0.48}] [expr {$yhead + 0.12}] [expr {[xseg 23] + 0.48}] $ytop
 report "VSS2 riser" Metal2 0.96 [expr {$ytop - $yhead}]
 
-# ---- VOR: bottom plates on Metal5, 2 um clear of the plates
-set yvor0 -35.0
-set yvor1 -32.5
+# ---- VOR: bottom plates on Metal5
+set yvor0 [expr {-$yclear - 2.5}]
+set yvor1 [expr {-$yclear}]
 foreach xc [list $xc0 $xc1] {
     rect metal5 [expr {$xc - 0.5}] $yvor1 [expr {$xc + 0.5}] -$yedge
 }
 rect metal5 [expr {$xc0 - 0.5}] $yvor0 [expr {$xc1 + 0.5}] $yvor1
 report "VOR bottom plates" Metal5 [expr {$yvor1 - $yvor0}] [expr {$xc1 - $xc0 + 1.0}]
+report "VOR plate risers" Metal5 1.00 [expr {-$yedge - $yvor1}]
 
 # ---- Ports
 pin VOR metal5 $xm [expr {($yvor0 + $yvor1) / 2.0}]

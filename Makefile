@@ -10,6 +10,10 @@
 #                 the pad stems' inductance, at tt and ff_hot, into runs/recorded.txt
 #   make crossings the stress and ramp benches at the crossings of the specification's ranges,
 #                 outside CI, into runs/crossings.txt (failures recorded too)
+#   make sweep    the model's stress and ramp sweeps at every corner, each beside three
+#                 transistor points, outside CI, into runs/sweep.txt (failures recorded too)
+#   make dr6      the model beside the transistors at ff_hot on a 10 us ramp and a preset-VOR
+#                 zap (design review DR-6), outside CI, into runs/dr6.txt (failures recorded too)
 #   make plots    the layout pictures under doc/
 
 PDK_ROOT ?= /opt/pdk
@@ -64,7 +68,8 @@ build/model/norquad.osdi: model/norquad.va
 	openvaf $< -o $@
 
 # The model card that the model bench fitted at one corner, for the sweeps and records.
-build/fit/%/norquad_fit.spice: model/norquad.va model/model.tcl model/fit.tcl $(wildcard model/decks/*.sp) $(NETLISTS) $(PEX) build/model/norquad.osdi
+FIT_DECKS := $(patsubst %,model/decks/%.sp,paths dc trip ac det compare)
+build/fit/%/norquad_fit.spice: model/norquad.va model/model.tcl model/fit.tcl $(FIT_DECKS) cells/norquad.spice benches/stress.spice $(NETLISTS) $(PEX) build/model/norquad.osdi
 	@mkdir -p build/fit/$*
 	signoff sim signoff/norquad.toml model --corner $* --out build/fit/$*/sim > build/fit/$*/sim.txt 2>&1 \
 	  || { cat build/fit/$*/sim.txt; exit 1; }
@@ -75,6 +80,7 @@ measures:
 	python3 tests/measures/run.py
 	tclsh tests/extract/run.tcl
 	tclsh tests/model/run.tcl
+	tclsh tests/model/dr6.tcl
 
 tlp: netlists layout
 	signoff sim signoff/norquad.toml tlp_cross --corner tt
@@ -109,6 +115,23 @@ crossings: netlists layout
 	    signoff sim crossings/norquad_crossings.toml $$b --corner $$c --out build/crossings 2>&1 | grep -v '^Not a sign-off'; \
 	  done; done; } > runs/crossings.txt
 	@cat runs/crossings.txt
+
+# The driver fits each corner's card (build/fit) and runs the model decks and the transistor
+# benches; a point that failed stays in the record with its reason and fails the target.
+# SWEEP_CONFIG is the configuration that the transistor points run on.
+SWEEP_CONFIG ?= signoff/norquad.toml
+.PHONY: sweep
+sweep: netlists layout model
+	tclsh tests/model/sweep.tcl
+	tclsh model/sweep.tcl $(SWEEP_CONFIG)
+
+# The known-answer test first, then the record; a run that failed is written into the
+# record with its reason, and the target fails after writing it.
+.PHONY: dr6
+dr6: netlists layout build/model/norquad.osdi build/fit/ff_hot/norquad_fit.spice
+	tclsh tests/model/dr6.tcl
+	@mkdir -p runs
+	tclsh model/dr6.tcl runs/dr6.txt
 
 plots: layout
 	$${PYTHON_EXE:?set PYTHON_EXE to a Python with the klayout module} doc/plot_layout.py

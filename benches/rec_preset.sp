@@ -1,5 +1,5 @@
-* rec_preset: 1 A from VDD1 to VSS2 with every rail at 0 V but VOR preset to 3.6 V
-* (as after a power-down that left VOR charged), recorded outside the specification
+* rec_preset: 1 A from VDD1 to VSS2 with VOR preset to 3.6 V (as after a power-down that
+* left VOR charged), recorded outside the specification
 .include ../cells/norquad.spice
 .include stress.spice
 .option method=gear reltol=1e-4
@@ -18,12 +18,15 @@ rf2 vdd2 vss2 1meg
 * outputs (at VOR) and the gates (off) all start in the state a charged VOR leaves behind.
 * Set with uic instead, the wells' inner nodes start at 0 V and share VOR's charge down to
 * 3.2 V at once. The hold is released at 0 s, when the zap starts: the cross pair, its gates
-* on the 0 V rails, starts bleeding VOR into VDD1 and VDD2 at the same instant.
+* on the 0 V rails, starts bleeding VOR into VDD1 and VDD2 at the same instant. Note that the
+* rails are not at 0 V at 0 s: in the operating point the held VOR drives VDD1 to about 3.5 V
+* through the cross pair into the 50 ohm source, and VDD2 a few mV (tt) to 0.8 V (ff_hot)
+* above its ground (both printed below).
 .ic v(xdut.vor)=3.6
 
 .control
 set num_threads=1
-save v(xz.src) v(vdd1) v(vss2) v(xdut.vor) v(xdut.trig) v(xdut.g1) v(xdut.g2)
+save v(xz.src) v(vdd1) v(vdd2) v(vss2) v(xdut.vor) v(xdut.trig) v(xdut.g1) v(xdut.g2)
 + v(xdut.s11) v(xdut.s21) v(xdut.s12) v(xdut.s22)
 * the kit's isolbox carries three capacitance-only junction diodes (is = 1e-25) that stall the
 * solver where the substrate or the p-well passes above the n-well (by a quarter volt at
@@ -38,6 +41,8 @@ altermod xdut.xiso.xdpwdnw:dincaparea_mod fc=0.1
 stop when v(vdd1) > 6
 tran 10p 120n
 let vor0_v = v(xdut.vor)[0]
+let vdd1_0_v = v(vdd1)[0]
+let vdd2_0_v = v(vdd2)[0]
 let tend = time[length(time) - 1]
 let vcl = v(vdd1) - v(vss2)
 * gate-source voltage of each BigFET at its own terminals
@@ -53,7 +58,7 @@ if tend < 119n
   meas tran trig_bv_v find v(xdut.trig) at=$&t_bv
   meas tran vgs12_bv_v find vgs12 at=$&t_bv
   echo "Error: VDD1 passed 6 V before the clamp fired; figures at BVDSS (5.3 V) follow"
-  print tbv_ns vor_bv_v trig_bv_v vgs12_bv_v vor0_v
+  print tbv_ns vor_bv_v trig_bv_v vgs12_bv_v vor0_v vdd1_0_v vdd2_0_v
 else
   meas tran vclamp_v max vcl from=20n to=100n
   meas tran vpeak_v max vcl from=0 to=112.5n
@@ -75,7 +80,7 @@ else
   end
   * the preset must have taken, else no figure is printed and the run fails
   if vor0_v > 3.5
-    print vclamp_v vgs_min_v vpeak_v idut_a vor0_v
+    print vclamp_v vgs_min_v vpeak_v idut_a vor0_v vdd1_0_v vdd2_0_v
   else
     echo "Error: VOR did not start at its 3.6 V preset"
   end

@@ -1,4 +1,4 @@
-# norquad_driver layout: inverter 1, inverter 2, the N1 pull-up and the OUT pull-down
+# norquad_driver layout: inverter 1, inverter 2, the N1 pull-up, the OUT pull-down and the hold
 
 drc off
 units microns
@@ -28,6 +28,12 @@ proc device_move {name x y} {
     move to [snap $x]um [snap $y]um
     select cell $name
     return [box values]
+}
+
+proc mos_move {dev name x y} {
+    lassign [device_move $name $x $y] x1 y1 x2 y2
+    return [dict merge $dev [dict create x1 $x1 y1 $y1 x2 $x2 y2 $y2 \
+        cx [expr {($x1 + $x2) / 2.0}] cy [expr {($y1 + $y2) / 2.0}]]]
 }
 
 # A MOS device with its guard ring. The fingers run up, and the drain or source strip k
@@ -117,21 +123,31 @@ proc report {name layers run x1 y1 x2 y2} {
     puts [format "strap %-4s %-22s width %6.2f um  length %6.2f um" $name $layers $across $along]
 }
 
-# rows, bottom up: RPU, RPD, the NMOS pair, the PMOS pair in one n-well
+# rows, bottom up: RFB, RPU, RPD, the NMOS pair, the PMOS pair in one n-well
 set rpu_length 100
 set rpd_length 115
+set rfb_length 128.6
 set rpd [device rppd rpd 0.5 2.0 1 w 1 l $rpd_length guard 0 bar 0 doports 0]
 set width [lindex $rpd 2]
 set rpu [device rppd rpu 0 0 1 w 1 l $rpu_length guard 0 bar 0 doports 0]
 set rpu [device_move rpu [expr {$width - ([lindex $rpu 2] - [lindex $rpu 0])}] 0]
 
-# NMOS in 5 um fingers. Their drain and source Metal2 covers 90 % of the finger only:
-# at full length it ends 0.1 um from the gate bus, below the Metal2 spacing.
+# RFB: 12 segments at the generator's 1.48 um pitch, 1 um below RPU
+set rfb_pitch 1.48
+set rfb [device rppd rfb 0 0 1 w 1 l $rfb_length nx 12 guard 0 bar 0 doports 0]
+set rfb [device_move rfb 0 [expr {-1.0 - ([lindex $rfb 3] - [lindex $rfb 1])}]]
+
+# MN1 in 5 um fingers, MN2 one 2 um finger. Their drain and source Metal2 covers 90 %
+# (MN2 80 %) of the finger only: at full length it ends too close to the gate bus for
+# the Metal2 spacing.
 # The ring sides lie 0.46 um inside an NMOS box and 0.77 um inside a PMOS box (n-well).
 set nmos_y [expr {[lindex $rpd 3] + 1.0}]
 set mn1 [mos sg13_hv_nmos mn1 0 $nmos_y 5 0.45 40 0.46 90]
-# boxes overlap a little to join the thick-oxide areas
-set mn2 [mos sg13_hv_nmos mn2 [expr {[dict get $mn1 x2] - 0.2}] $nmos_y 5 0.45 60 0.46 90]
+# Boxes overlap a little to join the thick-oxide areas. MN2 is aligned to MN1's top,
+# so that both gate buses sit under the same Metal2 bar.
+set mn2_x [expr {[dict get $mn1 x2] - 0.2}]
+set mn2 [mos sg13_hv_nmos mn2 $mn2_x $nmos_y 2 10 1 0.46 80]
+set mn2 [mos_move $mn2 mn2 $mn2_x [expr {[dict get $mn1 y2] - ([dict get $mn2 y2] - [dict get $mn2 y1])}]]
 
 set pmos_y [expr {[dict get $mn1 y2] + 2.0}]
 set mp1 [mos sg13_hv_pmos mp1 0 $pmos_y 20 0.4 30 0.77]
@@ -149,17 +165,17 @@ rect metal5 $vor_x1 $vor_y1 $width $vor_y2
 rect via3 [first_strip $mp1] [expr {$vor_y1 + 0.1}] [last_strip $mp2] [expr {$vor_y2 - 0.1}]
 rect via4 [first_strip $mp1] [expr {$vor_y1 + 0.1}] [expr {$width - 0.2}] [expr {$vor_y2 - 0.1}]
 
-# OUT: inverter 2's drains, Metal3 and Metal4 under the VOR strap, joined to MN2's drains
+# OUT: inverter 2's drains, Metal3 and Metal4 under the VOR strap. MN2's drain joins
+# them on Metal3 at its right end, clear of the N1 arm.
 strap $mp2 bottom 0
 strap $mn2 top 0
 lassign [band $mp2 bottom] out_y1 out_y2
 rect metal4 [expr {[first_strip $mp2] - 0.3}] $out_y1 $width $out_y2
 rect via3 [first_strip $mp2] [expr {$out_y1 + 0.1}] [last_strip $mp2] [expr {$out_y2 - 0.1}]
-lassign [band $mn2 top] link_y1 link_y2
-set link_x1 [expr {[first_strip $mn2] + 12.0}]
+lassign [band $mn2 top] link_y1
 set link_x2 [expr {[last_strip $mn2] + 0.3}]
-rect metal4 $link_x1 $link_y1 $link_x2 $out_y1
-rect via3 [expr {$link_x1 + 0.1}] [expr {$link_y1 + 0.1}] [expr {$link_x2 - 0.2}] [expr {$link_y2 - 0.1}]
+set link_x1 [expr {$link_x2 - 1.0}]
+rect metal3 $link_x1 $link_y1 $link_x2 $out_y2
 
 # N1: inverter 1's drains, Metal4 down from MP1 to MN1 and over to inverter 2's gates
 strap $mp1 bottom 0
@@ -179,6 +195,7 @@ rect metal2 [first_strip $mp1] $gap_y1 [last_strip $mp1] $gap_y2
 rect metal2 [first_strip $mn2] $gap_y1 [last_strip $mn2] $gap_y2
 set arm_y [expr {([dict get $mn1 y2] + [dict get $mp1 y1]) / 2.0}]
 set arm_x [expr {[first_strip $mn2] + 4.0}]
+set in_x [expr {[first_strip $mp1] + 1.0}]
 rect metal4 $n1_x2 [expr {$arm_y - 0.5}] [expr {$arm_x + 0.5}] [expr {$arm_y + 0.5}]
 rect metal3 [expr {$arm_x - 0.5}] [expr {$arm_y - 0.5}] [expr {$arm_x + 0.5}] [expr {$arm_y + 0.5}]
 rect via3 [expr {$arm_x - 0.3}] [expr {$arm_y - 0.3}] [expr {$arm_x + 0.3}] [expr {$arm_y + 0.3}]
@@ -189,6 +206,8 @@ strap $mn1 bottom 1 1
 strap $mn2 bottom 1 1
 lassign [band $mn1 bottom] vss_y1 vss_y2
 rect metal3 [ring_left $mn1] $vss_y1 [ring_right $mn2] $vss_y2
+# MN2 sits higher: its Metal3 reaches down to the common strap
+rect metal3 [expr {[ring_left $mn2] - 0.3}] $vss_y1 [expr {[ring_right $mn2] + 0.3}] [lindex [band $mn2 bottom] 1]
 
 # resistor heads: Metal2, 0.19 um in from each end of the poly
 set rpu_y [expr {([lindex $rpu 1] + [lindex $rpu 3]) / 2.0}]
@@ -209,6 +228,34 @@ rect metal4 [expr {$width - 2.9}] [expr {$rpd_y - 0.35}] $width $out_y2
 rect via2 [expr {$rpd_left - 0.1}] [expr {$rpd_y - 0.1}] [expr {$rpd_left + 0.1}] [expr {$rpd_y + 0.1}]
 rect metal3 [expr {$rpd_left - 0.3}] [expr {$rpd_y - 0.35}] [expr {$rpd_left + 0.3}] $vss_y2
 
+# RFB: series links at alternate ends, both terminals on the left
+set rfb_left [expr {[lindex $rfb 0] + 0.19}]
+set rfb_right [expr {[lindex $rfb 2] - 0.19}]
+proc rfb_y {k} {return [expr {[lindex $::rfb 1] + $k * $::rfb_pitch + 0.5}]}
+for {set k 0} {$k < 11} {incr k} {
+    set x [expr {$k % 2 ? $rfb_left : $rfb_right}]
+    rect metal2 [expr {$x - 0.185}] [expr {[rfb_y $k] - 0.43}] [expr {$x + 0.185}] [expr {[rfb_y [expr {$k + 1}]] + 0.43}]
+}
+
+# RFB to IN: Metal4 up the left edge, Metal3 into the gate bar
+head_stack $rfb_left [rfb_y 11] metal4
+rect metal4 [expr {$rfb_left - 0.35}] [expr {[rfb_y 11] - 0.35}] [expr {$rfb_left + 0.35}] [expr {$arm_y + 0.35}]
+rect via3 [expr {$rfb_left - 0.1}] [expr {$arm_y - 0.1}] [expr {$rfb_left + 0.1}] [expr {$arm_y + 0.1}]
+rect metal3 [expr {$rfb_left - 0.35}] [expr {$arm_y - 0.35}] [expr {$in_x + 0.35}] [expr {$arm_y + 0.35}]
+rect via2 [expr {$in_x - 0.1}] [expr {$arm_y - 0.1}] [expr {$in_x + 0.1}] [expr {$arm_y + 0.1}]
+
+# RFB to OUT: Metal3 under the segments and up the right end, Metal4 over to RPD's head
+set rail_y2 [expr {[lindex $rfb 1] - 0.3}]
+set rail_y1 [expr {$rail_y2 - 0.7}]
+set riser_x1 [expr {$rfb_right - 0.35}]
+set riser_x2 [expr {$rfb_right + 0.35}]
+rect via2 [expr {$rfb_left - 0.1}] [expr {[rfb_y 0] - 0.1}] [expr {$rfb_left + 0.1}] [expr {[rfb_y 0] + 0.1}]
+rect metal3 [expr {$rfb_left - 0.35}] $rail_y1 [expr {$rfb_left + 0.35}] [expr {[rfb_y 0] + 0.35}]
+rect metal3 [expr {$rfb_left - 0.35}] $rail_y1 $riser_x2 $rail_y2
+rect metal3 $riser_x1 $rail_y1 $riser_x2 [expr {$rpd_y + 0.35}]
+rect via3 [expr {$rfb_right - 0.1}] [expr {$rpd_y - 0.1}] [expr {$rfb_right + 0.1}] [expr {$rpd_y + 0.1}]
+rect metal4 [expr {$width - 2.9}] [expr {$rpd_y - 0.35}] $riser_x2 [expr {$rpd_y + 0.35}]
+
 # ports
 port_label VOR 1 metal4 [first_strip $mp2] $vor_y1 [last_strip $mp2] $vor_y2
 port_label IN 2 metal2 [first_strip $mp1] $gap_y1 [last_strip $mp1] $gap_y2
@@ -218,7 +265,7 @@ port_label VSS 4 metal3 [ring_left $mn1] $vss_y1 [ring_right $mn2] $vss_y2
 # strap sizes
 report VOR metal3+metal4+metal5 along $vor_x1 $vor_y1 $width $vor_y2
 report OUT metal3+metal4 along [expr {[first_strip $mp2] - 0.3}] $out_y1 $width $out_y2
-report OUT metal4 up $link_x1 $link_y1 $link_x2 $out_y1
+report OUT metal3 up $link_x1 $link_y1 $link_x2 $out_y2
 report VSS metal3 along [ring_left $mn1] $vss_y1 [ring_right $mn2] $vss_y2
 # Flatten before writing: Magic draws the n-well and thick oxide per cell, and only in
 # one cell do the neighbouring devices' areas merge.

@@ -41,20 +41,6 @@ proc line_fit {p q} {
     return [list $ron $v0]
 }
 
-# time constant of a decay through two samples (t, v), in either order
-proc decay_tau {p q} {
-    lassign [lsort -real -index 0 [list $p $q]] early late
-    lassign $early t1 v1
-    lassign $late t2 v2
-    if {$t2 <= $t1} {
-        error "decay: the two samples are at the same time"
-    }
-    if {$v2 <= 0 || $v1 <= $v2} {
-        error "decay: the samples do not fall towards zero ($early, $late)"
-    }
-    return [expr {($t2 - $t1) / log($v1 / $v2)}]
-}
-
 # knee of I = Isat tanh(V / Vdsat) from one point below saturation
 proc knee {isat i v} {
     if {$isat <= 0 || $v <= 0 || $i <= 0} {
@@ -92,20 +78,41 @@ proc trip_fit {vsupply in25 in50 in75} {
     return [list [expr {$in50 / $vsupply}] $vs]
 }
 
-# detector: TRIG's own capacitance from the coupled step (its height after a decay time
-# `since`), then R1 and R2 scaled together, as in their DC ratio, to give the measured decay:
-# {ctrig r1 r2}
-proc detector_fit {c r1 r2 step vor since tau} {
-    if {$c <= 0 || $r1 <= 0 || $r2 <= 0 || $tau <= 0 || $since < 0} {
-        error "detector: C, R1, R2, tau must be positive ($c $r1 $r2 $tau)"
+# decay towards an unknown floor through three samples (t, v) equally spaced in time, in any
+# order: {floor tau}
+proc decay_floor {p q r} {
+    lassign [lsort -real -index 0 [list $p $q $r]] first second third
+    lassign $first t1 v1
+    lassign $second t2 v2
+    lassign $third t3 v3
+    if {$t2 <= $t1 || abs(($t3 - $t2) - ($t2 - $t1)) > 1e-6 * ($t3 - $t1)} {
+        error "decay: the three samples are not equally spaced in time"
     }
-    set share [expr {$step / $vor * exp($since / $tau)}]
+    set bend [expr {$v1 + $v3 - 2.0 * $v2}]
+    if {!($v1 > $v2 && $v2 > $v3) || $bend <= 0} {
+        error "decay: the samples do not fall towards a floor ($first, $second, $third)"
+    }
+    set floor [expr {($v1 * $v3 - $v2 * $v2) / $bend}]
+    return [list $floor [expr {($t2 - $t1) / log(($v1 - $floor) / ($v2 - $floor))}]]
+}
+
+# detector with both drivers fired and VOR held: TRIG's own capacitance from the coupled step
+# (its height `since` after the edge), then R1 and R2, scaled together as in their DC ratio,
+# from the decay: C_total / tau = 1 / (R1 || R2) + 2 / Rfb. Returns {ctrig r1 r2}.
+proc detector_fit {c r1 r2 rfb step vor since floor tau} {
+    if {$c <= 0 || $r1 <= 0 || $r2 <= 0 || $rfb <= 0 || $tau <= 0 || $since < 0} {
+        error "detector: C, R1, R2, Rfb and tau must be positive ($c $r1 $r2 $rfb $tau)"
+    }
+    set share [expr {($floor + ($step - $floor) * exp($since / $tau)) / $vor}]
     if {$share <= 0 || $share > 1} {
         error "detector: TRIG's step is not a share of VOR's ($step of $vor)"
     }
     set ctrig [expr {$c * (1.0 / $share - 1.0)}]
-    set rpar [expr {$tau / ($c + $ctrig)}]
-    set scale [expr {$rpar * (1.0 / $r1 + 1.0 / $r2)}]
+    set conductance [expr {$c / $share / $tau - 2.0 / $rfb}]
+    if {$conductance <= 0} {
+        error "detector: the holds alone decay TRIG faster than measured"
+    }
+    set scale [expr {(1.0 / $r1 + 1.0 / $r2) / $conductance}]
     return [list $ctrig [expr {$r1 * $scale}] [expr {$r2 * $scale}]]
 }
 

@@ -103,7 +103,7 @@ set vgate [expr {[dict get $params v0_22] + [dict get $params ron_22]}]
 # ---- DC parts: knee, body diode, ground diodes, steering, detector resistors
 set run [figures [run_deck dc [dict create @RDRAIN@ [ohms XRD22] @RSOURCE@ [ohms XRS22] \
     @RGA@ [ohms XRGA] @RGB@ [ohms XRGB] {{vgate}} $vgate]] \
-    {knee_v body_lo_v body_hi_v gnd12_lo_v gnd12_hi_v gnd21_lo_v gnd21_hi_v steer_lo_v steer_hi_v r1_kohm r2_kohm}]
+    {knee_v body_lo_v body_hi_v gnd12_lo_v gnd12_hi_v gnd21_lo_v gnd21_hi_v steer_lo_v steer_hi_v r1_kohm r2_kohm rfb_kohm}]
 dict set params vdsat [knee 1.0 0.3 [dict get $run knee_v]]
 lassign [line_fit [list 0.05 [dict get $run body_lo_v]] [list 0.25 [dict get $run body_hi_v]]] rdb vfb
 lassign [line_fit [list 0.05 [dict get $run gnd12_lo_v]] [list 0.25 [dict get $run gnd12_hi_v]]] rd12 vf12
@@ -119,6 +119,10 @@ dict set params gsteer $gsteer
 dict set params vtp $vtp
 dict set params r1 [expr {1e3 * [dict get $run r1_kohm]}]
 dict set params r2 [expr {1e3 * [dict get $run r2_kohm]}]
+if {[dict get $run rfb_kohm] <= 0} {
+    error "driver: no hold from OUT to IN ([dict get $run rfb_kohm] kohm)"
+}
+dict set params rfb [expr {1e3 * [dict get $run rfb_kohm]}]
 
 # ---- Driver trip at the 1 A gate level
 set run [figures [run_deck trip [dict create {{vgate}} $vgate]] {in25_v in50_v in75_v vor_v low50_v vorl_v}]
@@ -140,12 +144,13 @@ dict set params cd [expr {1e-12 * [dict get $caps cd_pf]}]
 dict set params cw_vss1 [expr {1e-12 * [dict get $caps cw_vss1_pf]}]
 dict set params cw_vss2 [expr {1e-12 * ([dict get $caps cw_all_pf] - [dict get $caps cw_vss1_pf])}]
 
-# ---- Detector: coupled step and decay with VOR held
-set run [figures [run_deck det {}] {step_v vor_v trig30_v trig110_v}]
-set tau [decay_tau [list 30e-9 [dict get $run trig30_v]] [list 110e-9 [dict get $run trig110_v]]]
+# ---- Detector: coupled step and decay with VOR held and both drivers fired
+set run [figures [run_deck det {}] {step_v vor_v trig30_v trig130_v trig230_v}]
+lassign [decay_floor [list 30e-9 [dict get $run trig30_v]] [list 130e-9 [dict get $run trig130_v]] \
+    [list 230e-9 [dict get $run trig230_v]]] floor tau
 # the step is read at 3 ns, about 2.5 ns after the middle of VOR's 1 ns edge
-lassign [detector_fit $c [dict get $params r1] [dict get $params r2] [dict get $run step_v] \
-    [dict get $run vor_v] 2.5e-9 $tau] ctrig r1 r2
+lassign [detector_fit $c [dict get $params r1] [dict get $params r2] [dict get $params rfb] \
+    [dict get $run step_v] [dict get $run vor_v] 2.5e-9 $floor $tau] ctrig r1 r2
 dict set params ctrig $ctrig
 set r1_dc [dict get $params r1]
 set r2_dc [dict get $params r2]
@@ -169,6 +174,7 @@ puts "vclamp_err_pct = [expr {100.0 * abs($model - $xtor) / $xtor}]"
 puts "idut_a = [dict get $run idut_a]"
 puts "idut_xtor_a = [dict get $run idut_xtor_a]"
 puts "tau_ns = [expr {1e9 * $tau}]"
+puts "trig_floor_v = $floor"
 foreach {name value} $printed {
     puts "$name = $value"
 }
@@ -188,6 +194,7 @@ puts "r1_kohm = [expr {1e-3 * $r1}]"
 puts "r2_kohm = [expr {1e-3 * $r2}]"
 puts "r1_dc_kohm = [expr {1e-3 * $r1_dc}]"
 puts "r2_dc_kohm = [expr {1e-3 * $r2_dc}]"
+puts "rfb_kohm = [expr {1e-3 * [dict get $params rfb]}]"
 foreach name {c ctrig cvor cd cw_vss1 cw_vss2} {
     puts "${name}_pf = [expr {1e12 * [dict get $params $name]}]"
 }

@@ -30,6 +30,8 @@ module norquad(vdd1, vss1, vdd2, vss2);
     parameter real k = 0.5 from (0:1);
     parameter real vs = 0.02 from (0:inf);
     parameter real vtn = 0.6 from [0:inf);
+    // hold while fired: a resistor from each driver's output back to TRIG
+    parameter real rfb = 400e3 from (0:inf);
 
     // paths on the self-biased gate: I = (Vgs - V0) / Ron, saturated above vdsat
     parameter real v0_11 = 1.1;
@@ -58,7 +60,7 @@ module norquad(vdd1, vss1, vdd2, vss2);
     // smoothing width of every knee
     parameter real vw = 0.025 from (0:inf);
 
-    real vg1, vg2;
+    real on1, on2, vg1, vg2;
 
     // one BigFET: drain d, source s, absolute gate voltage vg, saturated current (vgs - v0) / ron
     analog function real bigfet;
@@ -83,8 +85,15 @@ module norquad(vdd1, vss1, vdd2, vss2);
         I(trig, vss2) <+ V(trig, vss2) / r2 + 0.5 * ctrig * ddt(V(trig, vss2));
 
         // drivers: each gate follows VOR once TRIG passes the trip above its own ground
-        vg1 = V(vss1) + `SOFTPLUS(V(vor, vss1), vw) * `STEP((V(trig, vss1) - `SMAX(k * V(vor, vss1), vtn, vw)) / vs);
-        vg2 = V(vss2) + `SOFTPLUS(V(vor, vss2), vw) * `STEP((V(trig, vss2) - `SMAX(k * V(vor, vss2), vtn, vw)) / vs);
+        on1 = `STEP((V(trig, vss1) - `SMAX(k * V(vor, vss1), vtn, vw)) / vs);
+        on2 = `STEP((V(trig, vss2) - `SMAX(k * V(vor, vss2), vtn, vw)) / vs);
+        vg1 = V(vss1) + `SOFTPLUS(V(vor, vss1), vw) * on1;
+        vg2 = V(vss2) + `SOFTPLUS(V(vor, vss2), vw) * on2;
+
+        // holds: from VOR while a gate is up, else to that driver's ground
+        I(vor, trig) <+ (on1 + on2) * V(vor, trig) / rfb;
+        I(trig, vss1) <+ (1.0 - on1) * V(trig, vss1) / rfb;
+        I(trig, vss2) <+ (1.0 - on2) * V(trig, vss2) / rfb;
 
         // four paths
         I(vdd1, vss1) <+ bigfet(V(vdd1), V(vss1), vg1, v0_11, ron_11, vdsat, vw) + cd * ddt(V(vdd1, vss1));

@@ -49,6 +49,11 @@ xst2 st2 0 vor2 norquad_steer
 vst2 st2 0 2.2
 is2 vor2 0 50m
 
+* driver's hold: IN at 1 V, OUT held at 0 V on a meter, the driver unpowered
+xhold 0 hin hout 0 norquad_driver
+vhin hin 0 1
+vhout hout 0 0
+
 * detector resistors: TRIG at 1 V, each ground on its own meter
 xdet 0 trig r1 r2 norquad_detector
 vtrig trig 0 1
@@ -69,6 +74,8 @@ let steer_lo_v = 1.2 - v(vor1)
 let steer_hi_v = 2.2 - v(vor2)
 let r1_kohm = 1e-3 / i(vr1)
 let r2_kohm = 1e-3 / i(vr2)
+let rfb_kohm = 1e-3 / i(vhout)
+print rfb_kohm
 print knee_v body_lo_v body_hi_v gnd12_lo_v gnd12_hi_v gnd21_lo_v gnd21_hi_v steer_lo_v steer_hi_v r1_kohm r2_kohm
 .endc
 .end

@@ -1,4 +1,4 @@
-* model fit: the detector's step and decay, loaded by both drivers
+* model fit: the detector's step and decay, loaded by both drivers, which fire
 .include @HEADER@
 .include @NETLIST@
 .option method=gear reltol=1e-4
@@ -16,12 +16,14 @@ rs src vor 2
 set num_threads=1
 save v(vor) v(trig)
 * every node starts at 0 V
-tran 20p 120n 0 1n uic
+tran 20p 250n 0 1n uic
 meas tran step_v find v(trig) at=3n
 meas tran vor_v find v(vor) at=3n
-* as benches/det_tau.sp: two points past the edge, above inverter 1's trip
+* three points past the edge, equally spaced, while TRIG is still above inverter 1's trip
+* and falls towards the floor that the holds set
 meas tran trig30_v find v(trig) at=30n
-meas tran trig110_v find v(trig) at=110n
-print step_v vor_v trig30_v trig110_v
+meas tran trig130_v find v(trig) at=130n
+meas tran trig230_v find v(trig) at=230n
+print step_v vor_v trig30_v trig130_v trig230_v
 .endc
 .end

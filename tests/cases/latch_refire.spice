@@ -1,0 +1,28 @@
+* bench: latch
+* A clamp that lets go and then fires again for good: the zapped copy's G1 falls through 1 V
+* at 1 us, rises again at 5 us and holds 2.5 V. The earlier fall must not pass for a release:
+* the deck prints the whole run (20.1 us) and the held gate.
+* expect: tgates_ns 20100
+* expect: gate_end_v 2.5
+* Stand-in for the clamp: ideal sources with known waveforms (a test case, not the IP). The
+* node zap charges while VDD1 is above 1 V in the first 90 ns, which only the zapped copy's
+* VDD1 is, and each gate and the supply current follow that copy's waveform (currents in A
+* as volts on ia and ib).
+.subckt norquad VDD1 VSS1 VDD2 VSS2
+bz VSS1 zap i=10m*(v(VDD1,VSS1) > 1)*(time < 90e-9)
+cz zap VSS1 1n
+vg1a g1a VSS1 pwl(0 0 10n 2 950n 2 1050n 0 5u 0 5.1u 2.5)
+vg2a g2a VSS1 pwl(0 0 10n 2 950n 2 1050n 0)
+via ia VSS1 pwl(0 0 100n 0 110n 1.8 1u 1.8 1.1u 50n 5u 50n 5.1u 1.5)
+vg1b g1b VSS1 pwl(0 0 100n 0 110n 2.5 600n 2.5 700n 0)
+vg2b g2b VSS1 pwl(0 0 100n 0 110n 2.5 600n 2.5 700n 0)
+vib ib VSS1 pwl(0 0 100n 0 110n 1.0 600n 1.0 700n 50n)
+bg1 g1 VSS1 v=v(zap,VSS1) > 0.04 ? v(g1a,VSS1) : v(g1b,VSS1)
+bg2 g2 VSS2 v=v(zap,VSS1) > 0.04 ? v(g2a,VSS1) : v(g2b,VSS1)
+bi VDD1 VSS1 i=v(zap,VSS1) > 0.04 ? v(ia,VSS1) : v(ib,VSS1)
+vs11 s11 VSS1 0
+vs21 s21 VSS1 0
+vs12 s12 VSS2 0
+vs22 s22 VSS2 0
+xiso VSS2 VSS2 VSS2 isolbox w=10u l=10u
+.ends norquad

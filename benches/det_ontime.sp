@@ -39,15 +39,25 @@ resume
 * inverter 1's trip: half of VOR (the driver is unskewed), while VOR sits at the clamp voltage
 let trip = v(xdut.trig) - 0.5 * v(xdut.vor)
 meas tran t_trip when trip=0 fall=1 from=15n
-* the gate drive collapses: G2 falls below 1 V over its own ground
+* the gate drive collapses: G2 falls below 1 V over its own ground. With the hold and the
+* slow gate release G2 can stay up to the end of the 2 us run; the fall time is then the run's
+* end, a lower bound, and g2_held says so.
 let g2s = v(xdut.g2) - v(vss2)
-meas tran t_g2off when g2s=1 fall=1 from=15n
+let tend = time[length(time) - 1]
+let g2_held = 0
+if g2s[length(g2s) - 1] < 1
+  meas tran t_g2off when g2s=1 fall=1 from=15n
+else
+  let t_g2off = tend
+  let g2_held = 1
+end
 * driver 1 sits on the floating VSS1, which the ground diodes lift while the clamp carries
 * 1 A: its inverter 1 sees less of TRIG and lets G1 go first (M11 and M21 drop out)
 let g1s = v(xdut.g1) - v(vss1)
 meas tran t_g1off when g1s=1 fall=1 from=15n
-* TRIG decays through R1 and R2 towards the mean of the two ground buses, not towards 0 V:
-* the floating VSS1 rides up by the ground diodes' drop while the clamp carries 1 A
+* TRIG is read above the mean of the two ground buses (the floating VSS1 rides up while the
+* clamp carries 1 A). With the drivers' holds it falls towards about 0.4 VOR, not towards the
+* grounds, so tau_ns below is an apparent decay time, longer than the R-C time constant.
 let tx = v(xdut.trig) - 0.5 * (v(xdut.vss1b) + v(xdut.vss2b))
 * two points after the edge's overshoot has settled and before the earliest trip (ff_hot)
 meas tran tx1 find tx at=40n
@@ -75,6 +85,6 @@ if tx2 > 0
     let tau_ns = (120 - 40) / ln(tx1 / tx2)
   end
 end
-print ontime_ns tau_ns trip_ns g2off_ns g1off_ns vhold_v trig40_v trig120_v vor40_v idut_a
+print ontime_ns tau_ns trip_ns g2off_ns g2_held g1off_ns vhold_v trig40_v trig120_v vor40_v idut_a
 .endc
 .end

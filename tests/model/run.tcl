@@ -36,13 +36,17 @@ close_to "line v0, swapped" $v0 1.13
 refuses "line, equal currents" {line_fit {1.0 2.5} {1.0 2.6}} "*equal*"
 refuses "line, falling" {line_fit {0.75 2.88} {1.25 2.18}} "*falls*"
 
-# decay: 2 V exp(-t / 400 ns)
-set p [list 30e-9 [expr {2.0 * exp(-30.0 / 400.0)}]]
-set q [list 110e-9 [expr {2.0 * exp(-110.0 / 400.0)}]]
-close_to "tau" [decay_tau $p $q] 400e-9
-close_to "tau, swapped" [decay_tau $q $p] 400e-9
-refuses "tau, rising" {decay_tau [list 30e-9 1.0] [list 110e-9 1.5]} "*do not fall*"
-refuses "tau, through zero" {decay_tau [list 30e-9 1.0] [list 110e-9 -0.1]} "*do not fall*"
+# decay: 1.3 V + 2 V exp(-t / 400 ns), sampled at 30, 130 and 230 ns
+proc sample {t} { return [list $t [expr {1.3 + 2.0 * exp(-$t / 400e-9)}]] }
+lassign [decay_floor [sample 30e-9] [sample 130e-9] [sample 230e-9]] floor tau
+close_to "decay floor" $floor 1.3
+close_to "decay tau" $tau 400e-9
+lassign [decay_floor [sample 230e-9] [sample 30e-9] [sample 130e-9]] floor tau
+close_to "decay floor, shuffled" $floor 1.3
+close_to "decay tau, shuffled" $tau 400e-9
+refuses "decay, rising" {decay_floor {30e-9 1.0} {130e-9 1.2} {230e-9 1.3}} "*do not fall*"
+refuses "decay, straight line" {decay_floor {30e-9 3.0} {130e-9 2.0} {230e-9 1.0}} "*do not fall*"
+refuses "decay, uneven times" {decay_floor [sample 30e-9] [sample 130e-9] [sample 250e-9]} "*equally spaced*"
 
 # knee: 0.3 A of a 1 A saturation at 0.6 V x atanh(0.3)
 close_to "knee" [knee 1.0 0.3 [expr {0.6 * atanh(0.3)}]] 0.6
@@ -75,23 +79,27 @@ set trip [expr {0.80 + 0.025 * log(1.0 + exp((0.49 * 1.2 - 0.80) / 0.025))}]
 close_to "trip floor, higher" [trip_floor 0.49 1.2 $trip 0.025] 0.80 1e-6
 refuses "trip floor, none" {trip_floor 0.49 1.0 0.5 0.025} "*no floor*"
 
-# detector: C 5 pF, TRIG's own 1 pF, R1 = R2 = 160 kohm, tau 480 ns; read 2.5 ns late
-set tau 480e-9
-set step [expr {3.3 * 5.0 / 6.0 * exp(-2.5e-9 / $tau)}]
-lassign [detector_fit 5e-12 160e3 160e3 $step 3.3 2.5e-9 $tau] ctrig r1 r2
+# detector: C 5 pF, TRIG's own 1 pF, R1 = R2 = 266 kohm, holds 400 kohm each, VOR 3.3 V;
+# fired, TRIG decays towards 3.3 x (2 / 400k) / (2 / 266k + 2 / 400k) with tau 6 pF / that
+set gsum [expr {2.0 / 266e3 + 2.0 / 400e3}]
+set tau [expr {6e-12 / $gsum}]
+set floor [expr {3.3 * (2.0 / 400e3) / $gsum}]
+set step [expr {$floor + (3.3 * 5.0 / 6.0 - $floor) * exp(-2.5e-9 / $tau)}]
+lassign [detector_fit 5e-12 266e3 266e3 400e3 $step 3.3 2.5e-9 $floor $tau] ctrig r1 r2
 close_to "detector ctrig" $ctrig 1e-12
-close_to "detector r1" $r1 160e3
-close_to "detector r2" $r2 160e3
-# a decay 1.2 times slower: both resistors 1.2 times, R1 : R2 kept
+close_to "detector r1" $r1 266e3
+close_to "detector r2" $r2 266e3
+# a decay 1.2 times slower with no holds: both resistors 1.2 times, R1 : R2 kept
 set tau [expr {1.2 * 6e-12 * 75e3}]
 set step [expr {3.3 * 5.0 / 6.0 * exp(-2.5e-9 / $tau)}]
-lassign [detector_fit 5e-12 100e3 300e3 $step 3.3 2.5e-9 $tau] ctrig r1 r2
+lassign [detector_fit 5e-12 100e3 300e3 1e30 $step 3.3 2.5e-9 0 $tau] ctrig r1 r2
 close_to "detector r1, unequal" $r1 120e3
 close_to "detector r2, unequal" $r2 360e3
-lassign [detector_fit 5e-12 300e3 100e3 $step 3.3 2.5e-9 $tau] ctrig r1 r2
+lassign [detector_fit 5e-12 300e3 100e3 1e30 $step 3.3 2.5e-9 0 $tau] ctrig r1 r2
 close_to "detector r1, unequal swapped" $r1 360e3
 close_to "detector r2, unequal swapped" $r2 120e3
-refuses "detector, step above VOR" {detector_fit 5e-12 160e3 160e3 3.5 3.3 2.5e-9 $tau} "*share*"
+refuses "detector, step above VOR" {detector_fit 5e-12 266e3 266e3 400e3 3.5 3.3 2.5e-9 0 $tau} "*share*"
+refuses "detector, holds too strong" {detector_fit 5e-12 266e3 266e3 1e3 2.7 3.3 2.5e-9 0 $tau} "*holds alone*"
 
 # figures
 set text "Doing analysis at TEMP = 27\nlo_i11 = 7.5e-01\nlo_v11 = 2.18\nKNEE_V = 1.9e-01\n"

@@ -19,9 +19,9 @@ rf2 vdd2 vss2 1meg
 * Set with uic instead, the wells' inner nodes start at 0 V and share VOR's charge down to
 * 3.2 V at once. The hold is released at 0 s, when the zap starts: the cross pair, its gates
 * on the 0 V rails, starts bleeding VOR into VDD1 and VDD2 at the same instant. Note that the
-* rails are not at 0 V at 0 s: in the operating point the held VOR drives VDD1 to about 3.5 V
-* through the cross pair into the 50 ohm source, and VDD2 a few mV (tt) to 0.8 V (ff_hot)
-* above its ground (both printed below).
+* rails are not both at 0 V at 0 s: in the operating point the held VOR drives one supply to
+* about 3.5 V through the cross pair and leaves the other near 0 V. The cross pair is
+* bistable here, so which one depends on the solver (both are printed below).
 .ic v(xdut.vor)=3.6
 
 .control

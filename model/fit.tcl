@@ -96,24 +96,21 @@ proc decay_floor {p q r} {
     return [list $floor [expr {($t2 - $t1) / log(($v1 - $floor) / ($v2 - $floor))}]]
 }
 
-# detector with both drivers fired and VOR held: TRIG's own capacitance from the coupled step
-# (its height `since` after the edge), then R1 and R2, scaled together as in their DC ratio,
-# from the decay: C_total / tau = 1 / (R1 || R2) + 2 / Rfb. Returns {ctrig r1 r2}.
-proc detector_fit {c r1 r2 rfb step vor since floor tau} {
-    if {$c <= 0 || $r1 <= 0 || $r2 <= 0 || $rfb <= 0 || $tau <= 0 || $since < 0} {
-        error "detector: C, R1, R2, Rfb and tau must be positive ($c $r1 $r2 $rfb $tau)"
+# detector with both drivers fired and VOR held: R1, R2 and the holds at their DC values, so the
+# floor that the holds set stays where it is in silicon; the capacitance on TRIG then follows
+# from the decay (C_total / tau = 1 / R1 + 1 / R2 + 2 / Rfb), and its share coupled to VOR
+# from the step (its height `since` after the edge). Returns {c ctrig}: C from VOR to TRIG,
+# which includes the drivers' input coupling, and TRIG's own to the grounds.
+proc detector_fit {r1 r2 rfb step vor since floor tau} {
+    if {$r1 <= 0 || $r2 <= 0 || $rfb <= 0 || $tau <= 0 || $since < 0} {
+        error "detector: R1, R2, Rfb and tau must be positive ($r1 $r2 $rfb $tau)"
     }
     set share [expr {($floor + ($step - $floor) * exp($since / $tau)) / $vor}]
     if {$share <= 0 || $share > 1} {
         error "detector: TRIG's step is not a share of VOR's ($step of $vor)"
     }
-    set ctrig [expr {$c * (1.0 / $share - 1.0)}]
-    set conductance [expr {$c / $share / $tau - 2.0 / $rfb}]
-    if {$conductance <= 0} {
-        error "detector: the holds alone decay TRIG faster than measured"
-    }
-    set scale [expr {(1.0 / $r1 + 1.0 / $r2) / $conductance}]
-    return [list $ctrig [expr {$r1 * $scale}] [expr {$r2 * $scale}]]
+    set total [expr {$tau * (1.0 / $r1 + 1.0 / $r2 + 2.0 / $rfb)}]
+    return [list [expr {$share * $total}] [expr {(1.0 - $share) * $total}]]
 }
 
 # floor of a trip SMAX(k vsupply, vtn): vtn from the trip at a low supply, where

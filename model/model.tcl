@@ -137,8 +137,7 @@ dict set params vtn $vtn
 
 # ---- Capacitances at 1 MHz
 set caps [figures [run_deck ac [dict create @ISOLBOX@ $isolbox]] {c_pf cdet_pf cload_pf cd_pf cw_all_pf cw_vss1_pf}]
-set c [expr {1e-12 * [dict get $caps c_pf]}]
-dict set params c $c
+set cmim [expr {1e-12 * [dict get $caps c_pf]}]
 dict set params cvor [expr {1e-12 * ([dict get $caps cload_pf] + [dict get $caps cdet_pf] - [dict get $caps c_pf])}]
 dict set params cd [expr {1e-12 * [dict get $caps cd_pf]}]
 dict set params cw_vss1 [expr {1e-12 * [dict get $caps cw_vss1_pf]}]
@@ -149,13 +148,10 @@ set run [figures [run_deck det {}] {step_v vor_v trig30_v trig130_v trig230_v}]
 lassign [decay_floor [list 30e-9 [dict get $run trig30_v]] [list 130e-9 [dict get $run trig130_v]] \
     [list 230e-9 [dict get $run trig230_v]]] floor tau
 # the step is read at 3 ns, about 2.5 ns after the middle of VOR's 1 ns edge
-lassign [detector_fit $c [dict get $params r1] [dict get $params r2] [dict get $params rfb] \
-    [dict get $run step_v] [dict get $run vor_v] 2.5e-9 $floor $tau] ctrig r1 r2
+lassign [detector_fit [dict get $params r1] [dict get $params r2] [dict get $params rfb] \
+    [dict get $run step_v] [dict get $run vor_v] 2.5e-9 $floor $tau] c ctrig
+dict set params c $c
 dict set params ctrig $ctrig
-set r1_dc [dict get $params r1]
-set r2_dc [dict get $params r2]
-dict set params r1 $r1
-dict set params r2 $r2
 
 # ---- Model card, then the 1 A cross-domain stress on both
 set card ".model norquad_fit norquad"
@@ -190,10 +186,9 @@ puts "vtp_v = $vtp"
 puts "trip_k = $k"
 puts "trip_vs_mv = [expr {1e3 * $vs}]"
 puts "trip_vtn_v = $vtn"
-puts "r1_kohm = [expr {1e-3 * $r1}]"
-puts "r2_kohm = [expr {1e-3 * $r2}]"
-puts "r1_dc_kohm = [expr {1e-3 * $r1_dc}]"
-puts "r2_dc_kohm = [expr {1e-3 * $r2_dc}]"
+puts "r1_kohm = [expr {1e-3 * [dict get $params r1]}]"
+puts "r2_kohm = [expr {1e-3 * [dict get $params r2]}]"
+puts "c_mim_pf = [expr {1e12 * $cmim}]"
 puts "rfb_kohm = [expr {1e-3 * [dict get $params rfb]}]"
 foreach name {c ctrig cvor cd cw_vss1 cw_vss2} {
     puts "${name}_pf = [expr {1e12 * [dict get $params $name]}]"

@@ -85,21 +85,22 @@ set gsum [expr {2.0 / 266e3 + 2.0 / 400e3}]
 set tau [expr {6e-12 / $gsum}]
 set floor [expr {3.3 * (2.0 / 400e3) / $gsum}]
 set step [expr {$floor + (3.3 * 5.0 / 6.0 - $floor) * exp(-2.5e-9 / $tau)}]
-lassign [detector_fit 5e-12 266e3 266e3 400e3 $step 3.3 2.5e-9 $floor $tau] ctrig r1 r2
+lassign [detector_fit 266e3 266e3 400e3 $step 3.3 2.5e-9 $floor $tau] c ctrig
+close_to "detector c" $c 5e-12
 close_to "detector ctrig" $ctrig 1e-12
-close_to "detector r1" $r1 266e3
-close_to "detector r2" $r2 266e3
-# a decay 1.2 times slower with no holds: both resistors 1.2 times, R1 : R2 kept
-set tau [expr {1.2 * 6e-12 * 75e3}]
+# unequal resistors, no holds, in both orders: 100 and 300 kohm are 75 kohm either way
+set tau [expr {6e-12 * 75e3}]
 set step [expr {3.3 * 5.0 / 6.0 * exp(-2.5e-9 / $tau)}]
-lassign [detector_fit 5e-12 100e3 300e3 1e30 $step 3.3 2.5e-9 0 $tau] ctrig r1 r2
-close_to "detector r1, unequal" $r1 120e3
-close_to "detector r2, unequal" $r2 360e3
-lassign [detector_fit 5e-12 300e3 100e3 1e30 $step 3.3 2.5e-9 0 $tau] ctrig r1 r2
-close_to "detector r1, unequal swapped" $r1 360e3
-close_to "detector r2, unequal swapped" $r2 120e3
-refuses "detector, step above VOR" {detector_fit 5e-12 266e3 266e3 400e3 3.5 3.3 2.5e-9 0 $tau} "*share*"
-refuses "detector, holds too strong" {detector_fit 5e-12 266e3 266e3 1e3 2.7 3.3 2.5e-9 0 $tau} "*holds alone*"
+lassign [detector_fit 100e3 300e3 1e30 $step 3.3 2.5e-9 0 $tau] c ctrig
+close_to "detector c, unequal" $c 5e-12
+close_to "detector ctrig, unequal" $ctrig 1e-12
+lassign [detector_fit 300e3 100e3 1e30 $step 3.3 2.5e-9 0 $tau] c ctrig
+close_to "detector c, unequal swapped" $c 5e-12
+# a decay twice as slow: twice the capacitance
+lassign [detector_fit 100e3 300e3 1e30 $step 3.3 2.5e-9 0 [expr {2.0 * $tau}]] c ctrig
+close_to "detector c, slower decay" [expr {$c + $ctrig}] 12e-12 1e-2
+refuses "detector, step above VOR" {detector_fit 266e3 266e3 400e3 3.5 3.3 2.5e-9 0 $tau} "*share*"
+refuses "detector, no decay" {detector_fit 266e3 266e3 400e3 2.7 3.3 2.5e-9 0 0} "*positive*"
 
 # figures
 set text "Doing analysis at TEMP = 27\nlo_i11 = 7.5e-01\nlo_v11 = 2.18\nKNEE_V = 1.9e-01\n"

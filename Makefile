@@ -14,7 +14,8 @@
 #                 transistor points, outside CI, into runs/sweep.txt (failures recorded too)
 #   make dr6      the model beside the transistors at ff_hot on a 10 us ramp and a preset-VOR
 #                 zap (design review DR-6), outside CI, into runs/dr6.txt (failures recorded too)
-#   make plots    the layout pictures under doc/
+#   make plots    the datasheet's plots (from the runs, and runs/sweep.txt) and the layout
+#                 pictures under doc/
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -81,6 +82,7 @@ measures:
 	tclsh tests/extract/run.tcl
 	tclsh tests/model/run.tcl
 	tclsh tests/model/dr6.tcl
+	tclsh tests/model/sweep.tcl
 
 tlp: netlists layout
 	signoff sim signoff/norquad.toml tlp_cross --corner tt
@@ -118,12 +120,10 @@ crossings: netlists layout
 
 # The driver fits each corner's card (build/fit) and runs the model decks and the transistor
 # benches; a point that failed stays in the record with its reason and fails the target.
-# SWEEP_CONFIG is the configuration that the transistor points run on.
-SWEEP_CONFIG ?= signoff/norquad.toml
 .PHONY: sweep
 sweep: netlists layout model
 	tclsh tests/model/sweep.tcl
-	tclsh model/sweep.tcl $(SWEEP_CONFIG)
+	tclsh model/sweep.tcl
 
 # The known-answer test first, then the record; a run that failed is written into the
 # record with its reason, and the target fails after writing it.
@@ -133,8 +133,9 @@ dr6: netlists layout build/model/norquad.osdi build/fit/ff_hot/norquad_fit.spice
 	@mkdir -p runs
 	tclsh model/dr6.tcl runs/dr6.txt
 
-plots: layout
+plots: layout model
 	$${PYTHON_EXE:?set PYTHON_EXE to a Python with the klayout module} doc/plot_layout.py
+	python3 doc/plot_datasheet.py
 
 clean:
 	rm -rf build

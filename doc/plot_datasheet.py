@@ -55,14 +55,34 @@ def save(figure, name):
 
 # ---- TLP I-V: model lines and transistor points from runs/sweep.txt
 
-def sweep_points(text):
-    """Points of the stress sweep at tt: {(path, view): [(current, voltage)]}."""
-    points = {}
+def sweep_points(text, corner="tt"):
+    """Points of the stress sweep at one corner: {(path, view): [(current, voltage)]}, with the
+    current each run carried."""
+    points, block, paths = {}, None, []
     for line in text.splitlines():
-        match = re.match(r"\s*stress\s+tt\s+(p\w+)\s+(model|xtor)\s+(\S+)\s+A\s+(\S+)\s+V", line)
-        if match:
-            path, view, current, volts = match.groups()
-            points.setdefault((path, view), []).append((float(current), float(volts)))
+        if line.startswith("## "):
+            block = None
+            if line.startswith(f"## {corner}, model: stress sweep"):
+                block = "model"
+            elif line.startswith(f"## {corner}, transistors:") and " paths " in line:
+                block = "xtor"
+            continue
+        words = line.split()
+        if not block or not words:
+            continue
+        if words[0] == "current_a":
+            paths = [word for word in words[1:] if re.fullmatch(r"p\w\w", word)]
+            continue
+        if "failed" in words:
+            continue
+        if block == "model":
+            pairs = re.findall(r"(\S+) / (\S+)", line)
+            if len(pairs) != len(paths):
+                sys.exit(f"runs/sweep.txt: unreadable model line: {line}")
+            for path, (volts, amps) in zip(paths, pairs):
+                points.setdefault((path, "model"), []).append((float(amps), float(volts)))
+        else:
+            points.setdefault((words[1], "xtor"), []).append((float(words[5]), float(words[2])))
     return points
 
 
@@ -137,12 +157,12 @@ BLOCKS = [
     ("M11", 0, 0, 102, 94, True),
     ("M21", 108, 0, 102, 94, True),
     ("gnddiode A", 0, 100, 102, 50, False),
-    ("drv1", 108, 100, 117, 36, True),
-    ("detector", 108, 142, 107, 72, True),
+    ("drv1", 108, 100, 130, 55, True),
+    ("detector", 108, 161, 107, 106, True),
     ("M12", 246, 6, 102, 94, True),
     ("M22", 354, 6, 102, 94, True),
     ("gnddiode B", 246, 106, 102, 50, False),
-    ("drv2", 354, 106, 117, 36, True),
+    ("drv2", 354, 106, 130, 55, True),
     ("steering pair", 246, 176, 200, 140, False),
 ]
 # VSS2 isolated p-well over nBuLay, its n-well ring on VDD2; drv2's PMOS half stays outside

@@ -150,7 +150,7 @@ proc model_run {root dir name blanks} {
         error "deck $name: ngspice failed, see [file join $dir $name.log]"
     }
     foreach line [split $output \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|failed!|non-existent node} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)\y|timestep too small|failed!|non-existent node} $line]} {
             error "deck $name: [string trim $line]"
         }
     }

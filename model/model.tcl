@@ -45,7 +45,7 @@ proc run_deck {name blanks} {
     }
     write_file [file join $dir $name.log] $output
     foreach line [split $output \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|failed!} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)\y|timestep too small|failed!} $line]} {
             error "deck $name: $line"
         }
     }

@@ -1,0 +1,169 @@
+# Known-answer tests of the sweep's arithmetic and parsing (model/sweep.tcl)
+# Run from the project root: tclsh tests/model/sweep.tcl
+
+source [file join [file dirname [info script]] .. .. model sweep.tcl]
+
+set failures 0
+set count 0
+
+proc close_to {name got want {tolerance 1e-9}} {
+    global failures count
+    incr count
+    if {![string is double -strict $got] || abs($got - $want) > $tolerance * max(abs($want), 1e-30)} {
+        puts "FAIL $name: got $got, want $want"
+        incr failures
+    }
+}
+
+proc same {name got want} {
+    global failures count
+    incr count
+    if {$got ne $want} {
+        puts "FAIL $name: got '$got', want '$want'"
+        incr failures
+    }
+}
+
+proc refuses {name script pattern} {
+    global failures count
+    incr count
+    if {![catch {uplevel 1 $script} message]} {
+        puts "FAIL $name: accepted"
+        incr failures
+    } elseif {![string match $pattern $message]} {
+        puts "FAIL $name: refused for another reason: $message"
+        incr failures
+    }
+}
+
+# error against the transistors
+close_to "error, model high" [error_pct 2.2 2.0] 10.0
+close_to "error, model low" [error_pct 1.8 2.0] -10.0
+close_to "error, equal" [error_pct 2.169 2.169] 0.0
+refuses "error, zero reference" {error_pct 1.0 0} "*not positive*"
+refuses "error, garbled" {error_pct 2.x 2.0} "*not a number*"
+refuses "error, missing" {error_pct "" 2.0} "*not a number*"
+
+# worst error, by size
+set entries {{"p11 at 1 A" 1.5} {"p12 at 2 A" -3.0} {"pgg at 1 A" 2.0}}
+same "worst" [worst $entries] {{p12 at 2 A} -3.0}
+same "worst, reversed" [worst [lreverse $entries]] {{p12 at 2 A} -3.0}
+same "worst, first of equals" [worst {{a 2.0} {b -2.0}}] {a 2.0}
+same "worst, first of equals reversed" [worst {{b -2.0} {a 2.0}}] {b -2.0}
+refuses "worst, empty" {worst {}} "*nothing*"
+refuses "worst, garbled" {worst {{a 1.0} {b 2.q}}} "*b has no number*"
+
+# highest clamp voltage
+set entries {{"p11 at 0p25a" 1.39} {"p12 at 2a" 3.41} {"pgg at 1a" 2.2}}
+same "highest" [highest $entries] {{p12 at 2a} 3.41}
+same "highest, reversed" [highest [lreverse $entries]] {{p12 at 2a} 3.41}
+same "highest, negative" [highest {{a -1.0} {b -0.5}}] {b -0.5}
+refuses "highest, empty" {highest {}} "*nothing*"
+refuses "highest, missing" {highest {{a 1.0} {b}}} "*b has no number*"
+
+# gate states against 0.2 V off and 1.0 V fired
+same "gates, off" [gate_state 0.027 0.2 1.0] off
+same "gates, off at the limit" [gate_state 0.2 0.2 1.0] off
+same "gates, partly on" [gate_state 0.47 0.2 1.0] "partly on"
+same "gates, fired at the limit" [gate_state 1.0 0.2 1.0] fired
+same "gates, fired" [gate_state 1.72 0.2 1.0] fired
+refuses "gates, garbled" {gate_state 0.x 0.2 1.0} "*not a number*"
+refuses "gates, limits swapped" {gate_state 0.5 1.0 0.2} "*must lie below*"
+
+# gate states that differ between transistors and model
+same "disagreements" [disagreements {{off off} {off "partly on"} {fired fired} {fired off}}] 2
+same "disagreements, none" [disagreements {}] 0
+refuses "disagreements, no pair" {disagreements {{off off} {fired}}} "*no pair*"
+
+# tags of the runs and figures, as benches/paths.sp and benches/ramp_time.sp name them
+same "stress tag 0.25" [stress_tag 0.25] 0p25a
+same "stress tag 0.5" [stress_tag 0.5] 0p5a
+same "stress tag 1.0" [stress_tag 1.0] 1a
+same "stress tag 1.75" [stress_tag 1.75] 1p75a
+same "stress tag 2" [stress_tag 2] 2a
+refuses "stress tag, zero" {stress_tag 0} "*not a current*"
+refuses "stress tag, garbled" {stress_tag 1.x} "*not a current*"
+same "ramp tag 100 ns" [ramp_tag 100e-9] 100ns
+same "ramp tag 300 ns" [ramp_tag 300e-9] 300ns
+same "ramp tag 1 us" [ramp_tag 1e-6] 1us
+same "ramp tag 3 us" [ramp_tag 3e-6] 3us
+same "ramp tag 30 us" [ramp_tag 30e-6] 30us
+same "ramp tag 100 us" [ramp_tag 100e-6] 100us
+refuses "ramp tag, no whole number" {ramp_tag 1.5e-6} "*no whole number*"
+refuses "ramp tag, under 1 ns" {ramp_tag 1e-10} "*under 1 ns*"
+refuses "ramp tag, missing" {ramp_tag ""} "*not a time*"
+
+# limits: corners and rows
+set limits {
+kind = "models"
+
+[[corner]]
+name = "tt"
+vdd = 3.3
+params = {vdd2 = 3.3}
+
+[[corner]]
+name = "ss_cold"            # slow and cold
+vdd = 3.0
+
+[[spec]]
+name = "fires_cross"
+figure = "tlp_cross.vgs_min_v"
+min = 1.0
+about = "smallest gate-source voltage; max = 7 would be wrong here"
+
+[[spec]]
+name = "ramp_gates_off"
+max = 0.2   # volts
+at = {vdd = 3.6, vdd2 = 3.6}
+
+[[spec]]
+name = "garbled"
+max = 0.2x
+}
+same "corners" [corner_names $limits] {tt ss_cold}
+close_to "row max" [row_limit $limits ramp_gates_off max] 0.2
+close_to "row min" [row_limit $limits fires_cross min] 1.0
+refuses "row, missing" {row_limit $limits ramp_peak max} "*no row ramp_peak*"
+refuses "row, no such key" {row_limit $limits fires_cross max} "*has no max*"
+refuses "row, garbled" {row_limit $limits garbled max} "*not a number*"
+refuses "corners, none" {corner_names "kind = \"models\"\n"} "*no \\\[\\\[corner\\\]\\\]*"
+
+# the lock itself: the four corners and the two limits the sweep reads
+set handle [open signoff/norquad.limits.toml]
+set lock [read $handle]
+close $handle
+same "lock corners" [corner_names $lock] {tt ss_cold ss_hot ff_hot}
+close_to "lock gates off" [row_limit $lock ramp_gates_off max] 0.2
+close_to "lock fired" [row_limit $lock fires_cross min] 1.0
+
+# fitted card
+set card "* fitted at tt by model/model.tcl\n.model norquad_fit norquad ron_11=1.39625 k=0.489977\n+ vs=0.00199433 c=5.07612e-12\n"
+set got [card_params $card]
+close_to "card k" [dict get $got k] 0.489977
+close_to "card vs, continued" [dict get $got vs] 0.00199433
+close_to "card c" [dict get $got c] 5.07612e-12
+same "card size" [dict size $got] 4
+refuses "card, missing" {card_params "* nothing here\n"} "*no .model norquad_fit*"
+refuses "card, garbled" {card_params ".model norquad_fit norquad k=0.4x9\n"} "*k = 0.4x9 is not a number*"
+refuses "card, no value" {card_params ".model norquad_fit norquad k\n"} "*no name=value*"
+
+# deck blanks
+same "blanks" [fill_blanks ".param tramp=@TRAMP@\n.include @MODEL@\n" {@TRAMP@ 1e-6 @MODEL@ fit.spice}] \
+    ".param tramp=1e-6\n.include fit.spice\n"
+refuses "blanks, one left" {fill_blanks "k=@K@ vs=@VS@" {@K@ 0.49}} "*@VS@ left unfilled*"
+
+# ngspice output
+same "run, clean" [run_failure "No. of Data Rows : 12076\nvdd1_peak_ma = 9.1e+02\n"] ""
+same "run, error" [run_failure "vdd1_peak_ma = 9.1e+02\nError: vector sa is not available\n"] \
+    "Error: vector sa is not available"
+same "run, timestep" [run_failure "doAnalyses: TRAN:  Timestep too small; time = 1.1e-06\n"] \
+    "doAnalyses: TRAN:  Timestep too small; time = 1.1e-06"
+
+# fit failures, as make reports them
+set output "make\[1\]: Entering directory '/work/main'\nsignoff sim signoff/norquad.toml model --corner tt --out build/fit/tt/sim > build/fit/tt/sim.txt 2>&1 \\\n  || { cat build/fit/tt/sim.txt; exit 1; }\nmodel tt: the command of bench model exited with 1\nrow model_agreement, not measured\nmake\[1\]: *** \[Makefile:74: build/fit/tt/norquad_fit.spice\] Error 1\nchild process exited abnormally\n"
+same "fit reason" [fit_reason $output] "model tt: the command of bench model exited with 1"
+same "fit reason, make alone" [fit_reason "make: *** No rule to make target 'x'.  Stop.\n"] "make failed with no message"
+
+puts "model sweep: [expr {$count - $failures}] of $count cases pass"
+exit [expr {$failures > 0}]

@@ -123,10 +123,103 @@ the layout notes and later figures say which cells were extracted.
   crossing against the 5 mA ramp row. Hysteresis in inverter 1 was not tried: after a clean
   let-go the falling current still has to charge the rail, which couples TRIG back over any
   hysteresis we could afford within the ramp rows.
-- Status: not kept; R1 = R2 stay at 160 kohm. The let-go rows are project rows at every
-  corner: letgo_refires is met and letgo_rail is listed in signoff/pending. On the extracted
-  detector, driver and BigFET the rail rises 2.49, 1.58, 1.93 and 3.07 V (tt, ss_cold,
-  ss_hot, ff_hot; `signoff run signoff/norquad.toml`).
+- Status of attempt 1: not kept; R1 = R2 stayed at 160 kohm.
+
+The attempts below were run on the schematic cells (`signoff sim signoff/norquad.toml BENCH
+--corner NAME --schematic`), one column a corner (tt, ss_cold, ss_hot, ff_hot). On the
+schematic cells the as-built clamp rang harder than on the extracted ones: ss_cold re-fired
+225 times, and at ff_hot the let-go run stopped at 311 ns on an isolbox junction that the
+benches' `altermod` lines do not soften. The latch check is a 1 A zap into the unpowered
+VDD1, then both supplies up to 3.6 V behind 2 ohm from 100 to 110 ns and held for 20 us; it
+passes when the gates come off and the supply current falls back to standby.
+
+| as built (schematic) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| letgo ontime_ns | 813 | 654 | 868 | - |
+| letgo refires | 0 | 225 | 0 | - |
+| letgo rise_over_v | 2.03 V | 1.85 V | 1.57 V | - |
+| tlp_cross vclamp_v / vgs_min_v | 2.169 / 1.522 V | 2.168 / 1.601 V | 2.492 / 1.707 V | 2.219 / 1.486 V |
+| vftlp_cross vpeak_v | 4.653 V | 4.570 V | 5.204 V | 4.902 V |
+| latch check: gates below 1 V after | 472 ns | 558 ns | 579 ns | 419 ns |
+
+- Attempt 2, a hold while fired: each driver gets a 400 kohm rppd (12 segments of 1 x
+  128.6 um) from OUT back to IN, and R1 = R2 go from 160 to 266 kohm. While the clamp is
+  fired OUT sits at VOR, and the two holds (200 kohm together) against R1 || R2 (133 kohm)
+  settle TRIG at 0.4 VOR instead of at ground, so the decay from about 0.9 VOR to the trip
+  takes ln(5) = 1.6 time constants instead of ln(1.8) = 0.6. Idle (OUT low) the holds are
+  two more pull-downs, so TRIG sees 80 kohm as before and a ramp lifts it no further. A DC
+  sweep of one driver puts the trip at 0.46-0.51 VOR from 2 to 3.6 V over tt, ss, ff, fs
+  and sf, so the clamp still lets go at 3.6 V. We kept 0.4 rather than 0.45, because 0.45
+  would leave only 0.013 VOR to the trip at fs, -40 C.
+
+  | attempt 2 | tt | ss_cold | ss_hot | ff_hot |
+  |---|---|---|---|---|
+  | letgo ontime_ns | 913 | 981 | 1019 | 949 |
+  | letgo refires | 37 | 5 | 0 | 0 |
+  | letgo rise_over_v | 0.25 V | 0 | 0 | 0.23 V |
+  | tlp_cross vclamp_v / vgs_min_v | 2.169 / 1.522 V | 2.168 / 1.601 V | 2.492 / 1.707 V | 2.219 / 1.487 V |
+  | vftlp_cross vpeak_v | 4.658 V | 4.574 V | 5.209 V | 4.907 V |
+  | latch check: gates below 1 V after | 1337 ns | 1595 ns | 1487 ns | 1087 ns |
+
+  The clamp now holds until about 0.1 A is left. There VOR has fallen to about 1.2 V and
+  inverter 1's trip is set by its NMOS threshold, so the hold no longer keeps TRIG above
+  it; inverter 2's 300 um NMOS then pulls the gates down in nanoseconds, the rail steps up,
+  C throws TRIG back over the trip, and the loop relaxes every 10-20 ns until the current
+  has gone. Not kept on its own: letgo_refires is missed at tt and ss_cold, and letgo_rail
+  at tt and ff_hot.
+- Attempt 3, a slow and monotonic gate release: inverter 2's NMOS goes from 300/0.45 um to
+  2/10 um (RPD stays at 30 kohm, which the power-up hold needs). Inverter 2 pulls the gates
+  up as fast as before but barely pulls them down: they stay at VOR until N1 comes within a
+  PMOS threshold of VOR and then fall through RPD on about 26 pF (about 0.8 us), so the rail
+  sees no step when inverter 1 passes its trip.
+
+  | attempt 3 | tt | ss_cold | ss_hot | ff_hot |
+  |---|---|---|---|---|
+  | alone: letgo ontime_ns | 895 | 961 | 956 | 857 |
+  | alone: letgo refires | 0 | 0 | 0 | 0 |
+  | alone: letgo rise_over_v | 1.58 V | 1.19 V | 0.99 V | 1.65 V |
+  | with attempt 2: letgo ontime_ns | 1009 | 1039 | 1032 | 976 |
+  | with attempt 2: letgo refires | 0 | 0 | 0 | 0 |
+  | with attempt 2: letgo rise_over_v | 0 | 0 | 0 | 0 |
+  | with attempt 2: tlp_cross vclamp_v / vgs_min_v | 2.169 / 1.522 V | 2.168 / 1.601 V | 2.492 / 1.707 V | 2.219 / 1.487 V |
+  | with attempt 2: vftlp_cross vpeak_v | 4.614 V | 4.543 V | 5.151 V | 4.845 V |
+  | with attempt 2: latch check, gates below 1 V after | 1573 ns | 1771 ns | 1798 ns | 1438 ns |
+
+  Alone it still lets go while current flows. With attempt 2 the rail stays at least
+  0.25 V below the 1 A clamp voltage after 600 ns, G2 passes 1 V once, smoothly, and no
+  locked row moves by more than a few mV (ramp at tt over 8 samples: 0.0276 mA peak, gates
+  at most 0.032 V). Under 1 A held for 2 us the rail now rises smoothly to 3.99 V (tt) and
+  4.44 V (ff_hot), where the as-built clamp rang up to BVDSS by 740-770 ns. The price is
+  that a clamp fired on a powered supply now draws 1.7-1.9 A from it for 1.4-1.8 us instead
+  of 0.4-0.6 us, and the latch check still lets go at every corner.
+- Status: attempts 2 and 3 together are kept, drawn in the driver and the detector. The
+  detector alone now decays more slowly, so its block row det_tau loads TRIG with the two
+  holds as the idle clamp does. On the extracted cells (`signoff run signoff/norquad.toml`,
+  all four corners) both let-go rows are met (no re-fire, the rail never above its 1 A clamp
+  voltage), the on-time under the let-go stress is 969-1,033 ns, every locked row still holds
+  (cross_clamp_1a 2.17-2.49 V, cdm_peak 4.64-5.16 V, ramp_gates_off 0.035 V), and the latch
+  check, now the project rows latch_release and latch_gates_off (`benches/latch.sp`), lets go
+  after 1.39-1.70 us with every gate under 1.2 mV at the end. The driver grew to 130 x 55 um
+  and the detector to 107 x 106 um.
+
+## The model's held floor crept above the trip
+- Symptom: in `make sweep` the model clamp fired by a 1 us or faster ramp never let go: 0.9 A
+  still flowed 10 us after the ramp, where the transistors settled to standby.
+- Cause: the fit had scaled R1 and R2 up (to 384 kohm at tt) to reproduce TRIG's slow fired
+  decay, which in silicon comes from the drivers' inputs coupling TRIG to VOR, not from
+  higher resistors. With 384 kohm against the two 400 kohm holds the model's floor sat at
+  0.49 VOR, above its trip at 0.48 VOR, so the model's loop held itself on.
+- Fix: R1, R2 and the holds keep their DC values (floor 0.40 VOR, as in silicon); the decay
+  and the step set the capacitance from VOR to TRIG (6.2 pF at tt against the MIM's 5.1 pF)
+  and TRIG's own. model_agreement stays at 0.55-1.17 % over the four corners.
+
+## Driver fault no longer caught by fires_cross
+- Symptom: with the weak inverter-2 NMOS and the hold, the planted driver fault (inverter 2
+  on IN) fired the gates a few nanoseconds late instead of never; fires_cross failed by value
+  at ss_cold only, and at the other corners the receiver fixture's lag guard voided the run,
+  which signoff does not count as caught.
+- Fix: the fault is aimed at cdm_peak, which it fails at every corner (6.75-7.17 V against
+  6.0 V; `signoff run signoff/norquad.toml`).
 
 ## Layout: Metal2 too close to the kit generator's gate bar
 - Symptom: 202-204 M2.b errors (0.105-0.15 um against 0.21 um) at both ends of every

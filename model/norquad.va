@@ -18,9 +18,10 @@ module norquad(vdd1, vss1, vdd2, vss2);
     parameter real gsteer = 0.5 from (0:inf);
     parameter real vtp = 0.7 from [0:inf);
     parameter real cvor = 5e-12 from [0:inf);
+    // well leakage: keeps VOR defined when both cross devices are off (supplies equal)
     parameter real rwell = 1e9 from (0:inf);
 
-    // detector
+    // detector: C from VOR to TRIG (the MIM and the drivers' inputs), TRIG's own to the grounds
     parameter real c = 5e-12 from (0:inf);
     parameter real ctrig = 0.5e-12 from [0:inf);
     parameter real r1 = 160e3 from (0:inf);

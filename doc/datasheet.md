@@ -165,9 +165,10 @@ reaches the trip after 1,170 ns at tt and 976 ns at ff_hot; the gates then fall 
 1 us, and the rail climbs smoothly while the current is still held.
 
 A clamp fired while its supply is powered must let go. The latch check (project rows
-latch_release and latch_gates_off) zaps the unpowered VDD1 with 1 A, then powers both supplies
-to the corner's level behind 2 ohm from 100 ns on; an unzapped copy powered the same way sits
-beside it. The 10 ns power-up fires that copy too. Every gate is below 1 V after 1.53 us (tt),
+latch_release and latch_gates_off) zaps VDD1 with the 1 A source while both supplies are
+still off (each is 2 ohm to ground then, so the clamp itself carries about 0.4 A, enough to
+fire it), then powers both supplies to the corner's level from 100 ns on; an unzapped copy
+powered the same way sits beside it. The 10 ns power-up fires that copy too. Every gate is below 1 V after 1.53 us (tt),
 1.70 us (ss_cold), 1.59 us (ss_hot) and 1.39 us (ff_hot), and over the last 2 us of the 20 us
 run every gate is below 1.2 mV with no current above standby. While fired on a powered supply
 the clamp draws up to 1.5-2.1 A from it (behind 2 ohm) for that time, which the supply and its

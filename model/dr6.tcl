@@ -2,19 +2,6 @@
 
 source [file join [file dirname [info script]] fit.tcl]
 
-proc read_file {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_file {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 # supplies of one corner in the limits file: {vdd vdd2}
 proc corner_supplies {text name} {
     set blocks [lrange [split [string map {"\[\[corner\]\]" \x01} $text] \x01] 1 end]

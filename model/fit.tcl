@@ -1,4 +1,19 @@
-# Fits of the model's parameters to block runs: the arithmetic, kept apart from the runs
+# Fits of the model's parameters to block runs: the arithmetic, kept apart from the runs,
+# and the readers that the model bench, the sweep and the DR-6 record share
+
+# whole files
+proc read_file {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc write_file {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
 
 proc tcl::mathfunc::atanh {x} {
     return [expr {0.5 * log((1.0 + $x) / (1.0 - $x))}]

@@ -17,19 +17,6 @@ if {![file exists $osdi]} {
     exit 1
 }
 
-proc read_file {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_file {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 # one block run: fill the deck's blanks, run ngspice in the run folder, return its output
 proc run_deck {name blanks} {
     global root dir env

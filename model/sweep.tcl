@@ -240,19 +240,6 @@ proc fit_reason {output} {
 
 # ---- Runs
 
-proc read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_text {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 # the first line of a command's output
 proc first_line {text} {
     return [string trim [lindex [split [string trim $text] \n] 0]]
@@ -261,11 +248,11 @@ proc first_line {text} {
 # one model deck: fill, run in the corner's folder, return its figures or raise the reason
 proc model_run {deck name blanks names} {
     global root work deck_seconds
-    set text [fill_blanks [read_text [file join $root model decks $deck.sp]] $blanks]
+    set text [fill_blanks [read_file [file join $root model decks $deck.sp]] $blanks]
     set path [file join $work $name.sp]
-    write_text $path $text
+    write_file $path $text
     set failed [catch {exec -ignorestderr timeout $deck_seconds ngspice -b $path 2>@1} output options]
-    write_text [file join $work $name.log] $output
+    write_file [file join $work $name.log] $output
     if {$failed} {
         if {[lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS" && [lindex [dict get $options -errorcode] 2] == 124} {
             error "ngspice ran over $deck_seconds s (see $work/$name.log)"
@@ -290,7 +277,7 @@ proc xtor_run {config bench corner} {
     if {![file exists $log]} {
         error "signoff sim left no log $log"
     }
-    return [read_text $log]
+    return [read_file $log]
 }
 
 # the same, with the figures asked for: {log figures}
@@ -311,7 +298,7 @@ proc main {argv} {
     # transistor points on the configuration given, else on the project's
     set config [expr {[llength $argv] > 0 ? [lindex $argv 0] : "signoff/norquad.toml"}]
     set osdi [file join $root build model norquad.osdi]
-    set limits [read_text [file join $root signoff norquad.limits.toml]]
+    set limits [read_file [file join $root signoff norquad.limits.toml]]
     set corners [corner_names $limits]
     set off_max [row_limit $limits ramp_gates_off max]
     set fired_min [row_limit $limits fires_cross min]
@@ -339,14 +326,14 @@ proc main {argv} {
             set fit_failure "fit failed: [fit_reason $output]"
             lappend record "failed: $fit_failure"
             incr failures
-        } elseif {[catch {card_params [read_text [file join $root $card]]} params]} {
+        } elseif {[catch {card_params [read_file [file join $root $card]]} params]} {
             set fit_failure "card unreadable: $params"
             lappend record "failed: $fit_failure"
             set params {}
             incr failures
         } else {
             set fit_failure ""
-            set line "card: [string trim [lindex [split [read_text [file join $root $card]] \n] 0] {* }]"
+            set line "card: [string trim [lindex [split [read_file [file join $root $card]] \n] 0] {* }]"
             if {[dict exists $params k] && [dict exists $params vtn]} {
                 append line ", trip k = [dict get $params k] above vtn = [dict get $params vtn] V"
             }
@@ -541,7 +528,7 @@ proc main {argv} {
     lappend record {*}$summary
     lappend record "failed points: $failures"
     file mkdir [file join $root runs]
-    write_text [file join $root runs sweep.txt] "[join $record \n]\n"
+    write_file [file join $root runs sweep.txt] "[join $record \n]\n"
     puts [join $record \n]
     return [expr {$failures > 0}]
 }

@@ -2,38 +2,7 @@
 
 source [file join [file dirname [info script]] .. .. model dr6.tcl]
 
-set failures 0
-set count 0
-
-proc close_to {name got want {tolerance 1e-9}} {
-    global failures count
-    incr count
-    if {![string is double -strict $got] || abs($got - $want) > $tolerance * max(abs($want), 1e-30)} {
-        puts "FAIL $name: got $got, want $want"
-        incr failures
-    }
-}
-
-proc same {name got want} {
-    global failures count
-    incr count
-    if {$got ne $want} {
-        puts "FAIL $name: got $got, want $want"
-        incr failures
-    }
-}
-
-proc refuses {name script pattern} {
-    global failures count
-    incr count
-    if {![catch {uplevel 1 $script} message]} {
-        puts "FAIL $name: accepted"
-        incr failures
-    } elseif {![string match $pattern $message]} {
-        puts "FAIL $name: refused for another reason: $message"
-        incr failures
-    }
-}
+source [file join [file dirname [info script]] check.tcl]
 
 # corner supplies, from a limits file's corner list
 set limits {
@@ -133,5 +102,4 @@ lassign [table {{"peak, uA" peak_ua "" 40.0}} {}] lines over keys
 same "table, one side missing" [string match "*peak, uA*-*40*-" [lindex $lines 1]] 1
 same "table, one side missing is not over" [llength $over] 0
 
-puts "dr6 record: [expr {$count - $failures}] of $count cases pass"
-exit [expr {$failures > 0}]
+report "dr6 record"

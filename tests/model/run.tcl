@@ -2,29 +2,8 @@
 
 source [file join [file dirname [info script]] .. .. model fit.tcl]
 
-set failures 0
-set count 0
-
-proc close_to {name got want {tolerance 1e-6}} {
-    global failures count
-    incr count
-    if {abs($got - $want) > $tolerance * max(abs($want), 1e-30)} {
-        puts "FAIL $name: got $got, want $want"
-        incr failures
-    }
-}
-
-proc refuses {name script pattern} {
-    global failures count
-    incr count
-    if {![catch {uplevel 1 $script} message]} {
-        puts "FAIL $name: accepted"
-        incr failures
-    } elseif {![string match $pattern $message]} {
-        puts "FAIL $name: refused for another reason: $message"
-        incr failures
-    }
-}
+source [file join [file dirname [info script]] check.tcl]
+set tolerance 1e-6
 
 # path: V = 1.13 + 1.4 I
 lassign [line_fit {0.75 2.18} {1.25 2.88}] ron v0
@@ -122,5 +101,4 @@ if {[dict size $got] != 2} {
 }
 refuses "rails, garbled" {rails "XRP1 VDD1 vdd1b Rparasitic R=0.0x3\n"} "*not a number*"
 
-puts "model fits: [expr {$count - $failures}] of $count cases pass"
-exit [expr {$failures > 0}]
+report "model fits"

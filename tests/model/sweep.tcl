@@ -3,38 +3,7 @@
 
 source [file join [file dirname [info script]] .. .. model sweep.tcl]
 
-set failures 0
-set count 0
-
-proc close_to {name got want {tolerance 1e-9}} {
-    global failures count
-    incr count
-    if {![string is double -strict $got] || abs($got - $want) > $tolerance * max(abs($want), 1e-30)} {
-        puts "FAIL $name: got $got, want $want"
-        incr failures
-    }
-}
-
-proc same {name got want} {
-    global failures count
-    incr count
-    if {$got ne $want} {
-        puts "FAIL $name: got '$got', want '$want'"
-        incr failures
-    }
-}
-
-proc refuses {name script pattern} {
-    global failures count
-    incr count
-    if {![catch {uplevel 1 $script} message]} {
-        puts "FAIL $name: accepted"
-        incr failures
-    } elseif {![string match $pattern $message]} {
-        puts "FAIL $name: refused for another reason: $message"
-        incr failures
-    }
-}
+source [file join [file dirname [info script]] check.tcl]
 
 # error against the transistors
 close_to "error, model high" [error_pct 2.2 2.0] 10.0
@@ -165,5 +134,4 @@ set output "make\[1\]: Entering directory '/work/main'\nsignoff sim signoff/norq
 same "fit reason" [fit_reason $output] "model tt: the command of bench model exited with 1"
 same "fit reason, make alone" [fit_reason "make: *** No rule to make target 'x'.  Stop.\n"] "make failed with no message"
 
-puts "model sweep: [expr {$count - $failures}] of $count cases pass"
-exit [expr {$failures > 0}]
+report "model sweep"

@@ -229,6 +229,9 @@ passes when the gates come off and the supply current falls back to standby.
   lands at exactly 0.21 um and passes.
 - Fix: `viasrc 90 viadrn 90` on the NMOS, which pulls the strips back; the BigFET's gate
   bars are widened on Metal2 to carry the gate current.
+- Later, the redrawn driver's inverter-2 NMOS (one 2 um finger, L = 10 um) showed two M2.b
+  errors beside its gate bus at 90 % (0.195 um against 0.21 um): it is drawn at 80 %
+  (`signoff run signoff/norquad_driver.toml`).
 
 ## Layout: guard ring ties made wide metal next to the gate bar
 - Symptom: M1.e (BigFET) and M1.b/M1.e (driver) errors where the p+ ring is tied to the

@@ -19,7 +19,7 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS    := norquad_steer norquad_detector norquad_driver norquad_bigfet norquad_gnddiode
+CELLS    := $(patsubst cells/%.sch,%,$(wildcard cells/norquad_*.sch))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -1,5 +1,6 @@
 * ac_iso: coupling and isolation between the domains, both powered at {vdd}/{vdd2}, 1 to 100 MHz
 .include ../cells/norquad.spice
+.include isolbox.spice
 
 * Two copies of the clamp, both on the same supplies, in one S-parameter analysis:
 *   xdut, every pin a 50 ohm port to the board ground (ports 1-4): its admittance matrix
@@ -29,13 +30,12 @@ vp6 board_vdd2 0 dc {vdd2} ac 1 portnum 6 z0 50
 
 .control
 set num_threads=1
-* isolbox junction knees (design notes: solver stall)
-altermod xdut.xiso.xdnwpsub:doutcapcorner_mod fc=0.1
-altermod xdut.xiso.xdnwpsub:doutcaparea_mod fc=0.1
-altermod xdut.xiso.xdpwdnw:dincaparea_mod fc=0.1
-altermod xboard.xiso.xdnwpsub:doutcapcorner_mod fc=0.1
-altermod xboard.xiso.xdnwpsub:doutcaparea_mod fc=0.1
-altermod xboard.xiso.xdpwdnw:dincaparea_mod fc=0.1
+* isolbox solver knees (isolbox.spice)
+foreach dut xdut xboard
+  foreach knee $isolbox_knees
+    altermod {$dut}.{$knee} fc=$isolbox_fc
+  end
+end
 
 * bias
 * The figures hold only in the powered state: gates off, TRIG at its grounds and VOR at

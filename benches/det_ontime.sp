@@ -1,5 +1,6 @@
 * det_ontime: the detector's on-time in the whole clamp, 1 A from VDD1 to VSS2, all unpowered
 .include ../cells/norquad.spice
+.include isolbox.spice
 .option method=gear reltol=1e-4
 
 xdut vdd1 vss1 vdd2 vss2 norquad
@@ -18,13 +19,12 @@ rf2 vdd2 vss2 1meg
 .control
 set num_threads=1
 save v(src) v(vdd1) v(vss1) v(vss2) v(xdut.vor) v(xdut.trig) v(xdut.g1) v(xdut.g2) v(xdut.vss1b) v(xdut.vss2b)
-* the kit's isolbox carries three capacitance-only junction diodes (is = 1e-25) that stall the
-* solver where the substrate or the p-well passes above the n-well (by a quarter volt at
-* 27 C, less when hot); a knee of 0.1 for their depletion charge's linear extension (fc:
-* no DC current changes) lets it through
-altermod xdut.xiso.xdnwpsub:doutcapcorner_mod fc=0.1
-altermod xdut.xiso.xdnwpsub:doutcaparea_mod fc=0.1
-altermod xdut.xiso.xdpwdnw:dincaparea_mod fc=0.1
+* isolbox solver knees (isolbox.spice)
+foreach dut xdut
+  foreach knee $isolbox_knees
+    altermod {$dut}.{$knee} fc=$isolbox_fc
+  end
+end
 * Past the on-time the stretched stress drives the clamp into a limit cycle of about 1 GHz
 * (clamp voltage -> VOR -> C -> TRIG -> both inverters -> gate: the loop's own delay makes it
 * ring), which the solver crawls through in picosecond steps: the analysis stops once G2 has

@@ -1,5 +1,6 @@
 * fire: all four BigFETs must fire in each of the four zap directions, 1 A, 100 ns, all unpowered
 .include ../cells/norquad.spice
+.include isolbox.spice
 .include stress.spice
 .option method=gear reltol=1e-4
 
@@ -38,22 +39,12 @@ save v(a1) v(b1) v(c2) v(d2)
 + v(xb.g1) v(xb.g2) v(xb.s11) v(xb.s21) v(xb.s12) v(xb.s22)
 + v(xc.g1) v(xc.g2) v(xc.s11) v(xc.s21) v(xc.s12) v(xc.s22)
 + v(xd.g1) v(xd.g2) v(xd.s11) v(xd.s21) v(xd.s12) v(xd.s22)
-* the kit's isolbox carries three capacitance-only junction diodes (is = 1e-25) that stall the
-* solver where the substrate or the p-well passes above the n-well (by a quarter volt at
-* 27 C, less when hot); a knee of 0.1 for their depletion charge's linear extension (fc:
-* no DC current changes) lets it through
-altermod xa.xiso.xdnwpsub:doutcapcorner_mod fc=0.1
-altermod xa.xiso.xdnwpsub:doutcaparea_mod fc=0.1
-altermod xa.xiso.xdpwdnw:dincaparea_mod fc=0.1
-altermod xb.xiso.xdnwpsub:doutcapcorner_mod fc=0.1
-altermod xb.xiso.xdnwpsub:doutcaparea_mod fc=0.1
-altermod xb.xiso.xdpwdnw:dincaparea_mod fc=0.1
-altermod xc.xiso.xdnwpsub:doutcapcorner_mod fc=0.1
-altermod xc.xiso.xdnwpsub:doutcaparea_mod fc=0.1
-altermod xc.xiso.xdpwdnw:dincaparea_mod fc=0.1
-altermod xd.xiso.xdnwpsub:doutcapcorner_mod fc=0.1
-altermod xd.xiso.xdnwpsub:doutcaparea_mod fc=0.1
-altermod xd.xiso.xdpwdnw:dincaparea_mod fc=0.1
+* isolbox solver knees (isolbox.spice)
+foreach dut xa xb xc xd
+  foreach knee $isolbox_knees
+    altermod {$dut}.{$knee} fc=$isolbox_fc
+  end
+end
 * A clamp that lets a zapped supply pass BVDSS (5.3 V at least, kit process specification)
 * has failed: no model here carries breakdown, and past it the kit's models stall the solver. The run
 * stops there, and every figure is then taken over the run so far, where it fails its row.

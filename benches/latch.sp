@@ -1,5 +1,6 @@
 * latch: a 1 A zap into the unpowered VDD1, then both supplies up to {vdd}/{vdd2} while it is fired
 .include ../cells/norquad.spice
+.include isolbox.spice
 .option method=gear reltol=1e-4
 
 * Two copies of the clamp in one transient, their grounds on the board ground (0 V):
@@ -34,16 +35,12 @@ set num_threads=1
 save i(v1) i(v2) i(vz) i(v1r) i(v2r) i(vzr)
 + v(xdut.g1) v(xdut.g2) v(xdut.s11) v(xdut.s21) v(xdut.s12) v(xdut.s22)
 + v(xref.g1) v(xref.g2) v(xref.s11) v(xref.s21) v(xref.s12) v(xref.s22)
-* the kit's isolbox carries three capacitance-only junction diodes (is = 1e-25) that stall the
-* solver where the substrate or the p-well passes above the n-well (by a quarter volt at
-* 27 C, less when hot); a knee of 0.1 for their depletion charge's linear extension (fc:
-* no DC current changes) lets it through
-altermod xdut.xiso.xdnwpsub:doutcapcorner_mod fc=0.1
-altermod xdut.xiso.xdnwpsub:doutcaparea_mod fc=0.1
-altermod xdut.xiso.xdpwdnw:dincaparea_mod fc=0.1
-altermod xref.xiso.xdnwpsub:doutcapcorner_mod fc=0.1
-altermod xref.xiso.xdnwpsub:doutcaparea_mod fc=0.1
-altermod xref.xiso.xdpwdnw:dincaparea_mod fc=0.1
+* isolbox solver knees (isolbox.spice)
+foreach dut xdut xref
+  foreach knee $isolbox_knees
+    altermod {$dut}.{$knee} fc=$isolbox_fc
+  end
+end
 * every rail and inner node starts at 0 V
 tran 1n 20.1u 0 20n uic
 let tend = time[length(time) - 1]

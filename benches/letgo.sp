@@ -1,5 +1,6 @@
 * letgo: 1 A from VDD1 to VSS2 held for 100 ns, then falling linearly to zero over 1 us, all unpowered
 .include ../cells/norquad.spice
+.include isolbox.spice
 .option method=gear reltol=1e-4
 
 xdut vdd1 vss1 vdd2 vss2 norquad
@@ -15,10 +16,12 @@ rf2 vdd2 vss2 1meg
 .control
 set num_threads=1
 save v(src) v(vdd1) v(vss1) v(vss2) v(xdut.g1) v(xdut.g2) v(xdut.trig) v(xdut.vor)
-* isolbox junction knees (design notes: solver stall)
-altermod xdut.xiso.xdnwpsub:doutcapcorner_mod fc=0.1
-altermod xdut.xiso.xdnwpsub:doutcaparea_mod fc=0.1
-altermod xdut.xiso.xdpwdnw:dincaparea_mod fc=0.1
+* isolbox solver knees (isolbox.spice)
+foreach dut xdut
+  foreach knee $isolbox_knees
+    altermod {$dut}.{$knee} fc=$isolbox_fc
+  end
+end
 * A rail past BVDSS (5.3 V at least) has failed, and the kit's models stall there: the run
 * stops and its figures are taken over the run so far.
 stop when v(vdd1) > 5.3

@@ -1,5 +1,6 @@
 * paths: every clamp path at 0.25, 1 and 2 A, 100 ns stress with a 10 ns rise, all unpowered
 .include ../cells/norquad.spice
+.include isolbox.spice
 .include stress.spice
 .option method=gear reltol=1e-4
 
@@ -59,25 +60,12 @@ foreach i $currents
 + v(xz22.src) v(p22_vdd2) v(p22_vss2) v(xz21.src) v(p21_vdd2) v(p21_vss1)
 + v(xzgg.src) v(pgg_vss1) v(pgg_vss2)
 
-  * the kit's isolbox carries three capacitance-only junction diodes (is = 1e-25) that stall the
-  * solver where the substrate or the p-well passes above the n-well (by a quarter volt at
-  * 27 C, less when hot); a knee of 0.1 for their depletion charge's linear extension (fc:
-  * no DC current changes) lets it through
-  altermod x11.xiso.xdnwpsub:doutcapcorner_mod fc=0.1
-  altermod x11.xiso.xdnwpsub:doutcaparea_mod fc=0.1
-  altermod x11.xiso.xdpwdnw:dincaparea_mod fc=0.1
-  altermod x12.xiso.xdnwpsub:doutcapcorner_mod fc=0.1
-  altermod x12.xiso.xdnwpsub:doutcaparea_mod fc=0.1
-  altermod x12.xiso.xdpwdnw:dincaparea_mod fc=0.1
-  altermod x22.xiso.xdnwpsub:doutcapcorner_mod fc=0.1
-  altermod x22.xiso.xdnwpsub:doutcaparea_mod fc=0.1
-  altermod x22.xiso.xdpwdnw:dincaparea_mod fc=0.1
-  altermod x21.xiso.xdnwpsub:doutcapcorner_mod fc=0.1
-  altermod x21.xiso.xdnwpsub:doutcaparea_mod fc=0.1
-  altermod x21.xiso.xdpwdnw:dincaparea_mod fc=0.1
-  altermod xgg.xiso.xdnwpsub:doutcapcorner_mod fc=0.1
-  altermod xgg.xiso.xdnwpsub:doutcaparea_mod fc=0.1
-  altermod xgg.xiso.xdpwdnw:dincaparea_mod fc=0.1
+  * isolbox solver knees (isolbox.spice)
+  foreach dut x11 x12 x22 x21 xgg
+    foreach knee $isolbox_knees
+      altermod {$dut}.{$knee} fc=$isolbox_fc
+    end
+  end
 
   * A path whose zapped pin passes BVDSS (5.3 V at least, kit process specification) has
   * failed, and past it the kit's models stall the solver for every copy. The run then stops,

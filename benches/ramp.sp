@@ -1,5 +1,6 @@
 * ramp: power-up of one domain at a time, 10 us to {vdd}/{vdd2}, the other domain at 0 V
 .include ../cells/norquad.spice
+.include isolbox.spice
 
 * Two copies of the clamp in one transient, each with its own mismatch draw:
 *   xa (run A): VDD1 ramps, VDD2 held at 0 V
@@ -27,16 +28,12 @@ set num_threads=1
 save i(va1) i(vb2)
 + v(xa.g1) v(xa.g2) v(xa.s11) v(xa.s21) v(xa.s12) v(xa.s22)
 + v(xb.g1) v(xb.g2) v(xb.s11) v(xb.s21) v(xb.s12) v(xb.s22)
-* the kit's isolbox carries three capacitance-only junction diodes (is = 1e-25) that stall the
-* solver where the substrate or the p-well passes above the n-well (by a quarter volt at
-* 27 C, less when hot); a knee of 0.1 for their depletion charge's linear extension (fc:
-* no DC current changes) lets it through
-altermod xa.xiso.xdnwpsub:doutcapcorner_mod fc=0.1
-altermod xa.xiso.xdnwpsub:doutcaparea_mod fc=0.1
-altermod xa.xiso.xdpwdnw:dincaparea_mod fc=0.1
-altermod xb.xiso.xdnwpsub:doutcapcorner_mod fc=0.1
-altermod xb.xiso.xdnwpsub:doutcaparea_mod fc=0.1
-altermod xb.xiso.xdpwdnw:dincaparea_mod fc=0.1
+* isolbox solver knees (isolbox.spice)
+foreach dut xa xb
+  foreach knee $isolbox_knees
+    altermod {$dut}.{$knee} fc=$isolbox_fc
+  end
+end
 * every rail and inner node starts at 0 V, as the supplies do. The ramp ends at 11 us;
 * the settle figure is read from 21 us on, the one-domain standby from 130 to 150 us. The
 * slowest settling in this bias is the detector's R-C (under 1 us at every corner): VOR sits

@@ -1,5 +1,6 @@
 * ramp_time: power-up of one domain at a time, 0 to 3.6 V in 100 ns, 10 us and 100 us
 .include ../cells/norquad.spice
+.include isolbox.spice
 .option method=gear reltol=1e-4
 .param tramp=10u
 
@@ -34,13 +35,12 @@ foreach t $ramps
   save i(va1) i(vb2)
 + v(xa.g1) v(xa.g2) v(xa.s11) v(xa.s21) v(xa.s12) v(xa.s22)
 + v(xb.g1) v(xb.g2) v(xb.s11) v(xb.s21) v(xb.s12) v(xb.s22)
-  * see benches/ramp.sp for the isolbox knee
-  altermod xa.xiso.xdnwpsub:doutcapcorner_mod fc=0.1
-  altermod xa.xiso.xdnwpsub:doutcaparea_mod fc=0.1
-  altermod xa.xiso.xdpwdnw:dincaparea_mod fc=0.1
-  altermod xb.xiso.xdnwpsub:doutcapcorner_mod fc=0.1
-  altermod xb.xiso.xdnwpsub:doutcaparea_mod fc=0.1
-  altermod xb.xiso.xdpwdnw:dincaparea_mod fc=0.1
+  * isolbox solver knees (isolbox.spice)
+  foreach dut xa xb
+    foreach knee $isolbox_knees
+      altermod {$dut}.{$knee} fc=$isolbox_fc
+    end
+  end
 
   * ramp from 1 us, then 20 us flat
   let tend = 1e-6 + $t

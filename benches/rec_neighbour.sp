@@ -1,6 +1,7 @@
 * rec_neighbour: 1 A from VDD1 to VSS2 while the neighbour domain is powered (VDD2 at 3.0 V,
 * then at 3.6 V), recorded outside the specification
 .include ../cells/norquad.spice
+.include isolbox.spice
 .option method=gear reltol=1e-4
 
 xdut vdd1 vss1 vdd2 vss2 norquad
@@ -29,13 +30,12 @@ while k < 2
     reset
     alter @vn2[pwl] = [ 0 0 10u 3.6 ]
   end
-  * the kit's isolbox carries three capacitance-only junction diodes (is = 1e-25) that stall the
-  * solver where the substrate or the p-well passes above the n-well (by a quarter volt at
-  * 27 C, less when hot); a knee of 0.1 for their depletion charge's linear extension (fc:
-  * no DC current changes) lets it through
-  altermod xdut.xiso.xdnwpsub:doutcapcorner_mod fc=0.1
-  altermod xdut.xiso.xdnwpsub:doutcaparea_mod fc=0.1
-  altermod xdut.xiso.xdpwdnw:dincaparea_mod fc=0.1
+  * isolbox solver knees (isolbox.spice)
+  foreach dut xdut
+    foreach knee $isolbox_knees
+      altermod {$dut}.{$knee} fc=$isolbox_fc
+    end
+  end
   * Past 6 V drain-source the hv transistors' impact ionisation takes over and the solver
   * stalls; the kit has no breakdown or snapback model, and BVDSS is 5.3 V at least, so a
   * clamp still unfired there has failed: the analysis stops at VDD1 = 6 V (VSS2 is 0 V).

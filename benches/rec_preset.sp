@@ -1,6 +1,7 @@
 * rec_preset: 1 A from VDD1 to VSS2 with VOR preset to 3.6 V (as after a power-down that
 * left VOR charged), recorded outside the specification
 .include ../cells/norquad.spice
+.include isolbox.spice
 .include stress.spice
 .option method=gear reltol=1e-4
 
@@ -28,13 +29,12 @@ rf2 vdd2 vss2 1meg
 set num_threads=1
 save v(xz.src) v(vdd1) v(vdd2) v(vss2) v(xdut.vor) v(xdut.trig) v(xdut.g1) v(xdut.g2)
 + v(xdut.s11) v(xdut.s21) v(xdut.s12) v(xdut.s22)
-* the kit's isolbox carries three capacitance-only junction diodes (is = 1e-25) that stall the
-* solver where the substrate or the p-well passes above the n-well (by a quarter volt at
-* 27 C, less when hot); a knee of 0.1 for their depletion charge's linear extension (fc:
-* no DC current changes) lets it through
-altermod xdut.xiso.xdnwpsub:doutcapcorner_mod fc=0.1
-altermod xdut.xiso.xdnwpsub:doutcaparea_mod fc=0.1
-altermod xdut.xiso.xdpwdnw:dincaparea_mod fc=0.1
+* isolbox solver knees (isolbox.spice)
+foreach dut xdut
+  foreach knee $isolbox_knees
+    altermod {$dut}.{$knee} fc=$isolbox_fc
+  end
+end
 * Past 6 V drain-source the hv transistors' impact ionisation takes over and the solver
 * stalls; the kit has no breakdown or snapback model, and BVDSS is 5.3 V at least, so a
 * clamp still unfired there has failed: the analysis stops at VDD1 = 6 V (VSS2 is 0 V).

@@ -1,5 +1,6 @@
 * rec_ramp: one 10 us power-up per domain, no samples, with VOR and TRIG, recorded outside the rows
 .include ../cells/norquad.spice
+.include isolbox.spice
 
 * As benches/ramp.sp: xa ramps VDD1 with VDD2 held at 0 V, xb ramps VDD2 with VDD1 held,
 * every supply behind 2 ohm, both grounds of both copies at 0 V
@@ -20,13 +21,12 @@ set num_threads=1
 save i(va1) i(vb2) v(xa.vor) v(xa.trig) v(xb.vor) v(xb.trig)
 + v(xa.g1) v(xa.g2) v(xa.s11) v(xa.s21) v(xa.s12) v(xa.s22)
 + v(xb.g1) v(xb.g2) v(xb.s11) v(xb.s21) v(xb.s12) v(xb.s22)
-* isolbox knee, as in benches/ramp.sp
-altermod xa.xiso.xdnwpsub:doutcapcorner_mod fc=0.1
-altermod xa.xiso.xdnwpsub:doutcaparea_mod fc=0.1
-altermod xa.xiso.xdpwdnw:dincaparea_mod fc=0.1
-altermod xb.xiso.xdnwpsub:doutcapcorner_mod fc=0.1
-altermod xb.xiso.xdnwpsub:doutcaparea_mod fc=0.1
-altermod xb.xiso.xdpwdnw:dincaparea_mod fc=0.1
+* isolbox solver knees (isolbox.spice)
+foreach dut xa xb
+  foreach knee $isolbox_knees
+    altermod {$dut}.{$knee} fc=$isolbox_fc
+  end
+end
 tran 20n 150u uic
 
 * supply current, ramp and settle

@@ -1,5 +1,6 @@
 * rec_stem_l: vftlp_cross with the pad stems' inductance in series with each pin, all unpowered
 .include ../cells/norquad.spice
+.include isolbox.spice
 .include stress.spice
 .option method=gear reltol=1e-4
 
@@ -24,10 +25,12 @@ rf2 vdd2p vss2p 1meg
 .control
 set num_threads=1
 save v(vdd1p) v(vss2p) v(vdd1) v(vss2)
-* isolbox junction knees (design notes: solver stall)
-altermod xdut.xiso.xdnwpsub:doutcapcorner_mod fc=0.1
-altermod xdut.xiso.xdnwpsub:doutcaparea_mod fc=0.1
-altermod xdut.xiso.xdpwdnw:dincaparea_mod fc=0.1
+* isolbox solver knees (isolbox.spice)
+foreach dut xdut
+  foreach knee $isolbox_knees
+    altermod {$dut}.{$knee} fc=$isolbox_fc
+  end
+end
 tran 1p 8n uic
 * at the pads, as a tester sees it, and at the macro's pins
 let vpad = v(vdd1p) - v(vss2p)

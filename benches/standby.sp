@@ -1,5 +1,6 @@
 * standby: total supply current with both domains powered at {vdd}/{vdd2}, from a settled transient
 .include ../cells/norquad.spice
+.include isolbox.spice
 
 xdut vdd1 0 vdd2 0 norquad
 
@@ -14,13 +15,12 @@ r2 src2 vdd2 2
 .control
 set num_threads=1
 save i(v1) i(v2)
-* the kit's isolbox carries three capacitance-only junction diodes (is = 1e-25) that stall the
-* solver where the substrate or the p-well passes above the n-well (by a quarter volt at
-* 27 C, less when hot); a knee of 0.1 for their depletion charge's linear extension (fc:
-* no DC current changes) lets it through
-altermod xdut.xiso.xdnwpsub:doutcapcorner_mod fc=0.1
-altermod xdut.xiso.xdnwpsub:doutcaparea_mod fc=0.1
-altermod xdut.xiso.xdpwdnw:dincaparea_mod fc=0.1
+* isolbox solver knees (isolbox.spice)
+foreach dut xdut
+  foreach knee $isolbox_knees
+    altermod {$dut}.{$knee} fc=$isolbox_fc
+  end
+end
 * every rail and inner node starts at 0 V, as the supplies do. With both supplies equal,
 * the cross-coupled steering PMOS are off and VOR is charged only by the diode-connected
 * pair in subthreshold: it creeps up logarithmically (at typical, 0.32 V below the supplies

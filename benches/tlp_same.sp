@@ -1,5 +1,6 @@
 * tlp_same: 1 A, 100 ns stress with a 10 ns rise, VDD1 zapped, VSS1 grounded, all unpowered
 .include ../cells/norquad.spice
+.include isolbox.spice
 .include stress.spice
 .option method=gear reltol=1e-4
 
@@ -15,13 +16,12 @@ rf2 vdd2 vss2 1meg
 .control
 set num_threads=1
 save v(xz.src) v(vdd1) v(vss1)
-* the kit's isolbox carries three capacitance-only junction diodes (is = 1e-25) that stall the
-* solver where the substrate or the p-well passes above the n-well (by a quarter volt at
-* 27 C, less when hot); a knee of 0.1 for their depletion charge's linear extension (fc:
-* no DC current changes) lets it through
-altermod xdut.xiso.xdnwpsub:doutcapcorner_mod fc=0.1
-altermod xdut.xiso.xdnwpsub:doutcaparea_mod fc=0.1
-altermod xdut.xiso.xdpwdnw:dincaparea_mod fc=0.1
+* isolbox solver knees (isolbox.spice)
+foreach dut xdut
+  foreach knee $isolbox_knees
+    altermod {$dut}.{$knee} fc=$isolbox_fc
+  end
+end
 * A clamp that lets VDD1 pass BVDSS (5.3 V at least, kit process specification) has failed:
 * no model here carries breakdown, and past it the kit's models stall the solver. The run
 * stops there, and every figure is then taken over the run so far, where it fails its row.

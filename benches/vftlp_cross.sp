@@ -1,5 +1,6 @@
 * vftlp_cross: 1 A pulse of 5 ns width and 250 ps rise (200 ps from 10 to 90 %), VDD1 zapped, VSS2 grounded, all unpowered
 .include ../cells/norquad.spice
+.include isolbox.spice
 .include stress.spice
 .option method=gear reltol=1e-4
 
@@ -16,13 +17,12 @@ rf2 vdd2 vss2 1meg
 set num_threads=1
 save v(xz.src) v(vdd1) v(vss1) v(vdd2) v(vss2) v(xdut.vor) v(xdut.vdd1b)
 + v(xdut.g1) v(xdut.g2) v(xdut.s11) v(xdut.s12)
-* the kit's isolbox carries three capacitance-only junction diodes (is = 1e-25) that stall the
-* solver where the substrate or the p-well passes above the n-well (by a quarter volt at
-* 27 C, less when hot); a knee of 0.1 for their depletion charge's linear extension (fc:
-* no DC current changes) lets it through
-altermod xdut.xiso.xdnwpsub:doutcapcorner_mod fc=0.1
-altermod xdut.xiso.xdnwpsub:doutcaparea_mod fc=0.1
-altermod xdut.xiso.xdpwdnw:dincaparea_mod fc=0.1
+* isolbox solver knees (isolbox.spice)
+foreach dut xdut
+  foreach knee $isolbox_knees
+    altermod {$dut}.{$knee} fc=$isolbox_fc
+  end
+end
 * every rail and inner node starts at 0 V
 tran 1p 8n uic
 let vcl = v(vdd1) - v(vss2)

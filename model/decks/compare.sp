@@ -2,6 +2,7 @@
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/cells/norquad.spice
+.include @ROOT@/benches/isolbox.spice
 .include @ROOT@/benches/stress.spice
 .include @MODEL@
 .option method=gear reltol=1e-4
@@ -24,10 +25,12 @@ rfm2 m2 mg2 1meg
 pre_osdi @OSDI@
 set num_threads=1
 save v(x1) v(m1) v(xzx.src) v(xzm.src)
-* see benches/tlp_cross.sp for the isolbox knee
-altermod xdut.xiso.xdnwpsub:doutcapcorner_mod fc=0.1
-altermod xdut.xiso.xdnwpsub:doutcaparea_mod fc=0.1
-altermod xdut.xiso.xdpwdnw:dincaparea_mod fc=0.1
+* isolbox solver knees (isolbox.spice)
+foreach dut xdut
+  foreach knee $isolbox_knees
+    altermod {$dut}.{$knee} fc=$isolbox_fc
+  end
+end
 * past BVDSS no model holds: stop, and the windows below then fail the run
 stop when v(x1) > 5.3
 stop when v(m1) > 5.3

@@ -12,6 +12,8 @@
 #                 outside CI, into runs/crossings.txt (failures recorded too)
 #   make sweep    the model's stress and ramp sweeps at every corner, each beside three
 #                 transistor points, outside CI, into runs/sweep.txt (failures recorded too)
+#   make dstring  the diode-string trigger variant's DC trip at the four corners (design
+#                 review PR-1), outside CI, into runs/dstring.txt
 #   make dr6      the model beside the transistors at ff_hot on a 10 us ramp and a preset-VOR
 #                 zap (design review DR-6), outside CI, into runs/dr6.txt (failures recorded too)
 #   make plots    the datasheet's plots (from the runs, and runs/sweep.txt) and the layout
@@ -29,7 +31,7 @@ PEX      := $(DRAWN:%=build/pex/%.spice)
 # xschem wants a writable ~/.xschem; give it one inside the build, so that an empty HOME serves.
 XHOME    := $(CURDIR)/build/xschem-home
 
-.PHONY: all netlists layout model tlp test measures recorded crossings plots clean
+.PHONY: all netlists layout model tlp test measures recorded crossings dstring plots clean
 all: netlists layout model
 
 netlists: $(NETLISTS)
@@ -117,6 +119,17 @@ crossings: netlists layout
 	    signoff sim crossings/norquad_crossings.toml $$b --corner $$c --out build/crossings 2>&1 | grep -v '^Not a sign-off'; \
 	  done; done; } > runs/crossings.txt
 	@cat runs/crossings.txt
+
+# The diode-string trigger variant's DC trip for M = 4 to 7 at the four corners: the window
+# over which one M would both stay off on a 3.6 V supply and fire below 5.0 V.
+dstring:
+	@mkdir -p runs
+	@{ echo "# make dstring: kit dpantenna strings and threshold NMOS (benches/dstring.spice); signoff sim on signoff/norquad.toml"; \
+	  for c in tt ss_cold ss_hot ff_hot; do \
+	    echo "## signoff sim signoff/norquad.toml rec_dstring --corner $$c"; \
+	    signoff sim signoff/norquad.toml rec_dstring --corner $$c --out build/dstring 2>&1 | grep -v '^Not a sign-off'; \
+	  done; } > runs/dstring.txt
+	@cat runs/dstring.txt
 
 # The driver fits each corner's card (build/fit) and runs the model decks and the transistor
 # benches; a point that failed stays in the record with its reason and fails the target.

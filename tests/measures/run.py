@@ -104,7 +104,8 @@ def run(path):
                 raise CaseError(f"{path.name}: benches/{bench}.sp has no '.include {name}'")
             deck = deck.replace(line, f".include {stand_in}\n")
         title, _, body = deck.partition("\n")
-        stand_ins = f".include {path}\n" if cells else ""
+        # a case that stands in for an included file is included there, not twice
+        stand_ins = f".include {path}\n" if cells and path not in targets.values() else ""
         (work / "deck.sp").write_text(f"{title}\n{MODELS}\n.param vdd=3.6 vdd2=3.6\n{stand_ins}{body}")
         env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parents[2]), SPICE_USERINIT_DIR=str(work))
         try:

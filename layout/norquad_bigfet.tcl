@@ -32,7 +32,9 @@ box values 0 0 0 0
 # The Metal5 plane under the MIM is the source. The drain band rises to TopMetal1 through
 # four Metal5 islands, one beside each MIM column, and TopMetal1 takes the source out along
 # the south edge, clear of the MIM.
-set island 2.6
+# Islands 4.4 um wide hold 4 x 17 TopVia1 cuts each: at 2 A a central island carries about
+# 0.83 A, 12 mA a cut (2.6 um islands held 34 cuts, 23 mA a cut).
+set island 4.4
 set gap 0.6
 set plate 29.2
 set pitch [expr {$plate + 2 * $gap + $island}]

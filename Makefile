@@ -54,6 +54,7 @@ build/gds/%.gds: layout/%.tcl layout/add_extblock.py
 	@test -s $@ || { echo "magic wrote no GDS for $*"; tail -20 build/magic/$*.log; exit 1; }
 	klayout -b -r layout/add_extblock.py -rd gds=$@ >> build/magic/$*.log 2>&1 \
 	  || { rm -f $@; echo "EXTBlock fix-up failed for $*"; tail -5 build/magic/$*.log; exit 1; }
+build/gds/norquad_gnddiode_vss1.gds build/gds/norquad_gnddiode_vss2.gds: layout/gnddiode.tcl
 
 build/pex/%.spice: build/gds/%.gds build/netlist/%.spice layout/extract.tcl
 	@mkdir -p build/pex build/magic

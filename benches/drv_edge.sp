@@ -1,7 +1,8 @@
 * drv_edge: the driver block under a vf-TLP edge, fed through the steering pair, all unpowered
-* One norquad_driver drives two norquad_bigfet gates, both drains on the zapped rail, both
-* sources on the ground. Its IN is TRIG of a real norquad_detector, so TRIG follows VOR as in
-* the clamp. Leaf cells only (no top netlist, no isolbox): one ground, no rail resistance.
+* One driver, its two halves joined at N1 and OUT, drives two norquad_bigfet gates, both drains
+* on the zapped rail, both sources on the ground. Its IN is TRIG of a real norquad_detector, so
+* TRIG follows VOR as in the clamp. Leaf cells only (no top netlist, no isolbox): one ground,
+* no rail resistance.
 .include stress.spice
 .option method=gear reltol=1e-4
 
@@ -12,7 +13,8 @@ xmx2 vor rail vdd2 vor sg13_hv_pmos w=8000u l=0.4u ng=400
 xmd1 vor vor rail vor sg13_hv_pmos w=200u l=0.4u ng=20
 xmd2 vor vor vdd2 vor sg13_hv_pmos w=200u l=0.4u ng=20
 xdet   vor trig 0 0 norquad_detector
-xdrv   vor trig out 0 norquad_driver
+xdrvn  vor trig n1 out 0 norquad_driver_nmos
+xdrvp  vor trig n1 out norquad_driver_pmos
 xma    rail out 0 norquad_bigfet
 xmb    rail out 0 norquad_bigfet
 

@@ -32,7 +32,8 @@ close $file
 set file [open build/pex/work/$cell.spice]
 set raw [read $file]
 close $file
-set text [pex_netlist $cell $raw $ports]
+# Magic's name for a substrate that no tap reaches (the kit's magicrc sets SUB)
+set text [pex_netlist $cell $raw $ports [string trimright $::SUB !]]
 set netlist [open $out w]
 puts $netlist "* $cell, extracted by Magic from build/gds/$cell.gds (layout/extract.tcl)"
 puts $netlist $text

@@ -1,7 +1,8 @@
 # Magic's ext2spice output into the netlist that the benches simulate
 
-# raw: the ext2spice text; ports: the schematic's port order. Returns the new text.
-proc pex_netlist {cell raw ports} {
+# raw: the ext2spice text; ports: the schematic's port order; untied: the name Magic gives
+# a substrate that no tap reaches. Returns the new text.
+proc pex_netlist {cell raw ports {untied ""}} {
     if {![llength $ports]} {error "no ports for $cell"}
 
     # ports in the schematic's order; the kit's MOS models add their own overlap and
@@ -35,6 +36,28 @@ proc pex_netlist {cell raw ports} {
             if {$substrate eq "" && [regexp { (sg13_(hv|lv)_nmos|rppd|rhigh|rsil) } $line]} {
                 set substrate [lindex $nodes end]
             }
+        }
+    }
+
+    # A cell with no NMOS or resistor (a PMOS row in its own n-well) has no substrate tap:
+    # its capacitors to the substrate go to the simulator's ground, as signoff's own
+    # extraction puts them.
+    if {$substrate eq "" && $untied ne ""} {
+        set mapped {}
+        set found 0
+        foreach line $lines {
+            if {[regexp {^(C\S*) (\S+) (\S+) (.*)$} $line -> name a b rest] && $untied in [list $a $b]} {
+                if {$a eq $untied} {set a 0}
+                if {$b eq $untied} {set b 0}
+                set line "$name $a $b $rest"
+                set found 1
+            }
+            lappend mapped $line
+        }
+        if {$found} {
+            set lines $mapped
+            set substrate 0
+            lappend wired 0
         }
     }
 

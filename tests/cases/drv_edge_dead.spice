@@ -1,13 +1,17 @@
 * bench: drv_edge
-* cells: norquad_driver norquad_detector norquad_bigfet
+* cells: norquad_driver_nmos norquad_driver_pmos norquad_detector norquad_bigfet
 * A driver whose output never rises: the bench must fail, not print a delay.
 * expect: fails
 * expect: t_drv_ps 0
-* Stand-ins for the three cells: ideal sources with known waveforms (a test case, not the IP).
-.subckt norquad_driver VOR IN OUT VSS
+* Stand-ins for the four cells: ideal sources with known waveforms (a test case, not the IP).
+.subckt norquad_driver_nmos VOR IN N1 OUT VSS
 vout OUT VSS 0
 vvor VOR VSS pwl(0 0 300p 4.6 1n 2.1 3n 2.1)
-.ends norquad_driver
+rn1 N1 VSS 1meg
+.ends norquad_driver_nmos
+.subckt norquad_driver_pmos VOR IN N1 OUT
+rp N1 IN 1meg
+.ends norquad_driver_pmos
 .subckt norquad_detector VOR TRIG VSS1 VSS2
 rtr TRIG VSS1 1k
 .ends norquad_detector

@@ -1,15 +1,19 @@
 * bench: drv_edge
-* cells: norquad_driver norquad_detector norquad_bigfet
+* cells: norquad_driver_nmos norquad_driver_pmos norquad_detector norquad_bigfet
 * Known answer: OUT rises 0 to 3 V in 400 ps, so it passes 2 V at 266.7 ps; the rail peaks
 * at 5.0 V at 300 ps and VOR follows 0.4 V below it.
 * expect: t_drv_ps 266.67
 * expect: vpeak_v 5.0
 * expect: vor_drop_v 0.4
-* Stand-ins for the three cells: ideal sources with known waveforms (a test case, not the IP).
-.subckt norquad_driver VOR IN OUT VSS
+* Stand-ins for the four cells: ideal sources with known waveforms (a test case, not the IP).
+.subckt norquad_driver_nmos VOR IN N1 OUT VSS
 vout OUT VSS pwl(0 0 400p 3 3n 3)
 vvor VOR VSS pwl(0 0 300p 4.6 1n 2.1 3n 2.1)
-.ends norquad_driver
+rn1 N1 VSS 1meg
+.ends norquad_driver_nmos
+.subckt norquad_driver_pmos VOR IN N1 OUT
+rp N1 IN 1meg
+.ends norquad_driver_pmos
 .subckt norquad_detector VOR TRIG VSS1 VSS2
 rtr TRIG VSS1 1k
 .ends norquad_detector

@@ -1,15 +1,19 @@
 * bench: drv_edge
-* cells: norquad_driver norquad_detector norquad_bigfet
+* cells: norquad_driver_nmos norquad_driver_pmos norquad_detector norquad_bigfet
 * Known answer in the other order: the rail and the drop peak late (4.0 V and 0.6 V at 2 ns)
 * after a lower first peak (3.0 V and 0.1 V at 300 ps); OUT passes 2 V at 400 ps.
 * expect: t_drv_ps 400
 * expect: vpeak_v 4.0
 * expect: vor_drop_v 0.6
-* Stand-ins for the three cells: ideal sources with known waveforms (a test case, not the IP).
-.subckt norquad_driver VOR IN OUT VSS
+* Stand-ins for the four cells: ideal sources with known waveforms (a test case, not the IP).
+.subckt norquad_driver_nmos VOR IN N1 OUT VSS
 vout OUT VSS pwl(0 0 600p 3 3n 3)
 vvor VOR VSS pwl(0 0 300p 2.9 1n 2.4 2n 3.4 3n 2.4)
-.ends norquad_driver
+rn1 N1 VSS 1meg
+.ends norquad_driver_nmos
+.subckt norquad_driver_pmos VOR IN N1 OUT
+rp N1 IN 1meg
+.ends norquad_driver_pmos
 .subckt norquad_detector VOR TRIG VSS1 VSS2
 rtr TRIG VSS1 1k
 .ends norquad_detector

@@ -53,12 +53,23 @@ set swapped [regsub {(X9 [^\n]*\n)((?:[^\n]*\n){2})} $swapped {\2\1}]
 set out [pex_netlist cellx $swapped {A B VSUB}]
 check bodies_nmos_first [expr {[string first "Rfloat1 a_9# VSUB2 1e15" $out] >= 0}] $out
 
+# no tap: the untied substrate's capacitors go to node 0, which other floating nets are tied to
+set text [case_text pex_raw_untied.spice]
+set out [pex_netlist norquad_driver_pmos $text {VOR IN N1 OUT} sub]
+set lines [split $out "\n"]
+check untied_first [expr {[lsearch -exact $lines "C1 0 OUT 4.75479f"] >= 0}] $out
+check untied_second [expr {[lsearch -exact $lines "C2 N1 0 9.00332f"] >= 0}] $out
+check untied_other_cap [expr {[lsearch -exact $lines "C0 OUT VOR 0.38616p"] >= 0}] $out
+check untied_ties [expr {[regexp -all {\nRfloat} $out] == 1 && [lsearch -exact $lines "Rfloat1 a_7# 0 1e15"] >= 0}] $out
+check untied_no_sub [expr {![regexp {\n[^*][^\n]*\msub\M} $out]}] $out
+
 # garbled or mismatched input must fail
 expect_error wrong_ports {pex_netlist norquad_bigfet [case_text pex_raw_known.spice] {D G X}} "ports*"
 expect_error wrong_cell {pex_netlist other [case_text pex_raw_known.spice] {D G S}} "extraction left a subcircuit*"
 expect_error no_subckt {pex_netlist norquad_bigfet "X0 D G S S sg13_hv_nmos w=1u l=1u\n.ends" {D G S}} "no subcircuit*"
 expect_error no_ends {pex_netlist norquad_bigfet ".subckt norquad_bigfet D G S\nC0 a_1# D 1f" {D G S}} "no .ends*"
 expect_error no_body {pex_netlist celly [case_text pex_raw_nobody.spice] {A B}} "no NMOS or resistor body*"
+expect_error untied_unnamed {pex_netlist norquad_driver_pmos [case_text pex_raw_untied.spice] {VOR IN N1 OUT}} "no NMOS or resistor body*"
 expect_error no_ports {pex_netlist celly [case_text pex_raw_nobody.spice] {}} "no ports*"
 check schematic_ports [expr {[schematic_ports "**.subckt x A B\n*.iopin VOR\n*.ipin IN\n*.opin OUT\n*.iopin VSS"] eq {VOR IN OUT VSS}}] ""
 

@@ -1,8 +1,8 @@
-# norquad_driver layout: inverter 1, inverter 2, the N1 pull-up, the OUT pull-down and the hold
+# norquad_driver_nmos layout: inverter 1's and 2's NMOS, the N1 pull-up, the OUT pull-down and the hold
 
 drc off
 units microns
-load norquad_driver_parts
+load norquad_driver_nmos_parts
 
 # geometry helpers, all in um
 proc snap {v} {
@@ -123,7 +123,16 @@ proc report {name layers run x1 y1 x2 y2} {
     puts [format "strap %-4s %-22s width %6.2f um  length %6.2f um" $name $layers $across $along]
 }
 
-# rows, bottom up: RFB, RPU, RPD, the NMOS pair, the PMOS pair in one n-well
+# Join columns: where IN, N1, OUT and VOR meet the top edge, which faces the PMOS half.
+# norquad_driver_pmos has the same columns on its bottom edge, so the two halves placed at
+# one origin join as the one-piece driver did.
+set in_column {1.28 24.68}
+set n1_column {0.98 24.98}
+set gate_column {35.91 46.29}
+set out_column {113.46 116.36}
+set vor_column {107.52 116.36}
+
+# rows, bottom up: RFB, RPU, RPD, the NMOS pair
 set rpu_length 100
 set rpd_length 115
 set rfb_length 128.6
@@ -140,66 +149,46 @@ set rfb [device_move rfb 0 [expr {-1.0 - ([lindex $rfb 3] - [lindex $rfb 1])}]]
 # MN1 in 5 um fingers, MN2 one 2 um finger. Their drain and source Metal2 covers 90 %
 # (MN2 80 %) of the finger only: at full length it ends too close to the gate bus for
 # the Metal2 spacing.
-# The ring sides lie 0.46 um inside an NMOS box and 0.77 um inside a PMOS box (n-well).
+# The ring sides lie 0.46 um inside an NMOS box.
 set nmos_y [expr {[lindex $rpd 3] + 1.0}]
 set mn1 [mos sg13_hv_nmos mn1 0 $nmos_y 5 0.45 40 0.46 90]
 # Boxes overlap a little to join the thick-oxide areas. MN2 is aligned to MN1's top,
-# so that both gate buses sit under the same Metal2 bar.
+# so that both gate buses sit at the same height.
 set mn2_x [expr {[dict get $mn1 x2] - 0.2}]
 set mn2 [mos sg13_hv_nmos mn2 $mn2_x $nmos_y 2 10 1 0.46 80]
 set mn2 [mos_move $mn2 mn2 $mn2_x [expr {[dict get $mn1 y2] - ([dict get $mn2 y2] - [dict get $mn2 y1])}]]
+set edge_y [expr {[dict get $mn1 y2] + 2.0}]
+set arm_y [expr {[dict get $mn1 y2] + 1.0}]
 
-set pmos_y [expr {[dict get $mn1 y2] + 2.0}]
-set mp1 [mos sg13_hv_pmos mp1 0 $pmos_y 20 0.4 30 0.77]
-set mp2 [mos sg13_hv_pmos mp2 [dict get $mp1 x2] $pmos_y 20 0.4 100 0.77]
-
-# VOR: PMOS sources and the n-well ring, Metal3 to Metal5 across the PMOS row.
-# Inverter 2 draws about 0.5 A from it for a few hundred ps while it charges the BigFET gates.
-strap $mp1 top 1 1
-strap $mp2 top 1 1
-lassign [band $mp1 top] vor_y1 vor_y2
-set vor_x1 [expr {[ring_left $mp1] - 0.3}]
-rect metal3 [ring_left $mp1] $vor_y1 [ring_right $mp2] $vor_y2
-rect metal4 $vor_x1 $vor_y1 $width $vor_y2
-rect metal5 $vor_x1 $vor_y1 $width $vor_y2
-rect via3 [first_strip $mp1] [expr {$vor_y1 + 0.1}] [last_strip $mp2] [expr {$vor_y2 - 0.1}]
-rect via4 [first_strip $mp1] [expr {$vor_y1 + 0.1}] [expr {$width - 0.2}] [expr {$vor_y2 - 0.1}]
-
-# OUT: inverter 2's drains, Metal3 and Metal4 under the VOR strap. MN2's drain joins
-# them on Metal3 at its right end, clear of the N1 arm.
-strap $mp2 bottom 0
-strap $mn2 top 0
-lassign [band $mp2 bottom] out_y1 out_y2
-rect metal4 [expr {[first_strip $mp2] - 0.3}] $out_y1 $width $out_y2
-rect via3 [first_strip $mp2] [expr {$out_y1 + 0.1}] [last_strip $mp2] [expr {$out_y2 - 0.1}]
-lassign [band $mn2 top] link_y1
-set link_x2 [expr {[last_strip $mn2] + 0.3}]
-set link_x1 [expr {$link_x2 - 1.0}]
-rect metal3 $link_x1 $link_y1 $link_x2 $out_y2
-
-# N1: inverter 1's drains, Metal4 down from MP1 to MN1 and over to inverter 2's gates
-strap $mp1 bottom 0
+# N1: inverter 1's drains, Metal4 up to the edge
 strap $mn1 top 0
-lassign [band $mp1 bottom] n1_y1 n1_y2
-lassign [band $mn1 top] n1_low
-set n1_x1 [expr {[first_strip $mp1] - 0.3}]
-set n1_x2 [expr {[last_strip $mp1] + 0.3}]
-rect metal4 $n1_x1 $n1_low $n1_x2 $n1_y2
-rect via3 [expr {$n1_x1 + 0.1}] [expr {$n1_y1 + 0.1}] [expr {$n1_x2 - 0.1}] [expr {$n1_y2 - 0.1}]
-rect via3 [expr {$n1_x1 + 0.1}] [expr {$n1_low + 0.1}] [expr {$n1_x2 - 0.1}] [expr {[lindex [band $mn1 top] 1] - 0.1}]
+lassign [band $mn1 top] n1_low n1_high
+lassign $n1_column n1_x1 n1_x2
+rect metal4 $n1_x1 $n1_low $n1_x2 $edge_y
+rect via3 [expr {$n1_x1 + 0.1}] [expr {$n1_low + 0.1}] [expr {$n1_x2 - 0.1}] [expr {$n1_high - 0.1}]
 
-# gates: Metal2 across the gap between the rows
-set gap_y1 [expr {[gate_bus $mn1 top] - 0.145}]
-set gap_y2 [expr {[gate_bus $mp1 bottom] + 0.145}]
-rect metal2 [first_strip $mp1] $gap_y1 [last_strip $mp1] $gap_y2
-rect metal2 [first_strip $mn2] $gap_y1 [last_strip $mn2] $gap_y2
-set arm_y [expr {([dict get $mn1 y2] + [dict get $mp1 y1]) / 2.0}]
+# gates: Metal2 from each gate bus up to the edge, IN on MN1 and N1 on MN2
+set gate_y1 [expr {[gate_bus $mn1 top] - 0.145}]
+rect metal2 [lindex $in_column 0] $gate_y1 [lindex $in_column 1] $edge_y
+rect metal2 [lindex $gate_column 0] $gate_y1 [lindex $gate_column 1] $edge_y
+
+# N1 arm over to MN2's gate
 set arm_x [expr {[first_strip $mn2] + 4.0}]
-set in_x [expr {[first_strip $mp1] + 1.0}]
+set in_x [expr {[lindex $in_column 0] + 1.0}]
 rect metal4 $n1_x2 [expr {$arm_y - 0.5}] [expr {$arm_x + 0.5}] [expr {$arm_y + 0.5}]
 rect metal3 [expr {$arm_x - 0.5}] [expr {$arm_y - 0.5}] [expr {$arm_x + 0.5}] [expr {$arm_y + 0.5}]
 rect via3 [expr {$arm_x - 0.3}] [expr {$arm_y - 0.3}] [expr {$arm_x + 0.3}] [expr {$arm_y + 0.3}]
 rect via2 [expr {$arm_x - 0.3}] [expr {$arm_y - 0.3}] [expr {$arm_x + 0.3}] [expr {$arm_y + 0.3}]
+
+# OUT: MN2's drain, Metal3 up at its right end, Metal4 over to the riser at the right edge
+strap $mn2 top 0
+lassign [band $mn2 top] link_y1
+set link_x2 [expr {[last_strip $mn2] + 0.3}]
+set link_x1 [expr {$link_x2 - 1.0}]
+set link_y2 [expr {$arm_y + 0.5}]
+rect metal3 $link_x1 $link_y1 $link_x2 $link_y2
+rect via3 [expr {$link_x1 + 0.2}] [expr {$arm_y - 0.3}] [expr {$link_x2 - 0.2}] [expr {$arm_y + 0.3}]
+rect metal4 $link_x1 [expr {$arm_y - 0.5}] $width $link_y2
 
 # VSS: NMOS sources and guard rings
 strap $mn1 bottom 1 1
@@ -216,15 +205,15 @@ set rpu_left [expr {[lindex $rpu 0] + 0.19}]
 set rpd_left [expr {[lindex $rpd 0] + 0.19}]
 set right_head [expr {$width - 0.19}]
 
-# RPU: N1 on the left, VOR on the right down Metal5
+# RPU: N1 on the left, VOR on the right up Metal5 to the edge
 head_stack $rpu_left $rpu_y metal4
 rect metal4 [expr {$rpu_left - 1.5}] [expr {$rpu_y - 0.35}] [expr {$rpu_left + 1.5}] $n1_low
 head_stack $right_head $rpu_y metal5
-rect metal5 [expr {[dict get $mp2 x2] + 1.0}] [expr {$rpu_y - 0.35}] $width $vor_y2
+rect metal5 [lindex $vor_column 0] [expr {$rpu_y - 0.35}] [lindex $vor_column 1] $edge_y
 
-# RPD: OUT on the right down Metal4, VSS on the left up Metal3
+# RPD: OUT on the right up Metal4 to the edge, VSS on the left up Metal3
 head_stack $right_head $rpd_y metal4
-rect metal4 [expr {$width - 2.9}] [expr {$rpd_y - 0.35}] $width $out_y2
+rect metal4 [lindex $out_column 0] [expr {$rpd_y - 0.35}] [lindex $out_column 1] $edge_y
 rect via2 [expr {$rpd_left - 0.1}] [expr {$rpd_y - 0.1}] [expr {$rpd_left + 0.1}] [expr {$rpd_y + 0.1}]
 rect metal3 [expr {$rpd_left - 0.3}] [expr {$rpd_y - 0.35}] [expr {$rpd_left + 0.3}] $vss_y2
 
@@ -254,26 +243,38 @@ rect metal3 [expr {$rfb_left - 0.35}] $rail_y1 [expr {$rfb_left + 0.35}] [expr {
 rect metal3 [expr {$rfb_left - 0.35}] $rail_y1 $riser_x2 $rail_y2
 rect metal3 $riser_x1 $rail_y1 $riser_x2 [expr {$rpd_y + 0.35}]
 rect via3 [expr {$rfb_right - 0.1}] [expr {$rpd_y - 0.1}] [expr {$rfb_right + 0.1}] [expr {$rpd_y + 0.1}]
-rect metal4 [expr {$width - 2.9}] [expr {$rpd_y - 0.35}] $riser_x2 [expr {$rpd_y + 0.35}]
+rect metal4 [lindex $out_column 0] [expr {$rpd_y - 0.35}] $riser_x2 [expr {$rpd_y + 0.35}]
 
-# ports
-port_label VOR 1 metal4 [first_strip $mp2] $vor_y1 [last_strip $mp2] $vor_y2
-port_label IN 2 metal2 [first_strip $mp1] $gap_y1 [last_strip $mp1] $gap_y2
-port_label OUT 3 metal4 [first_strip $mp2] $out_y1 [last_strip $mp2] $out_y2
-port_label VSS 4 metal3 [ring_left $mn1] $vss_y1 [ring_right $mn2] $vss_y2
+# ports, the first four on the top edge
+set label_y [expr {$edge_y - 0.5}]
+port_label VOR 1 metal5 [lindex $vor_column 0] $label_y [lindex $vor_column 1] $edge_y
+port_label IN 2 metal2 [lindex $in_column 0] $label_y [lindex $in_column 1] $edge_y
+port_label N1 3 metal4 $n1_x1 $label_y $n1_x2 $edge_y
+port_label OUT 4 metal4 [lindex $out_column 0] $label_y [lindex $out_column 1] $edge_y
+port_label VSS 5 metal3 [ring_left $mn1] $vss_y1 [ring_right $mn2] $vss_y2
 
 # strap sizes
-report VOR metal3+metal4+metal5 along $vor_x1 $vor_y1 $width $vor_y2
-report OUT metal3+metal4 along [expr {[first_strip $mp2] - 0.3}] $out_y1 $width $out_y2
-report OUT metal3 up $link_x1 $link_y1 $link_x2 $out_y2
 report VSS metal3 along [ring_left $mn1] $vss_y1 [ring_right $mn2] $vss_y2
-# Flatten before writing: Magic draws the n-well and thick oxide per cell, and only in
-# one cell do the neighbouring devices' areas merge.
+report N1 metal4 up $n1_x1 $n1_low $n1_x2 $edge_y
+report OUT metal3 up $link_x1 $link_y1 $link_x2 $link_y2
+report OUT metal4 along $link_x1 [expr {$arm_y - 0.5}] $width $link_y2
+report OUT metal4 up [lindex $out_column 0] [expr {$rpd_y - 0.35}] [lindex $out_column 1] $edge_y
+report VOR metal5 up [lindex $vor_column 0] [expr {$rpu_y - 0.35}] [lindex $vor_column 1] $edge_y
+
+# Flatten before writing: Magic draws the thick oxide per cell, and only in one cell do
+# the neighbouring devices' areas merge.
 select top cell
-flatten norquad_driver
-load norquad_driver
+flatten norquad_driver_nmos
+load norquad_driver_nmos
 select top cell
 lassign [box values] x1 y1 x2 y2
-puts [format "cell %.2f x %.2f um" [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
-gds write build/gds/norquad_driver.gds
+puts [format "cell %.2f x %.2f um, from (%.2f, %.2f) to (%.2f, %.2f)" \
+    [expr {$x2 - $x1}] [expr {$y2 - $y1}] $x1 $y1 $x2 $y2]
+gds write build/gds/norquad_driver_nmos.gds
+
+# Magic writes the GDS even where a via region has no room for its cuts: remove it then.
+if {[feedback count] > 0} {
+    puts "norquad_driver_nmos: [feedback count] CIF errors, GDS removed"
+    file delete build/gds/norquad_driver_nmos.gds
+}
 quit -noprompt

@@ -4,24 +4,23 @@ K {}
 V {}
 S {}
 E {}
-T {norquad_driver: two inverters from TRIG to a pair of BigFET gates, supplied from VOR.
-Used twice: drv1 (VSS = VSS1, OUT = G1) and drv2 (VSS = VSS2, OUT = G2).} -260 -320 0 0 0.25 0.25 {}
+T {norquad_driver_nmos: the gate driver's NMOS half (inverter 1's and 2's NMOS, N1 pull-up,
+OUT pull-down, hold), with norquad_driver_pmos one driver from TRIG to a pair of BigFET gates.
+Used twice: drv1 (VSS = VSS1, OUT = G1) and drv2 (VSS = VSS2, OUT = G2, in the VSS2 isolated
+p-well). No n-well: its p+ rings and resistor bodies are on VSS, its one ground tap.} -260 -340 0 0 0.25 0.25 {}
 C {iopin.sym} -240 -220 0 0 {name=p1 lab=VOR}
 C {ipin.sym} -240 -180 0 0 {name=p2 lab=IN}
-C {opin.sym} -240 -140 0 0 {name=p3 lab=OUT}
-C {iopin.sym} -240 -100 0 0 {name=p4 lab=VSS}
-T {Inverter 1, unskewed (P/N = 3 for the
-hole mobility): trip near VOR/2 (DR-1).
+C {iopin.sym} -240 -140 0 0 {name=p3 lab=N1}
+C {iopin.sym} -240 -100 0 0 {name=p4 lab=OUT}
+C {iopin.sym} -240 -60 0 0 {name=p5 lab=VSS}
+T {Inverter 1's NMOS, unskewed against MP1
+(P/N = 3 for the hole mobility): trip near
+VOR/2 (DR-1).
 N 200 um pulls inverter 2's 4 pF input
 (nearly all MP2) down within about 100 ps
 in a 200 ps edge.
 N in 5 um fingers to fit the NMOS row
 under the PMOS row of 20 um fingers.} -40 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -40 0 0 {name=MP1 l=0.4u w=600u ng=30 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -70 0 1 {name=l1 lab=VOR}
-C {lab_pin.sym} -20 -40 0 0 {name=l2 lab=IN}
-C {lab_pin.sym} 20 -10 0 1 {name=l3 lab=N1}
-C {lab_pin.sym} 20 -40 0 1 {name=l4 lab=VOR}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 80 0 0 {name=MN1 l=0.45u w=200u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 50 0 1 {name=l5 lab=N1}
 C {lab_pin.sym} -20 80 0 0 {name=l6 lab=IN}
@@ -35,22 +34,13 @@ Costs 0.13 mA only while a zap holds N1 low.} 200 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 0 0 0 {name=RPU w=1e-6 l=100e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -30 0 1 {name=l9 lab=VOR}
 C {lab_pin.sym} 200 30 0 1 {name=l10 lab=N1}
-T {Inverter 2, 2,000 um PMOS: charges two
-BigFET gates (about 2 x 13 pF) to Vgs(1 A)
-within a 200 ps edge (DR-2). P fingers of
-20 um as in inverter 1.
-N 2/10 um, one finger, weak on purpose: at
-the let-go it keeps the gates at VOR until
-N1 is within a PMOS threshold of VOR, and
-then the gates fall through RPD in about
-0.8 us, slowly and monotonically, so the
-rail sees no step. It and RPD hold the gates
-off when powered.} 400 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -40 0 0 {name=MP2 l=0.4u w=2000u ng=100 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 -70 0 1 {name=l11 lab=VOR}
-C {lab_pin.sym} 380 -40 0 0 {name=l12 lab=N1}
-C {lab_pin.sym} 420 -10 0 1 {name=l13 lab=OUT}
-C {lab_pin.sym} 420 -40 0 1 {name=l14 lab=VOR}
+T {Inverter 2's NMOS, 2/10 um, one finger,
+weak on purpose: at the let-go it keeps the
+gates at VOR until N1 is within a PMOS
+threshold of VOR, and then the gates fall
+through RPD in about 0.8 us, slowly and
+monotonically, so the rail sees no step.
+It and RPD hold the gates off when powered.} 400 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 80 0 0 {name=MN2 l=10u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 50 0 1 {name=l15 lab=OUT}
 C {lab_pin.sym} 380 80 0 0 {name=l16 lab=N1}

@@ -1,0 +1,43 @@
+* drv_powerup: the driver holding two BigFET gates off while its supply ramps up
+* The rail ramps from 0 to {vdd} in 10 us behind 50 ohm and feeds VOR through the steering
+* fixture of drv_edge; the other supply goes to the ground through 1 Mohm. One driver, its two
+* halves joined at N1 and OUT, takes IN from TRIG of a real norquad_detector and drives two
+* norquad_bigfet gates whose drains sit on the ramped rail. Leaf cells only: one ground.
+.option method=gear reltol=1e-4
+
+* steering fixture, as in drv_edge (cross pair, then diode pair)
+xmx1 vor vdd2 rail vor sg13_hv_pmos w=8000u l=0.4u ng=400
+xmx2 vor rail vdd2 vor sg13_hv_pmos w=8000u l=0.4u ng=400
+xmd1 vor vor rail vor sg13_hv_pmos w=200u l=0.4u ng=20
+xmd2 vor vor vdd2 vor sg13_hv_pmos w=200u l=0.4u ng=20
+xdet   vor trig 0 0 norquad_detector
+xdrvn  vor trig n1 out 0 norquad_driver_nmos
+xdrvp  vor trig n1 out norquad_driver_pmos
+xma    rail out 0 norquad_bigfet
+xmb    rail out 0 norquad_bigfet
+
+* supply: a linear ramp from 0 to {vdd} over 10 us, then flat, behind 50 ohm
+vsup src 0 pwl(0 0 10u {vdd})
+rsup src rail 50
+* the other, unpowered supply
+rf2 vdd2 0 1meg
+
+.control
+set num_threads=1
+save v(out) v(vor) v(src) i(vsup)
+* every node starts at 0 V, as the supply does; the run goes on 10 us past the ramp's end
+tran 10n 20u uic
+meas tran gate_max_v max v(out) from=0 to=20u
+let isup = -i(vsup)
+meas tran isup_max max isup from=0 to=20u
+* The run must reach its end with VOR up: a rail held down (a clamp that fired, or a short)
+* would keep the gates low for the wrong reason.
+meas tran vor_end find v(vor) at=19.9u
+meas tran src_end find v(src) at=19.9u
+if vor_end < 0.9 * src_end
+  echo "Error: VOR reached only $&vor_end V of the $&src_end V supply"
+end
+let peak_ua = 1e6 * isup_max
+print gate_max_v peak_ua vor_end
+.endc
+.end

@@ -1,0 +1,22 @@
+* bench: drv_powerup
+* cells: norquad_driver_nmos norquad_driver_pmos norquad_detector norquad_bigfet
+* Known answer: OUT rises to 0.15 V at 6 us, during the ramp, and falls back. Each BigFET is
+* 3.6 kohm from drain to source, so the 3.6 V ramp ends with 3.6 V / (1.8 kohm + 50 ohm) =
+* 1.946 mA from the supply, and VOR follows the rail up.
+* expect: gate_max_v 0.15
+* expect: peak_ua 1945.9
+* Stand-ins for the four cells: ideal elements with known waveforms (a test case, not the IP).
+.subckt norquad_driver_nmos VOR IN N1 OUT VSS
+vout OUT VSS pwl(0 0 5u 0 6u 0.15 7u 0)
+rn1 N1 VSS 1meg
+.ends norquad_driver_nmos
+.subckt norquad_driver_pmos VOR IN N1 OUT
+rp N1 IN 1meg
+.ends norquad_driver_pmos
+.subckt norquad_detector VOR TRIG VSS1 VSS2
+rtr TRIG VSS1 1k
+.ends norquad_detector
+.subckt norquad_bigfet D G S
+rd D S 3.6k
+rg G S 1meg
+.ends norquad_bigfet

@@ -30,12 +30,15 @@ tran 10n 20u uic
 meas tran gate_max_v max v(out) from=0 to=20u
 let isup = -i(vsup)
 meas tran isup_max max isup from=0 to=20u
-* The run must reach its end with VOR up: a rail held down (a clamp that fired, or a short)
-* would keep the gates low for the wrong reason.
+* The run must reach its end with VOR up. A driver that lets the gates follow VOR fires
+* the BigFETs, which hold the rail down, and fails the row by value; a rail held down while
+* the gates stay low would pass it for the wrong reason.
 meas tran vor_end find v(vor) at=19.9u
 meas tran src_end find v(src) at=19.9u
 if vor_end < 0.9 * src_end
-  echo "Error: VOR reached only $&vor_end V of the $&src_end V supply"
+  if gate_max_v < 0.5 * vor_end
+    echo "Error: VOR reached only $&vor_end V of the $&src_end V supply, with the gates low"
+  end
 end
 let peak_ua = 1e6 * isup_max
 print gate_max_v peak_ua vor_end

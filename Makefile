@@ -12,6 +12,9 @@
 #                 outside CI, into runs/crossings.txt (failures recorded too)
 #   make sweep    the model's stress and ramp sweeps at every corner, each beside three
 #                 transistor points, outside CI, into runs/sweep.txt (failures recorded too)
+#   make hold     the hold's release margin at the four corners, and it and the latch check
+#                 with 8 seeded mismatch samples at ff_hot (design review RV-9), outside CI,
+#                 into runs/hold.txt
 #   make dstring  the diode-string trigger variant's DC trip at the four corners (design
 #                 review PR-1), outside CI, into runs/dstring.txt
 #   make dr6      the model beside the transistors at ff_hot on a 10 us ramp and a preset-VOR
@@ -31,7 +34,7 @@ PEX      := $(DRAWN:%=build/pex/%.spice)
 # xschem wants a writable ~/.xschem; give it one inside the build, so that an empty HOME serves.
 XHOME    := $(CURDIR)/build/xschem-home
 
-.PHONY: all netlists layout model tlp test measures recorded crossings dstring plots clean
+.PHONY: all netlists layout model tlp test measures recorded crossings hold dstring plots clean
 all: netlists layout model
 
 netlists: $(NETLISTS)
@@ -121,9 +124,25 @@ crossings: netlists layout
 	  done; done; } > runs/crossings.txt
 	@cat runs/crossings.txt
 
+# The hold's release margin (design review RV-9): hold_margin at the four corners, then
+# hold_margin and the latch check with 8 seeded mismatch samples at ff_hot, where it is
+# thinnest; failures recorded too.
+hold: netlists layout
+	@mkdir -p runs
+	@{ echo "# make hold: every leaf extracted; signoff sim on signoff/norquad.toml"; \
+	  for c in tt ss_cold ss_hot ff_hot; do \
+	    echo "## signoff sim signoff/norquad.toml hold_margin --corner $$c"; \
+	    signoff sim signoff/norquad.toml hold_margin --corner $$c --out build/hold 2>&1 | grep -v '^Not a sign-off'; \
+	  done; \
+	  for b in hold_margin latch; do \
+	    echo "## signoff sim signoff/norquad.toml $$b --corner ff_hot --samples 8"; \
+	    signoff sim signoff/norquad.toml $$b --corner ff_hot --samples 8 --out build/hold 2>&1 | grep -v '^Not a sign-off'; \
+	  done; } > runs/hold.txt
+	@cat runs/hold.txt
+
 # The diode-string trigger variant's DC trip for M = 4 to 7 at the four corners: the window
 # over which one M would both stay off on a 3.6 V supply and fire below 5.0 V.
-dstring:
+dstring: netlists layout
 	@mkdir -p runs
 	@{ echo "# make dstring: kit dpantenna strings and threshold NMOS (benches/dstring.spice); signoff sim on signoff/norquad.toml"; \
 	  for c in tt ss_cold ss_hot ff_hot; do \

@@ -51,11 +51,31 @@ XRD22 vdd2b d22 Rparasitic R=0.025
 XRS22 s22 vss2b Rparasitic R=0.019
 xm22 d22 g2 s22 norquad_bigfet
 
-* ground diodes, TopMetal1 straps 60 x 60 um = 1 sq: 18 mohm each side
-XRGA vss1b gd1 Rparasitic R=0.018
-XRGB gd2 vss2b Rparasitic R=0.018
-xgd gd1 gd2 norquad_gnddiode
+* ground diodes, one leaf a ground, each with its own straps (norquad_gnddiode below)
+xgd vss1b vss2b norquad_gnddiode
 
 * VSS2 isolated p-well: iso p-well, n-well ring and nBuLay on VDD2, substrate
 xiso vss2b vdd2b vss1b isolbox w=226u l=162u
 .ends norquad
+
+* Ground diodes as drawn: the VSS1-bodied leaf in the substrate, the VSS2-bodied leaf in the
+* isolated p-well. Straps from layout/gnddiode.tcl, which prints them. Source side 31 mohm:
+* Metal5 0.54 sq at 88 mohm/sq carrying the far row's half (24), the TopMetal1 bar 0.08 sq
+* (1.4) and the bus to the ground stem (5.5, estimate). Drain side 11 mohm: Metal3+Metal4
+* bands 0.36 sq at 44 mohm/sq, 8 in parallel (2.0), TopMetal1 0.21 sq (3.8) and the bus (5.5,
+* estimate).
+.subckt norquad_gnddiode VSS1 VSS2
+XRGS1 VSS1 gs1 Rparasitic R=0.031
+XRGD1 gd1 VSS2 Rparasitic R=0.011
+xgd1 gs1 gd1 norquad_gnddiode_vss1
+XRGD2 VSS1 gd2 Rparasitic R=0.011
+XRGS2 gs2 VSS2 Rparasitic R=0.031
+xgd2 gd2 gs2 norquad_gnddiode_vss2
+.ends norquad_gnddiode
+
+* Gate driver from its two drawn halves, joined at N1 and OUT: the NMOS half on VSS (in the
+* isolated p-well for drv2), the PMOS half in its own n-well on VOR.
+.subckt norquad_driver VOR IN OUT VSS
+xn VOR IN n1 OUT VSS norquad_driver_nmos
+xp VOR IN n1 OUT norquad_driver_pmos
+.ends norquad_driver

@@ -89,7 +89,7 @@ set vgate [expr {[dict get $params v0_22] + [dict get $params ron_22]}]
 
 # ---- DC parts: knee, body diode, ground diodes, steering, detector resistors
 set run [figures [run_deck dc [dict create @RDRAIN@ [ohms XRD22] @RSOURCE@ [ohms XRS22] \
-    @RGA@ [ohms XRGA] @RGB@ [ohms XRGB] {{vgate}} $vgate]] \
+    {{vgate}} $vgate]] \
     {knee_v body_lo_v body_hi_v gnd12_lo_v gnd12_hi_v gnd21_lo_v gnd21_hi_v steer_lo_v steer_hi_v r1_kohm r2_kohm rfb_kohm}]
 dict set params vdsat [knee 1.0 0.3 [dict get $run knee_v]]
 lassign [line_fit [list 0.05 [dict get $run body_lo_v]] [list 0.25 [dict get $run body_hi_v]]] rdb vfb

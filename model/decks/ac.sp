@@ -1,6 +1,7 @@
 * model fit: capacitances at 1 MHz, biased at the supply
 .include @HEADER@
 .include @NETLIST@
+.include @ROOT@/cells/norquad.spice
 .option method=gear reltol=1e-4
 
 * detector: VOR driven, TRIG and both grounds on meters (C to TRIG; C + VOR's own to the rest)

@@ -1,6 +1,7 @@
 * model fit: the DC parts of the blocks
 .include @HEADER@
 .include @NETLIST@
+.include @ROOT@/cells/norquad.spice
 .option method=gear reltol=1e-4
 .param vgate=2.5
 
@@ -24,21 +25,13 @@ vb2 db2 0 0
 ib2 0 sb2 250m
 
 * ground diodes with their straps, 50 and 250 mA each way
-XRGA1 ga1 gd1a Rparasitic R=@RGA@
-XRGB1 gd2a 0 Rparasitic R=@RGB@
-xgd1 gd1a gd2a norquad_gnddiode
+xgd1 ga1 0 norquad_gnddiode
 ig1 0 ga1 50m
-XRGA2 ga2 gd1b Rparasitic R=@RGA@
-XRGB2 gd2b 0 Rparasitic R=@RGB@
-xgd2 gd1b gd2b norquad_gnddiode
+xgd2 ga2 0 norquad_gnddiode
 ig2 0 ga2 250m
-XRGA3 0 gd1c Rparasitic R=@RGA@
-XRGB3 gd2c gb3 Rparasitic R=@RGB@
-xgd3 gd1c gd2c norquad_gnddiode
+xgd3 0 gb3 norquad_gnddiode
 ig3 0 gb3 50m
-XRGA4 0 gd1d Rparasitic R=@RGA@
-XRGB4 gd2d gb4 Rparasitic R=@RGB@
-xgd4 gd1d gd2d norquad_gnddiode
+xgd4 0 gb4 norquad_gnddiode
 ig4 0 gb4 250m
 
 * steering cross pair: VDD1 at 1.2 and 2.2 V, VDD2 at 0, 50 mA drawn from VOR

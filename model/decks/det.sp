@@ -1,6 +1,7 @@
 * model fit: the detector's step and decay, loaded by both drivers, which fire
 .include @HEADER@
 .include @NETLIST@
+.include @ROOT@/cells/norquad.spice
 .option method=gear reltol=1e-4
 
 xdet vor trig 0 0 norquad_detector

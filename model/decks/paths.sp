@@ -1,6 +1,7 @@
 * model fit: each path on its self-biased gate, at two currents
 .include @HEADER@
 .include @NETLIST@
+.include @ROOT@/cells/norquad.spice
 .include @ROOT@/benches/stress.spice
 .option method=gear reltol=1e-4
 .param amp=40

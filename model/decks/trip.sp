@@ -2,6 +2,7 @@
 * 1's NMOS threshold sets it
 .include @HEADER@
 .include @NETLIST@
+.include @ROOT@/cells/norquad.spice
 .option method=gear reltol=1e-4
 .param vgate=2.5
 

@@ -5,10 +5,12 @@ V {}
 S {}
 E {}
 T {norquad_steer: supply-OR for the detector and drivers. VOR follows the higher of VDD1, VDD2.
-All four PMOS share one n-well on VOR (ringed in layout: p+ on VSS1, outer n-well ring, DR-8).} -260 -320 0 0 0.25 0.25 {}
+All four PMOS share one n-well on VOR, ringed by p+ on VSS1 (the cell's one substrate tie)
+and an outer n-well ring on VOR (DR-8).} -260 -320 0 0 0.25 0.25 {}
 C {iopin.sym} -240 -220 0 0 {name=p1 lab=VDD1}
 C {iopin.sym} -240 -180 0 0 {name=p2 lab=VDD2}
 C {iopin.sym} -240 -140 0 0 {name=p3 lab=VOR}
+C {iopin.sym} -240 -100 0 0 {name=p4 lab=VSS1}
 T {Cross pair, 8,000 um each (400 x 20 um):
 in a zap the gate sees the other, unpowered
 supply, so VOR reaches the zapped rail with no
@@ -20,7 +22,9 @@ shortest sg13_hv PMOS. vf-TLP peak at ss_hot
 5.48 V at 4,000 um, 5.36 at 8,000, 5.33 at 12,000.
 The drop VDDx - VOR stays about 0.87 V, set in
 the edge's first 150 ps, where VDDx - VDDy is
-still near |Vtp| (channel, not junction, carries)} -40 -200 0 0 0.2 0.2 {}
+still near |Vtp| (channel, not junction, carries).
+Drawn in four rows of 100 fingers a side: MX1
+west and MX2 east of the VOR column.} -40 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MX1 l=0.4u w=8000u ng=400 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VDD2}
@@ -33,7 +37,9 @@ C {lab_pin.sym} 220 30 0 1 {name=l7 lab=VOR}
 C {lab_pin.sym} 220 0 0 1 {name=l8 lab=VOR}
 T {Diode pair, 200 um each (20 x 10 um): holds VOR
 within a subthreshold drop of the supplies when
-both are up and equal, where the cross pair is off.} 400 -140 0 0 0.2 0.2 {}
+both are up and equal, where the cross pair is off.
+Drawn as one row under the cross pair, MD1 and MD2
+each side of the VOR column.} 400 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=MD1 l=0.4u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l9 lab=VDD1}
 C {lab_pin.sym} 380 0 0 0 {name=l10 lab=VOR}
@@ -44,11 +50,3 @@ C {lab_pin.sym} 620 -30 0 1 {name=l13 lab=VDD2}
 C {lab_pin.sym} 580 0 0 0 {name=l14 lab=VOR}
 C {lab_pin.sym} 620 30 0 1 {name=l15 lab=VOR}
 C {lab_pin.sym} 620 0 0 1 {name=l16 lab=VOR}
-T {estimated wiring until drawn: the VOR
-strap beside both supply straps} 800 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 0 0 0 {name=CW1 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 800 -30 0 1 {name=l17 lab=VDD1}
-C {lab_pin.sym} 800 30 0 1 {name=l18 lab=VOR}
-C {sg13g2_pr/cap_cpara.sym} 900 0 0 0 {name=CW2 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 900 -30 0 1 {name=l19 lab=VDD2}
-C {lab_pin.sym} 900 30 0 1 {name=l20 lab=VOR}

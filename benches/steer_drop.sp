@@ -1,0 +1,50 @@
+* steer_drop: the steering pair under a 1 A, 100 ns stress into VDD1, loaded by its real next stage
+* VOR feeds a norquad_detector and two norquad_driver, and each driver drives one norquad_bigfet
+* on VDD1 and one on VDD2, as in the clamp. Leaf cells only (no top netlist, no isolbox): one
+* ground, no rail resistance.
+.include stress.spice
+.option method=gear reltol=1e-4
+
+xdut  vdd1 vdd2 vor 0 norquad_steer
+xdet  vor trig 0 0 norquad_detector
+xdrv1 vor trig g1 0 norquad_driver
+xdrv2 vor trig g2 0 norquad_driver
+xm11  vdd1 g1 0 norquad_bigfet
+xm12  vdd1 g2 0 norquad_bigfet
+* VDD2's own BigFETs hold MX1's gate down. With VDD2 on 1 Mohm alone, its coupling to VDD1
+* and VOR (MX1's gate, its junctions in the VOR well) lifts it to 1.5 V, MX1 barely turns
+* on and VOR falls 0.72 V behind VDD1 (extracted pair, tt).
+xm21  vdd2 g1 0 norquad_bigfet
+xm22  vdd2 g2 0 norquad_bigfet
+
+* 1 A: 50 ohm x 1 A + the 5.0 V cross row limit = 55 V open circuit, into VDD1
+xz vdd1 0 zap_tlp amp=55
+* the other, unpowered supply goes to the ground through 1 Mohm
+rf2 vdd2 0 1meg
+
+.control
+set num_threads=1
+save v(xz.src) v(vdd1) v(vor)
+* Past BVDSS (5.3 V at least, kit process specification) the clamp has failed and the
+* models stall: the run stops there, and the figures come from the run so far.
+stop when v(vdd1) > 5.3
+* every node starts at 0 V
+tran 10p 120n uic
+let tend = time[length(time) - 1]
+let w0 = 20e-9
+let w1 = 100e-9
+let wa = 112.5e-9
+if tend < 119.9e-9
+  let w0 = 0
+  let w1 = tend
+  let wa = tend
+  let t_bvdss_ns = tend * 1e9
+  print t_bvdss_ns
+end
+let drop = v(vdd1) - v(vor)
+meas tran vor_drop_v max drop from=0 to=$&wa
+let idut = (v(xz.src) - v(vdd1)) / 50
+meas tran idut_a min idut from=$&w0 to=$&w1
+print vor_drop_v idut_a
+.endc
+.end

@@ -1,22 +1,19 @@
 * drv_edge: the driver block under a vf-TLP edge, fed through the steering pair, all unpowered
-* One driver, its two halves joined at N1 and OUT, drives two norquad_bigfet gates, both drains
-* on the zapped rail, both sources on the ground. Its IN is TRIG of a real norquad_detector, so
+* One driver, its two halves joined at N1 and OUT, drives two norquad_bigfet gates, one drain
+* on the zapped rail and one on the other supply as in the clamp, both sources on the ground. Its IN is TRIG of a real norquad_detector, so
 * TRIG follows VOR as in the clamp. Leaf cells only (no top netlist, no isolbox): one ground,
 * no rail resistance.
 .include stress.spice
 .option method=gear reltol=1e-4
 
-* The steering pair is not drawn, and a drawn block's row runs on drawn cells only: its four
-* devices stand here as a fixture, at norquad_steer's sizes (cross pair, then diode pair).
-xmx1 vor vdd2 rail vor sg13_hv_pmos w=8000u l=0.4u ng=400
-xmx2 vor rail vdd2 vor sg13_hv_pmos w=8000u l=0.4u ng=400
-xmd1 vor vor rail vor sg13_hv_pmos w=200u l=0.4u ng=20
-xmd2 vor vor vdd2 vor sg13_hv_pmos w=200u l=0.4u ng=20
+xsteer rail vdd2 vor 0 norquad_steer
 xdet   vor trig 0 0 norquad_detector
 xdrvn  vor trig n1 out 0 norquad_driver_nmos
 xdrvp  vor trig n1 out norquad_driver_pmos
 xma    rail out 0 norquad_bigfet
-xmb    rail out 0 norquad_bigfet
+* The other supply's BigFET holds the cross pair's gate down, as in the clamp: on 1 Mohm
+* alone the drawn pair's coupling lifts that supply and starves the cross pair.
+xmb    vdd2 out 0 norquad_bigfet
 
 * the vf-TLP source: 50 ohm x 1 A + 6.0 V = 56 V open circuit, into the rail
 xz rail 0 zap_vf amp=56

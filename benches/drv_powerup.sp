@@ -1,20 +1,17 @@
 * drv_powerup: the driver holding two BigFET gates off while its supply ramps up
 * The rail ramps from 0 to {vdd} in 10 us behind 50 ohm and feeds VOR through the steering
-* fixture of drv_edge; the other supply goes to the ground through 1 Mohm. One driver, its two
-* halves joined at N1 and OUT, takes IN from TRIG of a real norquad_detector and drives two
-* norquad_bigfet gates whose drains sit on the ramped rail. Leaf cells only: one ground.
+* pair; the other supply goes to the ground through 1 Mohm. One driver, its two halves joined
+* at N1 and OUT, takes IN from TRIG of a real norquad_detector and drives two norquad_bigfet
+* gates, one drain on the ramped rail and one on the other supply as in the clamp. Leaf cells
+* only: one ground.
 .option method=gear reltol=1e-4
 
-* steering fixture, as in drv_edge (cross pair, then diode pair)
-xmx1 vor vdd2 rail vor sg13_hv_pmos w=8000u l=0.4u ng=400
-xmx2 vor rail vdd2 vor sg13_hv_pmos w=8000u l=0.4u ng=400
-xmd1 vor vor rail vor sg13_hv_pmos w=200u l=0.4u ng=20
-xmd2 vor vor vdd2 vor sg13_hv_pmos w=200u l=0.4u ng=20
+xsteer rail vdd2 vor 0 norquad_steer
 xdet   vor trig 0 0 norquad_detector
 xdrvn  vor trig n1 out 0 norquad_driver_nmos
 xdrvp  vor trig n1 out norquad_driver_pmos
 xma    rail out 0 norquad_bigfet
-xmb    rail out 0 norquad_bigfet
+xmb    vdd2 out 0 norquad_bigfet
 
 * supply: a linear ramp from 0 to {vdd} over 10 us, then flat, behind 50 ohm
 vsup src 0 pwl(0 0 10u {vdd})

@@ -1,5 +1,5 @@
 * steer_drop: the steering pair under a 1 A, 100 ns stress into VDD1, loaded by its real next stage
-* VOR feeds a norquad_detector and two norquad_driver, and each driver drives one norquad_bigfet
+* VOR feeds a norquad_detector and two drivers (their two halves each), and each drives one norquad_bigfet
 * on VDD1 and one on VDD2, as in the clamp. Leaf cells only (no top netlist, no isolbox): one
 * ground, no rail resistance.
 .include stress.spice
@@ -7,8 +7,10 @@
 
 xdut  vdd1 vdd2 vor 0 norquad_steer
 xdet  vor trig 0 0 norquad_detector
-xdrv1 vor trig g1 0 norquad_driver
-xdrv2 vor trig g2 0 norquad_driver
+xdrv1n vor trig n11 g1 0 norquad_driver_nmos
+xdrv1p vor trig n11 g1 norquad_driver_pmos
+xdrv2n vor trig n12 g2 0 norquad_driver_nmos
+xdrv2p vor trig n12 g2 norquad_driver_pmos
 xm11  vdd1 g1 0 norquad_bigfet
 xm12  vdd1 g2 0 norquad_bigfet
 * VDD2's own BigFETs hold MX1's gate down. With VDD2 on 1 Mohm alone, its coupling to VDD1

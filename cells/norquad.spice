@@ -27,7 +27,7 @@ XRG1 VSS1 vss1b Rparasitic R=0.033
 XRG2 VSS2 vss2b Rparasitic R=0.033
 
 * supply-OR, detector and the two drivers (low current: on the buses directly)
-xsteer vdd1b vdd2b vor norquad_steer
+xsteer vdd1b vdd2b vor vss1b norquad_steer
 xdet   vor trig vss1b vss2b norquad_detector
 xdrv1  vor trig g1 vss1b norquad_driver
 xdrv2  vor trig g2 vss2b norquad_driver

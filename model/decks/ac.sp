@@ -10,7 +10,7 @@ vdvor dvor 0 dc {vdd} ac 1
 vdtrig dtrig 0 dc 0 ac 0
 
 * VOR's load: the steering pair and both drivers, powered, TRIG low
-xsteer ssup ssup svor norquad_steer
+xsteer ssup ssup svor 0 norquad_steer
 xdrv1 svor 0 so1 0 norquad_driver
 xdrv2 svor 0 so2 0 norquad_driver
 vssup ssup 0 dc {vdd} ac 0

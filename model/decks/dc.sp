@@ -35,10 +35,10 @@ xgd4 0 gb4 norquad_gnddiode
 ig4 0 gb4 250m
 
 * steering cross pair: VDD1 at 1.2 and 2.2 V, VDD2 at 0, 50 mA drawn from VOR
-xst1 st1 0 vor1 norquad_steer
+xst1 st1 0 vor1 0 norquad_steer
 vst1 st1 0 1.2
 is1 vor1 0 50m
-xst2 st2 0 vor2 norquad_steer
+xst2 st2 0 vor2 0 norquad_steer
 vst2 st2 0 2.2
 is2 vor2 0 50m
 

@@ -13,7 +13,7 @@
 XRP z zb Rparasitic R={rstem}
 XRO o ob Rparasitic R={rostem}
 XRG gnd gb Rparasitic R={rgnd}
-xsteer zb ob vor norquad_steer
+xsteer zb ob vor gb norquad_steer
 xdet vor trig gb gb norquad_detector
 xdrv vor trig g gb norquad_driver
 XRD zb d Rparasitic R={rdrain}

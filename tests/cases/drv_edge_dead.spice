@@ -1,9 +1,9 @@
 * bench: drv_edge
-* cells: norquad_driver_nmos norquad_driver_pmos norquad_detector norquad_bigfet
+* cells: norquad_steer norquad_driver_nmos norquad_driver_pmos norquad_detector norquad_bigfet
 * A driver whose output never rises: the bench must fail, not print a delay.
 * expect: fails
 * expect: t_drv_ps 0
-* Stand-ins for the four cells: ideal sources with known waveforms (a test case, not the IP).
+* Stand-ins for the five cells: ideal sources with known waveforms (a test case, not the IP).
 .subckt norquad_driver_nmos VOR IN N1 OUT VSS
 vout OUT VSS 0
 vvor VOR VSS pwl(0 0 300p 4.6 1n 2.1 3n 2.1)
@@ -20,3 +20,7 @@ vd dint S pwl(0 0 300p 5.0 1n 2.5 3n 2.5)
 rd D dint 1m
 rg G S 1meg
 .ends norquad_bigfet
+.subckt norquad_steer VDD1 VDD2 VOR VSS1
+rst1 VDD1 VOR 10
+rst2 VDD2 VOR 1meg
+.ends norquad_steer

@@ -1,11 +1,11 @@
 * bench: drv_edge
-* cells: norquad_driver_nmos norquad_driver_pmos norquad_detector norquad_bigfet
+* cells: norquad_steer norquad_driver_nmos norquad_driver_pmos norquad_detector norquad_bigfet
 * Known answer: OUT rises 0 to 3 V in 400 ps, so it passes 2 V at 266.7 ps; the rail peaks
 * at 5.0 V at 300 ps and VOR follows 0.4 V below it.
 * expect: t_drv_ps 266.67
 * expect: vpeak_v 5.0
 * expect: vor_drop_v 0.4
-* Stand-ins for the four cells: ideal sources with known waveforms (a test case, not the IP).
+* Stand-ins for the five cells: ideal sources with known waveforms (a test case, not the IP).
 .subckt norquad_driver_nmos VOR IN N1 OUT VSS
 vout OUT VSS pwl(0 0 400p 3 3n 3)
 vvor VOR VSS pwl(0 0 300p 4.6 1n 2.1 3n 2.1)
@@ -22,3 +22,7 @@ vd dint S pwl(0 0 300p 5.0 1n 2.5 3n 2.5)
 rd D dint 1m
 rg G S 1meg
 .ends norquad_bigfet
+.subckt norquad_steer VDD1 VDD2 VOR VSS1
+rst1 VDD1 VOR 10
+rst2 VDD2 VOR 1meg
+.ends norquad_steer

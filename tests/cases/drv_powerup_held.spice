@@ -1,10 +1,10 @@
 * bench: drv_powerup
-* cells: norquad_driver_nmos norquad_driver_pmos norquad_detector norquad_bigfet
+* cells: norquad_steer norquad_driver_nmos norquad_driver_pmos norquad_detector norquad_bigfet
 * A rail held down: each BigFET is 10 ohm from drain to source, so the rail and VOR stay
 * near 0.33 V and the gates stay low for the wrong reason. The run must fail, not pass.
 * expect: fails
 * expect: gate_max_v 0
-* Stand-ins for the four cells: ideal elements with known waveforms (a test case, not the IP).
+* Stand-ins for the five cells: ideal elements with known waveforms (a test case, not the IP).
 .subckt norquad_driver_nmos VOR IN N1 OUT VSS
 vout OUT VSS 0
 rn1 N1 VSS 1meg
@@ -19,3 +19,7 @@ rtr TRIG VSS1 1k
 rd D S 10
 rg G S 1meg
 .ends norquad_bigfet
+.subckt norquad_steer VDD1 VDD2 VOR VSS1
+rst1 VDD1 VOR 10
+rst2 VDD2 VOR 1meg
+.ends norquad_steer

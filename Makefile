@@ -107,7 +107,7 @@ CROSSINGS := ss_bcs_cold ss_bcs_hot ff_wcs_hot ff_hot_3v0 ss_cold_3v6
 # failed is kept with its message. The command and corner head each block.
 recorded: netlists layout
 	@mkdir -p runs
-	@{ echo "# make recorded: extracted detector, driver and BigFET, schematic steering pair and ground diodes; signoff sim on signoff/norquad.toml"; \
+	@{ echo "# make recorded: every leaf extracted; signoff sim on signoff/norquad.toml"; \
 	  for c in tt ff_hot; do for b in $(RECORDED); do \
 	    echo "## signoff sim signoff/norquad.toml $$b --corner $$c"; \
 	    signoff sim signoff/norquad.toml $$b --corner $$c --out build/recorded 2>&1 | grep -v '^row \|^Not a sign-off'; \
@@ -117,7 +117,7 @@ recorded: netlists layout
 
 crossings: netlists layout
 	@mkdir -p runs
-	@{ echo "# make crossings: extracted detector, driver and BigFET, schematic steering pair and ground diodes; signoff sim on crossings/norquad_crossings.toml"; \
+	@{ echo "# make crossings: every leaf extracted; signoff sim on crossings/norquad_crossings.toml"; \
 	  for c in $(CROSSINGS); do for b in tlp_cross vftlp_cross ramp; do \
 	    echo "## signoff sim crossings/norquad_crossings.toml $$b --corner $$c"; \
 	    signoff sim crossings/norquad_crossings.toml $$b --corner $$c --out build/crossings 2>&1 | grep -v '^Not a sign-off'; \

@@ -1,19 +1,21 @@
 * norquad: cross-domain ESD clamp macro, top level. Hand-written; the decks include it.
 * One CR detector, fed from the higher supply through the steering pair, fires two drivers,
 * one per ground; they turn on four BigFETs, one for each supply-to-ground pair. Anti-parallel
-* ground diodes join VSS1 and VSS2. The leaf cells come from their xschem schematics.
+* ground diodes join VSS1 and VSS2. Every leaf is drawn, and the decks simulate its extracted
+* netlist (signoff/norquad.toml); the driver and the ground diodes are two leaves each, joined
+* below.
 *
 * Rails: the kit's Rparasitic (follows the resistor corner, TC1 = 3.53e-3/K). Extraction gives
 * capacitance only, so every strap that carries the clamp current is here: layer, length x
 * width, squares x sheet resistance (TopMetal2 11, TopMetal1 18, Metal2-5 88 mohm/sq). The
 * BigFET's own straps come from layout/norquad_bigfet.tcl, which prints them; the pad stems
 * and the buses from the BigFET cell to them are estimates, since the top level is not drawn.
-* Pad stem + drain + source + ground stem = 33 + 25 + 19 + 33 = 110 mohm a clamp path at
+* Pad stem + drain + source + ground stem = 33 + 24 + 18 + 33 = 108 mohm a clamp path at
 * 27 C (budget 230 mohm).
 *
 * Substrate (design review DR-8): VSS1 taps the common p-substrate. M12, M22, drv2's NMOS and
 * the ground diode with its body on VSS2 sit in one isolated p-well on VSS2 over nBuLay, ringed
-* by an n-well: the kit's isolbox (iso p-well, n-well, substrate), sized 226 x 162 um as the
+* by an n-well: the kit's isolbox (iso p-well, n-well, substrate), sized 236 x 144 um as the
 * datasheet's floorplan places those cells (doc/plot_datasheet.py). The ring and nBuLay are
 * on VDD2, the isolated domain's own supply, not on VOR: the p-well to nBuLay junction is
 * about 1 fF/um2, and on VOR it held VOR 2.8 V below a 200 ps edge (design notes). VDD2 >=
@@ -32,30 +34,30 @@ xdet   vor trig vss1b vss2b norquad_detector
 xdrv1  vor trig g1 vss1b norquad_driver
 xdrv2  vor trig g2 vss2b norquad_driver
 
-* BigFET drain, 25 mohm: in the cell, Metal3+Metal4 bands 16.5 x 15.6 um = 1.06 sq at
-* 44 mohm/sq, 8 in parallel (5.8) and TopMetal1 76 x 102 um = 0.75 sq (13.5); bus to the pad
+* BigFET drain, 24 mohm: in the cell, Metal3+Metal4 bands 17.4 x 15.6 um = 1.12 sq at
+* 44 mohm/sq, 8 in parallel (6.2) and TopMetal1 76 x 109 um = 0.70 sq (12.6); bus to the pad
 * stem, TopMetal2 50 x 100 um = 0.5 sq (5.5, estimate)
-* BigFET source, 19 mohm: in the cell, Metal5 28 x 102 um = 0.27 sq (23.8) carrying the far
-* row's half of the current (12) and the TopMetal1 bar 7 x 102 um = 0.07 sq (1.3); bus to the
-* ground stem as the drain's (5.5, estimate)
-XRD11 vdd1b d11 Rparasitic R=0.025
-XRS11 s11 vss1b Rparasitic R=0.019
+* BigFET source, 18 mohm: in the cell, Metal5 28 x 109 um = 0.26 sq (22.5) carrying the far
+* row's half of the current (11.3) and the TopMetal1 bar 7 x 109 um = 0.06 sq (1.2); bus to
+* the ground stem as the drain's (5.5, estimate)
+XRD11 vdd1b d11 Rparasitic R=0.024
+XRS11 s11 vss1b Rparasitic R=0.018
 xm11 d11 g1 s11 norquad_bigfet
-XRD21 vdd2b d21 Rparasitic R=0.025
-XRS21 s21 vss1b Rparasitic R=0.019
+XRD21 vdd2b d21 Rparasitic R=0.024
+XRS21 s21 vss1b Rparasitic R=0.018
 xm21 d21 g1 s21 norquad_bigfet
-XRD12 vdd1b d12 Rparasitic R=0.025
-XRS12 s12 vss2b Rparasitic R=0.019
+XRD12 vdd1b d12 Rparasitic R=0.024
+XRS12 s12 vss2b Rparasitic R=0.018
 xm12 d12 g2 s12 norquad_bigfet
-XRD22 vdd2b d22 Rparasitic R=0.025
-XRS22 s22 vss2b Rparasitic R=0.019
+XRD22 vdd2b d22 Rparasitic R=0.024
+XRS22 s22 vss2b Rparasitic R=0.018
 xm22 d22 g2 s22 norquad_bigfet
 
 * ground diodes, one leaf a ground, each with its own straps (norquad_gnddiode below)
 xgd vss1b vss2b norquad_gnddiode
 
 * VSS2 isolated p-well: iso p-well, n-well ring and nBuLay on VDD2, substrate
-xiso vss2b vdd2b vss1b isolbox w=226u l=162u
+xiso vss2b vdd2b vss1b isolbox w=236u l=144u
 .ends norquad
 
 * Ground diodes as drawn: the VSS1-bodied leaf in the substrate, the VSS2-bodied leaf in the

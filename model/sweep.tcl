@@ -308,7 +308,7 @@ proc main {argv} {
 
     lappend record "# make sweep: the model's stress and ramp sweeps at every corner, each beside three transistor points"
     lappend record "# model: model/norquad.va (build/model/norquad.osdi) with the card that the model bench fitted at the corner, plain ngspice"
-    lappend record "# transistors: extracted detector, driver and BigFET, schematic steering pair and ground diodes, through signoff sim on $config"
+    lappend record "# transistors: every leaf extracted, through signoff sim on $config"
     lappend record "# stress: 100 ns, 10 ns rise, open circuit 50 ohm x I + 5 V, ties as benches/paths.sp; vclamp_v is the highest path voltage and idut_a the lowest current from 20 to 100 ns"
     lappend record "# ramp: 0 to 3.6 V from 1 us behind 2 ohm, the other domain held at 0 V; peak_ma over the ramp and 10 us after, settle_ua the highest current 10 to 20 us after the ramp (standby included)"
     lappend record "# gates: off at or below $off_max V (ramp_gates_off), fired at or above $fired_min V (fires_cross), partly on between; err_pct is (model - transistors) / transistors"

@@ -2,14 +2,16 @@ Norquad design review
 =====================
 
 Every finding of the plan's design review (DR-1 to DR-9), of the second review of the plan
-(cases 1 and 2) and of the review of the first landing (RV-1 to RV-6), with its severity, the
-fix or the reason for none, and the test or run that covers it with its result here. High
+(cases 1 and 2), of the review of the first landing (RV-1 to RV-6), of the review of the drawn
+core (RV-7 to RV-11) and of the plan review of the work beyond the specification (PR-1 to
+PR-5), with its severity, the fix or the reason for none, and the test or run that covers it
+with its result here. High
 blocks a row or a release, medium is a real weakness outside the rows, and low is
 housekeeping.
 
-Figures come from the whole clamp with the detector, driver and BigFET extracted from their
-layouts (capacitance only, ``layout/extract.tcl``) and the steering pair and ground diodes
-as schematics, unless a row says otherwise. "Four corners" means tt, ss_cold, ss_hot and
+Figures come from the whole clamp with every leaf extracted from its layout (capacitance
+only, ``layout/extract.tcl``) and the top netlist's estimated rails, unless a row says
+otherwise. "Four corners" means tt, ss_cold, ss_hot and
 ff_hot from ``signoff run signoff/norquad.toml``; "the crossings" means ``make crossings``
 (``runs/crossings.txt``).
 
@@ -29,40 +31,50 @@ ff_hot from ``signoff run signoff/norquad.toml``; "the crossings" means ``make c
      - inverter 1 unskewed with a weak rppd pull-up on its output; a 30 kohm rppd gate
        pull-down on each driver output
      - row ramp_gates_off (8 seeded samples): 0.035 V at tt (limit 0.2 V). Crossings:
-       at most 0.046 V (ss_cold_3v6), 0.033 V at ff with wcs passives. A 10 us ramp lifts
+       at most 0.046 V (ss_cold_3v6), 0.033 V at ff with wcs passives. Block row
+       drv_powerup on the driver's NMOS half (driver configuration): 0.032-0.042 V at the
+       four corners. A 10 us ramp lifts
        TRIG only 0.2-0.34 V, so these runs do not reach the race itself.
    * - DR-2
      - 200 ps edge outruns the gate drive, the peak runs towards breakdown
      - high
      - BigFET 3,000 um with an 11 pF D-S MIM, inverter 2 PMOS 2,000 um, cross-coupled
        steering (8,000 um each since the first landing)
-     - row cdm_peak: 4.64 V at tt, worst 5.16 V at ss_hot (limit 6.0 V); crossings at most
-       5.29 V (ss with bcs passives, 105 C). Block row drv_edge (driver configuration):
-       317-329 ps to 2 V at the four corners (limit 500 ps).
+     - row cdm_peak: 4.01 V at tt, worst 4.53 V at ss_hot (limit 6.0 V); crossings at most
+       4.66 V (ss with bcs passives, 105 C). Block row drv_edge (driver configuration, on the
+       drawn steering pair): 237-256 ps to 2 V at the four corners (limit 500 ps).
    * - DR-3
      - gate charge credited to the steering PMOS's p+/n-well junction
      - medium
-     - cross-coupled pair carries the charge in its channel; the 0.5 V budget on
-       VDDx - VOR is not met on the 200 ps edge and stays listed (``vor_drop_budget``)
-     - vor_drop_v: 0.27-0.40 V in tlp_cross, 0.97-1.06 V in vftlp_cross at the four
-       corners. The drop is set in the first 150 ps, while VDD1 is below 2.5 V; near the
-       peak the cross pair's channel carries the current (design notes).
+     - cross-coupled pair carries the charge in its channel. Drawn, the pair's supply straps
+       run beside its VOR straps (2.3 pF from each supply to VOR), which lifts VOR with the
+       edge. The 0.5 V budget is met at the four corners and missed by 1 mV at one crossing,
+       so it stays listed (``vor_drop_budget``)
+     - vor_drop_v: 0.24-0.36 V in tlp_cross and 0.41-0.50 V in vftlp_cross at the four
+       corners (0.97-1.06 V before the pair was drawn); 0.501 V at ss with bcs passives,
+       -40 C (``make crossings``). Block row steer_drop on the 100 ns stress: 0.24-0.37 V
+       (limit 0.5 V). The kit's PMOS model and the extraction carry no n-well junction to the
+       substrate: ``rec_vor_well`` (``make recorded``) stands the isolbox's n-well diode in
+       for the VOR wells and gives 0.48 V (tt) and 0.43 V (ff_hot) against 0.45 and 0.41 V
+       without.
    * - DR-4
      - BigFET too wide for the gates-fired margin on the cross zap
      - high
      - BigFET and ground diodes at 3,000 um each
      - row fires_all_four: 1.52 V at tt; row fires_cross: worst 1.49 V at ff_hot (limit
-       1.0 V)
+       1.0 V). Block rows gnddiode_vss1 and gnddiode_vss2 (ground diode configuration): each
+       leaf alone at 1 A, 2.51-2.88 V (limit 5.0 V, the receiver's gate-source limit that a
+       ground-to-ground zap puts across the interface)
    * - DR-5
      - model fitted at a bias the clamp never sees
      - high
      - fit on the self-biased path
-     - row model_agreement: 0.55-1.17 % at the four corners on the extracted core (limit
-       10 %). The ``model`` bench fits each path at 0.75 and 1.25 A on the gate that the
+     - row model_agreement: 0.55-1.07 % at the four corners with every leaf extracted
+       (limit 10 %). The ``model`` bench fits each path at 0.75 and 1.25 A on the gate that the
        real steering pair and driver give it, and the M21-M22 return through the BigFET's
        knee; ``make sweep`` (runs/sweep.txt) reruns three currents per path on transistors at
-       every corner: within 1.2 % at 1 A and 3 % at 2 A on the supply paths, 5-13 % high at
-       0.25 A, and up to 14 % off on the ground-to-ground path.
+       every corner: within 1.1 % at 1 A and 3 % at 2 A on the supply paths, 5-13 % high at
+       0.25 A, and up to 5.8 % off on the ground-to-ground path.
    * - DR-6
      - model's VOR has no memory and a fixed trip
      - medium
@@ -71,7 +83,7 @@ ff_hot from ``signoff run signoff/norquad.toml``; "the crossings" means ``make c
      - ``make dr6`` (runs/dr6.txt), ff_hot: on a 10 us ramp neither model nor transistors
        fire, VOR follows the supply in both, and the model's peak current reads about twice
        the transistors' (no subthreshold steering in the model); with VOR preset to 3.6 V
-       neither fires before BVDSS (2.1 ns on the model, 2.6 ns on the transistors).
+       neither fires before BVDSS (2.1 ns on the model, 2.5 ns on the transistors).
    * - DR-7
      - a pre-charged VOR delays the trigger
      - medium
@@ -79,17 +91,20 @@ ff_hot from ``signoff run signoff/norquad.toml``; "the crossings" means ``make c
        the datasheet; a trigger per supply would remove it
      - ``make recorded`` (runs/recorded.txt), tt and ff_hot: a zap 10 us after a 1 us
        power-down clamps normally (2.17 V at tt). VOR preset to 3.6 V, or the neighbour
-       powered at 3.0 or 3.6 V: VDD1 passes BVDSS 2.3-2.8 ns into the edge with the gates
-       off. Listed (``dr7_preset_neighbour``).
+       powered at 3.6 V: VDD1 passes BVDSS 2.2-2.6 ns into the edge with the gates under
+       0.65 V; with the neighbour at 3.0 V the gates reach 0.15-0.17 V and VDD1 sits at
+       5.5-5.7 V. Listed (``dr7_preset_neighbour``).
    * - DR-8
      - latch-up through the steering well and the shared substrate
      - medium
-     - VSS2 devices in the kit's isolbox, ring and nBuLay on VDD2; each drawn cell has one
-       substrate tie net
-     - read: isolbox in ``cells/norquad.spice``; one tie net per cell in the drawn
-       layouts (LVS passes). Latch-up is not simulated, since no model here carries the
-       parasitic PNPN. The datasheet's floorplan shows the isolated p-well (226 x 162 um, as
-       the top netlist's isolbox now is) and the steering well's rings.
+     - VSS2 devices in the kit's isolbox, ring and nBuLay on VDD2; each drawn leaf has one
+       substrate tie net; the steering pair drawn in one VOR n-well inside a 2 um p+ ring on
+       VSS1 (1 um from the well) and a 3 um outer n-well ring on VOR (1.5 um beyond it)
+     - read: isolbox in ``cells/norquad.spice``; one tie net per leaf in the drawn layouts
+       (LVS passes in each leaf's configuration); the rings in ``layout/norquad_steer.tcl``.
+       Latch-up is not simulated, since no model here carries the parasitic PNPN. The
+       datasheet's floorplan places the drawn leaves round the isolated p-well (236 x 144 um,
+       as the top netlist's isolbox now is); the top level is not drawn.
    * - DR-9
      - settle figure read against the wrong standby current
      - low
@@ -116,7 +131,9 @@ ff_hot from ``signoff run signoff/norquad.toml``; "the crossings" means ``make c
      - ``signoff run signoff/norquad.toml``: every locked row runs and is met at the four
        corners. The driver fault (patched into the schematic and the layout alike) fails
        cdm_peak at every corner; since the driver has its hold and weak inverter-2 NMOS it
-       no longer fails fires_cross by value (design notes).
+       no longer fails fires_cross by value (design notes). With the driver in two leaves
+       the patch moves inverter 2's gates to IN in both halves, and still fails cdm_peak at
+       every corner (``signoff run signoff/norquad.toml``, faults).
    * - RV-2
      - the trigger loop rings or holds the rail near BVDSS when it lets go under current
      - medium
@@ -133,9 +150,9 @@ ff_hot from ``signoff run signoff/norquad.toml``; "the crossings" means ``make c
      - high
      - steering cross pair 4,000 to 8,000 um; target 5.5 V at every corner and crossing
        on the extracted cells
-     - vftlp_cross: worst 5.16 V at ss_hot, 5.29 V at the ss/bcs crossing (met). Pad
-       stems at 27 pH each (TopMetal2, 60 x 20 um): 4.83 V at the pads at tt and 4.97 V
-       at ff_hot against 4.64 and 4.78 V without (``rec_stem_l`` in ``make recorded``).
+     - vftlp_cross: worst 4.53 V at ss_hot, 4.66 V at the ss/bcs crossing (met). Pad
+       stems at 27 pH each (TopMetal2, 60 x 20 um): 4.09 V at the pads at tt and 4.18 V
+       at ff_hot against 4.01 and 4.09 V without (``rec_stem_l`` in ``make recorded``).
    * - RV-4
      - review table kept as docs/review.md with no severity
      - low
@@ -146,11 +163,111 @@ ff_hot from ``signoff run signoff/norquad.toml``; "the crossings" means ``make c
        BigFET)
      - medium
      - measured and stated in the datasheet
-     - ``ac_iso`` bench, both domains powered, 1-100 MHz, four corners: 11.5-13.7 pF from
-       VDD1 to VSS2 and 12.5-14.9 pF from VDD2 to VSS1; |S21| between 50 ohm ports on the
-       two domains -105, -85 and -65 dB at 1, 10 and 100 MHz with the grounds joined.
+     - ``ac_iso`` bench, both domains powered, 1-100 MHz, four corners, every leaf
+       extracted: 11.5-13.7 pF from VDD1 to VSS2 and 12.6-14.9 pF from VDD2 to VSS1; ``|S21|``
+       between 50 ohm ports on the two domains -107, -87 and -67 dB at 1, 10 and 100 MHz
+       with the grounds joined.
    * - RV-6
      - stray empty file at the project's root
      - low
      - removed
      - read: ``git ls-files``
+   * - RV-7
+     - drv2 cannot be isolated as drawn: the driver's NMOS ring (VSS) sits 2.31 um from its
+       PMOS n-well (VOR) in one piece, where the isolated p-well needs about 6 um
+     - high
+     - the driver drawn as two leaves used by both drivers: norquad_driver_nmos (inverters'
+       NMOS, pull-up, pull-down, hold; p+ rings on VSS) and norquad_driver_pmos (inverters'
+       PMOS in one n-well on VOR, no ground net); the ground diodes as two leaves, one a
+       ground; the steering pair drawn with its rings. Only the steering pair and the PMOS
+       half hold an n-well, and neither holds an NMOS or a p+ tap on VSS2. The kit's DRC deck
+       asks 1.8 um of p-well between n-wells of different nets (NW.b1), 2.2 um from nBuLay to
+       an n-well of another net (NBL.d), 3.2 um between nBuLay regions (NBL.c) and 1.0 um from
+       nBuLay to unrelated n+ (NBL.e). At their box edges the steering pair's outer ring and
+       the PMOS half's n-well (left, top and bottom edges) are VOR n-well, the NMOS half's
+       p+ stops 2.28 um inside its top edge, and the ground diodes' diffusion 1.5-1.7 um
+       inside their boxes; the top keeps every VOR well about 6 um from the isolation ring
+     - each leaf's own configuration (``signoff run signoff/norquad_CELL.toml``): DRC and LVS
+       pass for all seven leaves; the wells read from each cell's script and its GDS layers.
+       The isolated p-well itself, and DRC and LVS of the whole macro, belong to the top
+       level, which is not drawn (listed, ``macro_top``). drv_edge moved by under 0.1 ps
+       with the split (237-256 ps since, on the drawn steering pair)
+   * - RV-8
+     - at 2 A each central drain island of the BigFET carries about 0.79 A through 34 TopVia1
+       cuts (23 mA a cut) and 160 Via4 cuts (4.9 mA)
+     - medium
+     - drain islands 2.6 to 4.4 um wide: 68 TopVia1 and 288 Via4 cuts each. At 2 A a central
+       island carries about 0.83 A (its share of the 84 um finger span), 12 mA a TopVia1 cut
+       and 2.9 mA a Via4 cut, against DC ratings of 1.4 and 0.4 mA (kit technology LEF);
+       the drain band into it, Metal3 and Metal4 15.6 um wide, carries 13 mA/um a layer
+       against 2 mA/um. The kit gives no pulse rating, so these stand as DC multiples only
+     - cut counts read from the BigFET's GDS; bigfet_path unchanged, 2.51-2.88 V
+       (``signoff run signoff/norquad_bigfet.toml``); stated in the datasheet
+   * - RV-9
+     - the hold's release margin (inverter 1's release minus the 0.4 VOR floor) is 0.12 V at
+       ff, 105 C, 3.6 V, and no run showed it under mismatch
+     - low
+     - none needed: the margin holds under mismatch; stated in the datasheet
+     - ``make hold`` (runs/hold.txt): hold_margin gives 0.22 V (tt), 0.22 V (ss_cold),
+       0.24 V (ss_hot) and 0.12 V (ff_hot), and 0.118-0.130 V over 8 seeded samples at
+       ff_hot; the latch check with 8 seeded samples at ff_hot lets go after 1,440-1,494 ns
+       in every sample, every gate under 1.21 mV at the end
+   * - RV-10
+     - the isolbox's solver knee (three altermod lines and their comment) pasted into 19
+       decks, 93 lines
+     - low
+     - one copy, ``benches/isolbox.spice``, with the model cards, the knee and its reason;
+       each deck applies it to its own instances in a three-line loop, after every reset
+     - the 19 benches at tt before and after, one ``signoff sim`` each: the same 271 printed
+       figures
+   * - RV-11
+     - the datasheet gives the 200 ps peak for the cross path only
+     - medium
+     - ``benches/vftlp_paths.sp``: every supply-to-ground path and the ground pair under the
+       same 1 A, 200 ps stress, as datasheet figures
+     - ``signoff sim signoff/norquad.toml vftlp_paths --corner C`` at the four corners:
+       highest 4.53 V (VDD1-VSS2, ss_hot), same-domain VDD1-VSS1 at most 4.49 V, the VDD2
+       paths at most 4.16 V, the ground pair at most 1.94 V
+   * - PR-1
+     - the diode-string detector of the reference's section V has no window over the
+       specification's range: the trip is M VD + VTH, and VD and VTH spread more over the
+       corners than the 1.4 V between 3.6 and 5.0 V allows
+     - high
+     - not built: measured, stated in the design notes and the datasheet, and listed with
+       its best window (``dstring_variant``)
+     - ``make dstring`` (runs/dstring.txt), kit dpantenna strings and a 10/0.45 um threshold
+       NMOS: M = 5 trips at 3.35 V (ff_hot, under a 3.6 V supply) to 4.85 V (ss_cold);
+       M = 6 at 3.91 V (ff_hot) to 5.66 V (ss_cold, over 5.0 V and BVDSS). One M spreads
+       1.5-1.75 V over the corners, so no M has a window
+   * - PR-2
+     - a fixed-threshold trigger cannot feed the shared driver (inverted standby state, or a
+       trip under the hold's floor)
+     - high
+     - no trigger change is built; any later one keeps a non-inverting full-swing input and
+       shows its let-go with the neighbour powered
+     - none here: nothing to run until such a trigger is built
+   * - PR-3
+     - drv2 and a one-cell ground diode cannot meet the isolated p-well
+     - high
+     - as RV-7: the driver and the ground diodes drawn as two leaves each
+     - as RV-7
+   * - PR-4
+     - the drawn top's buses add inductance that no check sees (0.2 nH of loop costs about
+       0.9 V on a 4.5 A/ns edge)
+     - high
+     - the top level (next) runs each supply bus over its ground bus and prints each bus's
+       inductance into the top netlist; cdm_peak target 5.0 V at every corner on the drawn
+       macro
+     - not yet: the top is not drawn (``macro_top``). On the leaves with estimated pad stems
+       (27 pH each, ``rec_stem_l``) the peak at the pads is 4.09 V (tt) and 4.18 V (ff_hot),
+       and cdm_peak at the pins is 4.01-4.53 V, so about 0.5 V of the 5.0 V target is left
+       for the buses at ss_hot
+   * - PR-5
+     - the area budget (0.10 mm2) is under the cells alone; each BigFET's size is set by its
+       11 pF MIM
+     - medium
+     - floorplan first, with its cut named, when the top is drawn; budget 0.12 mm2 measured
+     - drawn leaves 0.093 mm2; a placement by hand with the isolated p-well and its
+       spacings takes about 472 x 273 um, 0.129 mm2 (``doc/floorplan.png``), over the
+       budget until the top's floorplan cuts it (``macro_top``)
+

@@ -10,97 +10,119 @@ SG13G2 and ngspice have no snapback or SCR model, so each of the reference's SCR
 sg13_hv NMOS BigFET here; a MOSFET conducts as soon as its gate is up, which suits fast
 (CDM-like) edges. Its main figure: VDD1-to-VSS2 clamp voltage under 1 A, 100 ns, 10 ns rise.
 
-Status: the detector, the driver and the BigFET are drawn in Magic, pass the kit's DRC and
-LVS, and every row runs on their extracted netlists; the steering pair and the ground diodes
-are still schematics. Every locked row, the model's agreement among them, and every project
-row are met at all four signed-off corners, and `signoff run` ends SIGNOFF PASS on each
-configuration. The integrator's datasheet is `doc/datasheet.md`. Open items (plan budgets and
-recorded cases outside the rows): `signoff/pending`.
+Status: every leaf is drawn in Magic, passes the kit's DRC and LVS in its own configuration,
+and every row runs on the extracted leaves: the steering pair, the detector, the driver (as
+an NMOS half and a PMOS half, so that drv2's NMOS can sit in the isolated p-well), the
+BigFET and the ground diodes (one leaf a ground). The top level (the isolated p-well with its
+ring, the buses, the pins) is not drawn yet, so the rails and pad stems in
+`cells/norquad.spice` are estimates. Every locked row, the model's agreement among them, and
+every project row are met at all four signed-off corners, and `signoff run` ends SIGNOFF PASS
+on each configuration. The integrator's datasheet is `doc/datasheet.md`. Open items:
+`signoff/pending`.
 
 ## Block diagram
 
 ```
  VDD1 --+-- norquad_steer: diode pair + cross-coupled PMOS pair --+-- VOR
-        |                                                        |
+        |   (one n-well on VOR, p+ ring on VSS1, outer ring)     |
  VDD2 --+--------------------------------------------------------+
                                                                  |
         VOR --- C 5 pF (cap_cmim) --- TRIG --+-- R1 266 k (rppd) --- VSS1     norquad_detector
                                              +-- R2 266 k (rppd) --- VSS2
-        TRIG --> drv1 (norquad_driver, ground VSS1) --> G1                   inverter 1 + pull-up,
-        TRIG --> drv2 (norquad_driver, ground VSS2) --> G2                   inverter 2 + pull-down,
-                 each with a 400 k hold from its output back to TRIG          weak inverter-2 NMOS
+        TRIG --> drv1 (ground VSS1) --> G1     each driver: norquad_driver_pmos (inverters'
+        TRIG --> drv2 (ground VSS2) --> G2     PMOS, n-well on VOR) + norquad_driver_nmos
+                                               (inverters' NMOS, pull-up, pull-down, 400 k
+                                               hold from OUT back to TRIG)
 
  BigFETs (norquad_bigfet, 3,000 um sg13_hv NMOS + 11 pF D-S MIM each):
    M11 VDD1->VSS1 (G1)   M21 VDD2->VSS1 (G1)   M12 VDD1->VSS2 (G2)   M22 VDD2->VSS2 (G2)
- VSS1 ---- norquad_gnddiode: two diode-connected NMOS, anti-parallel, 3,000 um each ---- VSS2
- VSS2 devices in an isolated p-well (kit isolbox), its ring on VDD2; rails from the drawn straps.
+ VSS1 -- norquad_gnddiode_vss1 + norquad_gnddiode_vss2: diode-connected NMOS, anti-parallel -- VSS2
+ VSS2 devices (M12, M22, drv2's NMOS half, norquad_gnddiode_vss2) in an isolated p-well
+ (kit isolbox), its ring and nBuLay on VDD2.
 ```
 
-| cell | content | drawn | size |
-|---|---|---|---|
-| norquad_steer | cross pair 8,000 um each, diode pair 200 um each (sg13_hv PMOS) | no | - |
-| norquad_detector | 4 x 1.27 pF cap_cmim; R1, R2 (266 kohm) as 12 rppd segments each, interdigitated with end dummies | yes | 107 x 106 um |
-| norquad_driver | inverter 1 (600/200 um), 26 kohm pull-up, inverter 2 (PMOS 2,000/0.4 um, NMOS 2/10 um), 30 kohm pull-down, 400 kohm hold from OUT to IN | yes | 130 x 55 um |
-| norquad_bigfet | 3,000 um sg13_hv NMOS in two rows of 100 fingers, 9 x 1.2 pF D-S cap_cmim over them | yes | 102 x 94 um |
-| norquad_gnddiode | two diode-connected sg13_hv NMOS, 3,000 um each | no | - |
+| cell | content | size (um) |
+|---|---|---|
+| norquad_steer | cross pair 8,000 um each, diode pair 200 um each (sg13_hv PMOS), one n-well on VOR in a p+ ring on VSS1 and an outer n-well ring on VOR | 184.6 x 112.4 |
+| norquad_detector | 4 x 1.27 pF cap_cmim; R1, R2 (266 kohm) as 12 rppd segments each, interdigitated with end dummies | 106.7 x 106.6 |
+| norquad_driver_nmos | inverter 1's NMOS (200 um), inverter 2's NMOS (2/10 um), 26 kohm pull-up, 30 kohm pull-down, 400 kohm hold from OUT to IN; p+ rings on VSS | 129.8 x 32.4 |
+| norquad_driver_pmos | inverter 1's PMOS (600 um), inverter 2's PMOS (2,000/0.4 um), one n-well on VOR; no ground net | 116.4 x 22.7 |
+| norquad_bigfet | 3,000 um sg13_hv NMOS in two rows of 100 fingers, 9 x 1.2 pF D-S cap_cmim over them, 68 TopVia1 cuts on each drain island | 108.8 x 94.4 |
+| norquad_gnddiode_vss1 | 3,000 um diode-connected sg13_hv NMOS, VSS2 to VSS1, body on VSS1 (substrate) | 88.4 x 36.4 |
+| norquad_gnddiode_vss2 | the same, VSS1 to VSS2, body on VSS2 (isolated p-well) | 88.4 x 36.4 |
 
-Sizes are the cells' boxes as `make layout` draws them (`doc/layout_*.png`).
+Sizes are the cells' boxes as `make layout` draws them (`doc/layout_*.png`). The leaves
+alone are 0.093 mm2; placed by hand with the isolated p-well and its spacings they take about
+472 x 273 um (`doc/floorplan.png`, an estimate until the top level is drawn). The steering pair
+and the driver's PMOS half are the only leaves with an n-well (on VOR), and neither holds an
+NMOS or a p+ tap on VSS2, so the top can keep every VOR well outside the isolated p-well.
 
 ## Results
 
 The figures below come from `signoff run signoff/norquad.toml` (whole, all four corners),
-with the detector, driver and BigFET extracted from their layouts (capacitance only) and
-the steering pair and ground diodes as schematics; "extracted" in the table means that view.
-"tt" is 3.3 V and 27 C; powered rows run at 3.6 V as the specification asks. The command
-in the last column gives the row at tt alone.
+with every leaf extracted from its layout (capacitance only) and the top netlist's estimated
+rails; "extracted" in the table means that view. "tt" is 3.3 V and 27 C; powered rows run at
+3.6 V as the specification asks. The command in the last column gives the row at tt alone.
 
 | row | limit | tt | worst of tt, ss_cold, ss_hot, ff_hot | view | status | command at tt |
 |---|---|---|---|---|---|---|
 | cross_clamp_1a (1 A, VDD1-VSS2, 20-100 ns) | <= 5.0 V | 2.17 V | 2.49 V (ss_hot) | extracted | met | `make tlp` |
 | same_clamp_1a (1 A, VDD1-VSS1) | <= 4.5 V | 2.16 V | 2.48 V (ss_hot) | extracted | met | `signoff sim signoff/norquad.toml tlp_same --corner tt` |
 | receiver_vgs (VDD2-domain receiver) | <= 5.0 V | 2.17 V | 2.49 V (ss_hot) | extracted | met | `make tlp` |
-| cdm_peak (1 A, 5 ns, 200 ps rise) | <= 6.0 V | 4.64 V | 5.16 V (ss_hot) | extracted | met, 0.84 V margin | `signoff sim signoff/norquad.toml vftlp_cross --corner tt` |
+| cdm_peak (1 A, 5 ns, 200 ps rise) | <= 6.0 V | 4.01 V | 4.53 V (ss_hot) | extracted | met, 1.47 V margin | `signoff sim signoff/norquad.toml vftlp_cross --corner tt` |
 | fires_all_four (four zap directions) | >= 1.0 V | 1.52 V | tt only | extracted | met | `signoff sim signoff/norquad.toml fire --corner tt` |
 | fires_cross (1 A cross) | >= 1.0 V | 1.52 V | 1.49 V (ff_hot) | extracted | met | `make tlp` |
-| ramp_peak (10 us ramp, 8 samples) | <= 5 mA | 0.033 mA | tt only (samples) | extracted | met | `signoff sim signoff/norquad.toml ramp --corner tt` |
-| ramp_settle (8 samples) | <= 1 uA | 2.6e-7 uA | tt only (samples) | extracted | met | same |
+| ramp_peak (10 us ramp, 8 samples) | <= 5 mA | 0.031 mA | tt only (samples) | extracted | met | `signoff sim signoff/norquad.toml ramp --corner tt` |
+| ramp_settle (8 samples) | <= 1 uA | 4.1e-7 uA | tt only (samples) | extracted | met | same |
 | ramp_gates_off (8 samples) | <= 0.2 V | 0.035 V | tt only (samples) | extracted | met | same |
 | leak_tt (3.6 V, 27 C) | <= 200 nA | 1.9 nA | tt only | extracted | met | `signoff sim signoff/norquad.toml standby --corner tt` |
 | leak_ff_hot (3.6 V, 105 C) | <= 20,000 nA | - | 841 nA (ff_hot) | extracted | met | `signoff sim signoff/norquad.toml standby --corner ff_hot` |
-| model_agreement (model against transistors, 1 A cross) | <= 10 % | 0.76 % | 1.17 % (ff_hot) | model; extracted | met | `signoff sim signoff/norquad.toml model --corner tt` |
-| cross_clamp_2a (stretch, 2 A) | <= 6.0 V | 3.08 V | 3.57 V (ss_hot) | extracted | printed (stretch) | `signoff sim signoff/norquad.toml tlp2a_cross --corner tt` |
+| model_agreement (model against transistors, 1 A cross) | <= 10 % | 0.75 % | 1.07 % (ff_hot) | model; extracted | met | `signoff sim signoff/norquad.toml model --corner tt` |
+| cross_clamp_2a (stretch, 2 A) | <= 6.0 V | 3.07 V | 3.52 V (ss_hot) | extracted | printed (stretch) | `signoff sim signoff/norquad.toml tlp2a_cross --corner tt` |
 | letgo_refires (project row) | 0 | 0 | 0 | extracted | met | `signoff sim signoff/norquad.toml letgo --corner tt` |
 | letgo_rail (project row) | <= 0 V | 0 V | 0 V | extracted | met | same |
-| latch_release (project row) | <= 5,000 ns | 1,526 ns | 1,702 ns (ss_cold) | extracted | met | `signoff sim signoff/norquad.toml latch --corner tt` |
+| latch_release (project row) | <= 5,000 ns | 1,543 ns | 1,701 ns (ss_cold) | extracted | met | `signoff sim signoff/norquad.toml latch --corner tt` |
 | latch_gates_off (project row) | <= 0.2 V | 5e-5 V | 1.2e-3 V (ff_hot) | extracted | met | same |
 
 The let-go rows hold 1 A for 100 ns and then let the current fall to zero over 1 us. Each
 driver's 400 kohm hold from its output back to TRIG keeps TRIG falling towards 0.4 VOR while
 the gates are up, and inverter 2's weak NMOS lets the gates down slowly, so the clamp holds
 for 969-1,033 ns and lets go without a step. The latch rows zap the unpowered VDD1 and then
-power both domains: the clamp must still let go. Three attempts at the let-go are recorded in
-`doc/design-notes.md`.
+power both domains: the clamp must still let go. It does so because the holds' floor stays
+below the drivers' release, by 0.12 V at the thinnest (ff_hot), 0.118-0.130 V over 8 seeded
+mismatch samples there (`make hold`, runs/hold.txt). Three attempts at the let-go are recorded
+in `doc/design-notes.md`.
 
-Each drawn cell also has its own configuration, which passes DRC, LVS, extraction and one
-row on that block alone at all four corners (`signoff run signoff/norquad_CELL.toml`):
+Each drawn block also has its own configuration, which passes DRC, LVS, extraction and its
+rows on that block alone at all four corners (`signoff run signoff/norquad_CELL.toml`):
 
-| cell | row | limit | tt | worst corner |
+| configuration | row | limit | tt | worst corner |
 |---|---|---|---|---|
+| norquad_steer | steer_drop: VOR's drop below VDD1 under the 1 A, 100 ns stress, loaded by the detector, both drivers and four BigFET gates | <= 0.5 V | 0.31 V | 0.37 V (ss_cold) |
 | norquad_detector | det_tau: TRIG's decay time constant, both grounds at 0 V, TRIG loaded by the drivers' first inverters and holds | 200-1,000 ns | 372 ns | 268 ns (ff_hot), 605 ns (ss_cold) |
-| norquad_driver | drv_edge: output to 2 V into two BigFET gates, 250 ps edge | <= 500 ps | 325 ps | 329 ps (ss_cold) |
+| norquad_driver (both halves) | drv_edge: output to 2 V into two BigFET gates, 250 ps edge, fed through the steering pair | <= 500 ps | 239 ps | 256 ps (ss_hot) |
+| norquad_driver (both halves) | drv_powerup: output during a 10 us supply ramp | <= 0.2 V | 0.038 V | 0.042 V (ss_cold) |
 | norquad_bigfet | bigfet_path: D-S voltage at 1 A, gate from the drain through a 2,000 um PMOS | <= 3.5 V | 2.51 V | 2.88 V (ss_hot) |
+| norquad_gnddiode (both leaves) | gnddiode_vss1, gnddiode_vss2: each leaf alone at 1 A, 20-100 ns | <= 5.0 V | 2.51 V | 2.88 V (ss_hot) |
 
-Fast-edge margin: vftlp_cross peaks at 5.16 V (ss_hot) at the four corners and at 5.29 V
-(ss with bcs passives, 105 C) over the crossings (`make crossings`, runs/crossings.txt),
-against 6.0 V and the plan's 5.5 V target on the extracted cells. The macro's pad stems are
-not drawn. With 27 pH in each stem (TopMetal2, 60 x 20 um, argued in `benches/rec_stem_l.sp`)
-the peak seen at the pads is 4.83 V at tt and 4.97 V at ff_hot against 4.64 and 4.78 V at the
-pins (`make recorded`, runs/recorded.txt).
+Fast edges: vftlp_cross peaks at 4.53 V (ss_hot) at the four corners and at 4.66 V (ss with
+bcs passives, 105 C) over the crossings (`make crossings`, runs/crossings.txt). Every other
+path peaks lower under the same stress: 4.49 V for VDD1-VSS1, 4.16 V for the VDD2 paths and
+1.94 V between the grounds, all at ss_hot (`signoff sim signoff/norquad.toml vftlp_paths
+--corner C`). The drawn steering pair carries about 2.3 pF of strap from each supply to VOR,
+which lifts VOR with the edge: with the steering pair and the ground diodes as schematics
+cdm_peak was 4.64 V at tt and VOR fell about 1.0 V behind VDD1 on the 200 ps edge; with them
+drawn it is 4.01 V and 0.41-0.50 V (`doc/design-notes.md`). The macro's pad
+stems and buses are not drawn; with 27 pH in each stem (argued in `benches/rec_stem_l.sp`)
+the peak seen at the pads is 4.09 V at tt and 4.18 V at ff_hot (`make recorded`,
+runs/recorded.txt), against the plan's 5.0 V target for the drawn macro.
 
 Recorded outside the rows (`make recorded`, runs/recorded.txt): a zap 10 us after a 1 us
 power-down clamps at 2.17 V (tt); a zap with the neighbour domain powered, or with VOR
-preset to 3.6 V, does not fire before VDD1 passes BVDSS (design review DR-7). The review
-table is `doc/design_review.rst`.
+preset to 3.6 V, does not fire before VDD1 passes BVDSS (design review DR-7); an estimate of
+the VOR n-wells' junction to the substrate, which no model here carries, moves cdm_peak by
+under 0.01 V. The reference's diode-string trigger has no window over this range (`make
+dstring`, runs/dstring.txt) and is not built. The review table is `doc/design_review.rst`.
 
 ### Model
 
@@ -132,32 +154,38 @@ list), ngspice, OpenVAF, xschem, Magic, KLayout, Tcl, GNU make, and the IHP SG13
                  # fits, then `signoff run` on each configuration in signoff/
 
 Other targets: `make` (leaf netlists, GDS, extracted netlists and the model), `make recorded`,
-`make crossings`, `make sweep` and `make dr6` (records under runs/, outside CI), `make plots`
+`make crossings`, `make hold`, `make dstring`, `make sweep` and `make dr6` (records under
+runs/, outside CI), `make plots`
 (the datasheet's plots and the layout pictures under doc/; the layout pictures need
 `$PYTHON_EXE`, a Python that has KLayout's module).
 
 ## Files
 
-- `cells/`: the five leaf cells as xschem schematics (norquad_steer, norquad_detector,
-  norquad_driver, norquad_bigfet, norquad_gnddiode), netlisted by xschem into build/netlist;
-  `cells/norquad.spice`, the hand-written top level with the rail resistors (each with its
-  layer, size and squares) and the isolbox.
-- `layout/`: one Magic Tcl script per drawn cell, writing build/gds/CELL.gds;
-  `add_extblock.py` adds the EXTBlock layer that Magic leaves out around poly resistors;
+- `cells/`: the seven leaf cells as xschem schematics (norquad_steer, norquad_detector,
+  norquad_driver_nmos, norquad_driver_pmos, norquad_bigfet, norquad_gnddiode_vss1,
+  norquad_gnddiode_vss2), netlisted by xschem into build/netlist; `cells/norquad.spice`, the
+  hand-written top level with the rail resistors (each with its layer, size and squares), the
+  isolbox, and the driver and the ground diodes joined from their leaves.
+- `layout/`: one Magic Tcl script per leaf, writing build/gds/CELL.gds (the two ground
+  diodes share `gnddiode.tcl`); `add_extblock.py` adds the EXTBlock layer that Magic leaves
+  out around poly resistors;
   `extract.tcl` and `pex_netlist.tcl` extract each GDS into build/pex/CELL.spice with
   parallel fingers merged (the netlist every row simulates).
 - `benches/`: plain ngspice decks; `benches/interface.spice` is the receiver fixture,
-  `benches/stress.spice` the 50 ohm stress sources.
+  `benches/stress.spice` the 50 ohm stress sources, `benches/isolbox.spice` the isolbox's
+  solver knee that every deck with the top netlist applies, and `benches/dstring.spice` the
+  diode-string trigger variant (measured, not built).
 - `signoff/`: `norquad.limits.toml` (copy of the locked specification), `norquad.toml` (the
-  whole clamp), `norquad_detector.toml`, `norquad_driver.toml`, `norquad_bigfet.toml` (one
-  per drawn cell, kind analog, sharing the corners in `common/drawn_cell.toml`), `pending`
-  (open items).
+  whole clamp), `norquad_steer.toml`, `norquad_detector.toml`, `norquad_driver.toml` (both
+  halves), `norquad_bigfet.toml`, `norquad_gnddiode.toml` (both leaves), one per drawn block,
+  kind analog, sharing the corners in `common/drawn_cell.toml`, and `pending` (open items).
 - `crossings/`: the configuration for the crossing corners run outside CI.
 - `model/`: the Verilog-A model (`norquad.va`), its fits (`fit.tcl`), the model bench
   (`model.tcl`) with its block decks (`decks/`), and the drivers of `make sweep` and `make dr6`.
-- `runs/`: records made outside CI (recorded cases, crossings, sweeps, DR-6), failures kept.
+- `runs/`: records made outside CI (recorded cases, crossings, hold margin, diode-string
+  window, sweeps, DR-6), failures kept.
 - `tests/faults/`: planted faults, each a patch that signoff applies to a copy: the driver
-  with inverter 2 on IN (schematic and layout alike, caught by cdm_peak), the detector with
+  with inverter 2 on IN (both halves, schematic and layout alike, caught by cdm_peak), the detector with
   every resistor segment at half length (caught by det_tau, a figure the model takes from
   the blocks) and a BigFET row whose gates are left unjoined (caught by LVS).
 - `tests/measures/run.py`, `tests/extract/run.tcl`, `tests/model/` and `tests/cases/`:

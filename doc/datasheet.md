@@ -57,17 +57,17 @@ the path from 20 to 100 ns. The on-resistance is the slope between 1 A and 2 A.
 
 | path | at 1 A: tt | at 1 A: worst | at 2 A: tt | at 2 A: worst | on-resistance, tt (worst) | limit at 1 A |
 |---|---|---|---|---|---|---|
-| VDD1-VSS2 (cross) | 2.17 V | 2.49 V (ss_hot) | 3.06 V | 3.55 V (ss_hot) | 0.91 ohm (1.08 ohm, ss_hot) | 5.0 V; 6.0 V at 2 A (stretch) |
-| VDD1-VSS1 (same domain) | 2.17 V | 2.49 V (ss_hot) | 3.06 V | 3.55 V (ss_hot) | 0.91 ohm (1.08 ohm, ss_hot) | 4.5 V |
-| VDD2-VSS2 (same domain) | 2.17 V | 2.49 V (ss_hot) | 3.06 V | 3.55 V (ss_hot) | 0.91 ohm (1.08 ohm, ss_hot) | none (mirror of VDD1-VSS1) |
-| VDD2-VSS1 (cross) | 2.17 V | 2.49 V (ss_hot) | 3.06 V | 3.55 V (ss_hot) | 0.91 ohm (1.08 ohm, ss_hot) | none (mirror of VDD1-VSS2) |
-| VSS1-VSS2 (ground diodes) | 2.38 V | 2.55 V (ss_hot) | 3.02 V | 3.25 V (ss_hot) | 0.64 ohm (0.71 ohm, ss_hot) | none |
+| VDD1-VSS2 (cross) | 2.17 V | 2.49 V (ss_hot) | 3.06 V | 3.50 V (ss_hot) | 0.90 ohm (1.03 ohm, ss_hot) | 5.0 V; 6.0 V at 2 A (stretch) |
+| VDD1-VSS1 (same domain) | 2.17 V | 2.49 V (ss_hot) | 3.06 V | 3.50 V (ss_hot) | 0.90 ohm (1.03 ohm, ss_hot) | 4.5 V |
+| VDD2-VSS2 (same domain) | 2.17 V | 2.49 V (ss_hot) | 3.06 V | 3.50 V (ss_hot) | 0.90 ohm (1.03 ohm, ss_hot) | none (mirror of VDD1-VSS1) |
+| VDD2-VSS1 (cross) | 2.17 V | 2.49 V (ss_hot) | 3.06 V | 3.50 V (ss_hot) | 0.90 ohm (1.03 ohm, ss_hot) | none (mirror of VDD1-VSS2) |
+| VSS1-VSS2 (ground diodes) | 1.84 V | 1.90 V (ss_hot) | 2.49 V | 2.61 V (ss_hot) | 0.66 ohm (0.71 ohm, ss_hot) | none |
 
 `make sweep` (runs/sweep.txt), transistor points from `signoff sim signoff/norquad.toml paths
---corner C`, extracted detector, driver and BigFET with schematic steering pair and ground
-diodes. The currents actually carried are 1.05-1.06 A and 2.03-2.04 A (the source's open
-circuit is 50 ohm x I + 5 V, behind 50 ohm). At 0.25 A (0.32 A carried) every supply path clamps at 1.37-1.55 V
-and the ground-to-ground path at 1.50-1.69 V. The four supply paths are the same cells and
+--corner C`, every leaf extracted. The currents actually carried are 1.05-1.06 A and
+2.03-2.05 A (the source's open circuit is 50 ohm x I + 5 V, behind 50 ohm). At 0.25 A
+(0.32 A carried) every supply path clamps at 1.37-1.55 V and the ground-to-ground path at
+1.14-1.28 V. The four supply paths are the same cells and
 rails, and their figures agree within 0.2 mV; the specification's rows on the first two
 (`signoff run`, with the rows' own source amplitudes) agree within 10 mV.
 
@@ -81,6 +81,23 @@ The kit's junction model turns linear above about 2 mA per device instance, so t
 ground-to-ground figures (and any path that leans on a body diode) read high. Silicon
 should clamp lower there.
 
+The narrowest conductors on a path are the BigFET's drain islands, where its drain band rises
+to TopMetal1 beside each MIM column. At 2 A (the stretch row) a central island takes about
+0.83 A, its share of the 84 um finger span:
+
+| conductor | size | at 2 A | DC rating (kit technology LEF) |
+|---|---|---|---|
+| TopVia1, one island | 68 cuts | 12 mA a cut | 1.4 mA a cut |
+| Via4, one island | 288 cuts | 2.9 mA a cut | 0.4 mA a cut |
+| drain band into the island | Metal3 and Metal4, 15.6 um wide | 13 mA/um a layer | 2 mA/um |
+| ground diode's TopVia1 (drain, source) | 816, 728 cuts | 2.5, 2.7 mA a cut | 1.4 mA a cut |
+
+Cut counts read from the cells' GDS; the current split is by finger span, not simulated
+(extraction is capacitance only). Each figure is 2 to 9 times the DC rating for the 100 ns of
+the stress. The kit gives no pulse (ESD) rating for its vias and metals, so these figures can
+only be set against the DC ones; the BigFET's islands were widened to halve the current a
+TopVia1 cut from 23 mA (design review RV-8).
+
 ## Fast edges
 
 The reference's SCR paths cannot be simulated with this kit: neither SG13G2's models nor
@@ -90,30 +107,43 @@ regenerate before it holds, which takes nanoseconds, and the reference reports a
 vf-TLP voltage and on-resistance than under 100 ns TLP for that reason ("Quad-SCR Device for
 Cross-Domain ESD Protection", section V).
 
-The vf-TLP stress is 1 A, 5 ns wide, with a 200 ps rise, VDD1 to VSS2 (row cdm_peak, at most
-6.0 V). The peak comes in the first nanosecond, before the gates are fully up; the drain-source
-MIM of each BigFET holds the rail down until then.
+The vf-TLP stress is 1 A, 5 ns wide, with a 200 ps rise, from a 50 ohm source (row cdm_peak
+on VDD1 to VSS2, at most 6.0 V). The peak comes in the first nanosecond, before the gates are
+fully up; the drain-source MIM of each BigFET holds the rail down until then, and the steering
+pair's supply straps, which run beside its VOR straps (about 2.3 pF from each supply to VOR),
+lift VOR with the edge so that the drivers see the zap at once. Every path under the same
+stress:
 
-| corner | peak VDD1-VSS2 |
-|---|---|
-| tt | 4.64 V |
-| ss_cold | 4.64 V |
-| ss_hot (worst) | 5.16 V |
-| ff_hot | 4.78 V |
-| crossings (worst: ss with bcs passives, 105 C) | 5.29 V |
+| path | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| VDD1-VSS2 (cross, row cdm_peak) | 4.01 V | 4.03 V | 4.53 V | 4.09 V |
+| VDD1-VSS1 (same domain) | 3.98 V | 4.02 V | 4.49 V | 4.04 V |
+| VDD2-VSS2 (same domain) | 3.75 V | 3.77 V | 4.16 V | 3.82 V |
+| VDD2-VSS1 (cross) | 3.57 V | 3.60 V | 3.97 V | 3.61 V |
+| VSS1-VSS2 (ground diodes) | 1.86 V | 1.90 V | 1.94 V | 1.83 V |
 
-Figures at the pins, from `signoff run signoff/norquad.toml` and `make crossings`
-(runs/crossings.txt), extracted detector, driver and BigFET with schematic steering pair and
-ground diodes. The pad stems are not part of the macro: with an estimated 27 pH in each stem
-the peak at the pads is 4.83 V at tt and 4.97 V at ff_hot (`make recorded`, runs/recorded.txt).
-BVDSS of the sg13_hv NMOS is 5.3 V at least, and no model here carries breakdown or
-snapback, so the 5.16 V at ss_hot is close to the edge of what can be simulated.
+`signoff sim signoff/norquad.toml vftlp_paths --corner C` (the cross path is also
+`signoff run`'s cdm_peak, with the same figures), every leaf extracted, at the macro's pins.
+The VDD2 paths peak lower because the isolated p-well's ring and nBuLay sit on VDD2, and their
+junctions (about 30 pF in all, see the coupling table) hold VDD2 down on the edge. Over the
+crossings the cross path peaks at most at 4.66 V (ss with bcs passives, 105 C; `make
+crossings`, runs/crossings.txt).
+
+Two effects are outside the netlist and were run as records (`make recorded`,
+runs/recorded.txt). The pad stems are not part of the macro: with an estimated 27 pH in each
+stem the cross path's peak at the pads is 4.09 V at tt and 4.18 V at ff_hot. The VOR
+n-wells' junction to the substrate is in neither the kit's PMOS model nor the extraction: with
+the kit's isolbox n-well diode standing in for the steering pair's and the drivers' wells the
+peak is 4.00 V (tt) and 4.09 V (ff_hot), and VOR falls 0.48 V and 0.43 V behind VDD1. BVDSS
+of the sg13_hv NMOS is 5.3 V at least, and no model here carries breakdown or snapback, so
+every figure must stay below it: the drawn buses of the top level must leave the cross path
+under 5.0 V at every corner, and 0.5 V is left for them at ss_hot.
 
 ![vf-TLP waveform](vftlp.png)
 
 ## Power-up and standby
 
-A 10 us ramp to 3.6 V on either domain, the other at 0 V, draws 0.033 mA at its peak and
+A 10 us ramp to 3.6 V on either domain, the other at 0 V, draws 0.031 mA at its peak and
 leaves the gates below 0.04 V (rows ramp_peak and ramp_gates_off, 8 seeded samples at tt).
 The ramp-time sweep shows where a faster ramp fires the clamp:
 
@@ -122,7 +152,7 @@ The ramp-time sweep shows where a faster ramp fires the clamp:
 | 100 ns | fires: 0.82-0.91 A through the 2 ohm source | fires: 0.83-0.92 A |
 | 300 ns, 1 us | fires | not run |
 | 3 us, 30 us | off | not run |
-| 10 us | off, 0.04-0.07 mA | off, 0.020-0.034 mA, gates under 0.05 V |
+| 10 us | off, 0.04-0.07 mA | off, 0.018-0.033 mA, gates under 0.05 V |
 | 100 us | off | off, under 0.004 mA |
 
 `make sweep` (runs/sweep.txt): the model at every corner, with transistor points at 100 ns,
@@ -144,12 +174,12 @@ Standby current with both supplies at 3.6 V, from a settled transient (`standby`
 | tt | -40 C | 0.13 nA, still falling at 4 ms |
 | ss (ss_cold) | -40 C | 0.09 nA, still falling at 4 ms |
 | tt | 27 C | 1.9 nA (row leak_tt, at most 200 nA) |
-| ss (ss_hot) | 105 C | 58 nA |
+| ss (ss_hot) | 105 C | 57 nA |
 | tt | 105 C | 206 nA |
 | ff (ff_hot) | 105 C | 841 nA (row leak_ff_hot, at most 20 uA) |
 
 `signoff sim signoff/norquad.toml standby --corner C` (with `--at temp=T` for tt at -40 and
-105 C), extracted core. Nearly all of it is the BigFETs' off current. At -40 C the current is
+105 C), every leaf extracted. Nearly all of it is the BigFETs' off current. At -40 C the current is
 so small that VOR's slow charging through the steering pair still shows after 4 ms, and the
 bench's settling check fails there; the figure is an upper bound.
 
@@ -161,52 +191,89 @@ rows letgo_refires and letgo_rail) the direct path's gate stays above 1 V for 1,
 1,033 ns (ss_cold), 1,029 ns (ss_hot) and 969 ns (ff_hot), so the clamp holds until the
 current has nearly gone. The rail never rises above its 1 A clamp voltage after the hold, and
 the gate does not fire again. Under 1 A held for 2 us (`det_ontime`, runs/recorded.txt) TRIG
-reaches the trip after 1,170 ns at tt and 976 ns at ff_hot; the gates then fall over about
+reaches the trip after 1,169 ns at tt and 976 ns at ff_hot; the gates then fall over about
 1 us, and the rail climbs smoothly while the current is still held.
 
 A clamp fired while its supply is powered must let go. The latch check (project rows
 latch_release and latch_gates_off) zaps VDD1 with the 1 A source while both supplies are
 still off (each is 2 ohm to ground then, so the clamp itself carries about 0.4 A, enough to
 fire it), then powers both supplies to the corner's level from 100 ns on; an unzapped copy
-powered the same way sits beside it. The 10 ns power-up fires that copy too. Every gate is below 1 V after 1.53 us (tt),
-1.70 us (ss_cold), 1.59 us (ss_hot) and 1.39 us (ff_hot), and over the last 2 us of the 20 us
-run every gate is below 1.2 mV with no current above standby. While fired on a powered supply
-the clamp draws up to 1.5-2.1 A from it (behind 2 ohm) for that time, which the supply and its
-package must carry.
+powered the same way sits beside it. The 10 ns power-up fires that copy too. Every gate is
+below 1 V after 1.54 us (tt), 1.70 us (ss_cold), 1.61 us (ss_hot) and 1.42 us (ff_hot), and
+over the last 2 us of the 20 us run every gate is below 1.2 mV with no current above standby.
+While fired on a powered supply the clamp draws up to 1.5-2.1 A from it (behind 2 ohm) for
+that time, which the supply and its package must carry.
+
+The clamp lets go on a powered supply only because the holds' floor on TRIG (0.4 VOR, from
+the two 400 kohm holds against R1 || R2) stays below the point where the drivers release the
+gates. That release comes where inverter 2's PMOS lets OUT fall through half of VOR, lower
+than inverter 1's own trip, because the PMOS holds OUT up until N1 is within about a threshold
+of VOR:
+
+| corner (VOR) | inverter 1 trip | release | floor | margin |
+|---|---|---|---|---|
+| tt (3.3 V) | 1.63 V | 1.54 V | 1.32 V | 0.22 V |
+| ss_cold (3.0 V) | 1.45 V | 1.42 V | 1.20 V | 0.22 V |
+| ss_hot (3.0 V) | 1.52 V | 1.44 V | 1.20 V | 0.24 V |
+| ff_hot (3.6 V) | 1.83 V | 1.56 V | 1.44 V | 0.12 V |
+
+`make hold` (runs/hold.txt, `hold_margin` bench, every leaf extracted, DC with VOR at the
+corner's supply). The thinnest margin, at ff_hot, is 0.118-0.130 V over 8 seeded mismatch
+samples (sigma 5 mV), and the latch check with the same 8 samples at ff_hot lets go after
+1.44-1.49 us in every sample.
 
 ## Conditions outside the specification
 
 The specification's stresses start with every pin at 0 V. Two conditions that a chip can
 meet were measured outside the rows (`make recorded`, runs/recorded.txt):
-- A zap shortly after power-down: 10 us after a 1 us power-down VOR has bled to 0.2 V (tt)
+- A zap shortly after power-down: 10 us after a 1 us power-down VOR has bled to 0.21 V (tt)
   and the clamp fires normally, at 2.17 V for 1 A.
 - A zap on one domain while the other is powered, or with VOR still charged to 3.6 V: VOR
   starts at the neighbour's supply, so the C couples only the part of the rail's rise above it,
-  and the gates come only partly up (0.6-0.7 V when VDD1 passes BVDSS, 2.7 ns into the edge,
+  and the gates come only partly up (about 0.6 V when VDD1 passes BVDSS, 2.6 ns into the edge,
   with the neighbour at 3.6 V; with it at 3.0 V they reach 0.15-0.17 V over the stress and VDD1
   sits at 5.5-5.7 V, above BVDSS, at tt and ff_hot).
-  This is a real limit of one shared trigger (design review DR-7). A trigger per supply, or
-  the diode-string detector of the reference's section V, would remove it; neither is built.
-  The chip's own I/O and supply clamps of the powered domain still see such a zap.
+  This is a real limit of one shared trigger (design review DR-7). A trigger per supply would
+  remove it and is not built. The diode-string detector of the reference's section V does not
+  fit this range (below). The chip's own I/O and supply clamps of the powered domain still see
+  such a zap.
+
+The reference's section V also offers a level trigger: a string of M diodes from VOR to TRIG
+in place of C, which fires when the rail passes M VD + VTH. Measured with the kit's dpantenna
+(10 x 10 um) and a 10/0.45 um threshold NMOS behind the clamp's 80 kohm TRIG load, it has no
+window between the 3.6 V supply and the 5.0 V rows at these corners:
+
+| diodes | tt | ss_cold | ss_hot | ff_hot | spread |
+|---|---|---|---|---|---|
+| M = 4 | 3.47 V | 4.03 V | 2.94 V | 2.78 V | 2.78-4.03 V |
+| M = 5 | 4.18 V | 4.85 V | 3.51 V | 3.35 V | 3.35-4.85 V |
+| M = 6 | 4.88 V | 5.66 V | 4.08 V | 3.91 V | 3.91-5.66 V |
+| M = 7 | 5.58 V | 6.47 V | 4.64 V | 4.47 V | 4.47-6.47 V |
+
+`make dstring` (runs/dstring.txt, `rec_dstring` bench, kit devices only, DC). One diode drops
+0.59 V (105 C) to 0.84 V (-40 C) at the trip current, and the threshold moves from 0.41 V
+(ff_hot) to 0.62 V (ss_cold), so every M spreads 1.5 V or more over the corners against the
+1.4 V it would have to fit. M = 5 comes closest: hot, it trips below a 3.6 V supply (3.35 V
+at ff and 3.51 V at ss, 105 C), so it would fire in standby. The kit's diode model is fitted in reverse bias, so these forward drops are the
+model's. The variant is not built.
 
 ## Coupling and isolation between the domains
 
 Each cross BigFET puts its 11 pF drain-source MIM and its drain junction straight between
 one domain's supply and the other's ground (M12: VDD1-VSS2, M21: VDD2-VSS1). The `ac_iso`
 bench measures this with both domains powered (`signoff sim signoff/norquad.toml ac_iso
---corner C`; extracted detector, driver and BigFET, schematic steering pair and ground
-diodes):
+--corner C`; every leaf extracted):
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| C, VDD1 to VSS2 | 12.5 pF | 13.6 pF | 13.7 pF | 11.5 pF |
-| C, VDD2 to VSS1 | 13.9 pF | 14.9 pF | 14.8 pF | 12.5 pF |
-| C, VDD1 to VDD2 | 6.3 pF | 6.1 pF | 6.3 pF | 6.5 pF |
-| C, VSS1 to VSS2 | 5.8 pF | 5.6 pF | 6.3 pF | 6.2 pF |
-| C, VDD1 to VSS1 (decoupling) | 12.6 pF | 13.7 pF | 13.7 pF | 11.5 pF |
-| C, VDD2 to VSS2 (decoupling) | 32.0 pF | 33.1 pF | 33.9 pF | 30.7 pF |
-| isolation, 1 / 10 / 100 MHz | -105 / -85 / -65 dB | -105 / -85 / -65 dB | -105 / -85 / -65 dB | -105 / -84 / -65 dB |
-| VDD1 ripple reaching VDD2, 1 / 10 / 100 MHz | -82 / -62 / -43 dB | -83 / -62 / -43 dB | -82 / -62 / -43 dB | -82 / -62 / -42 dB |
+| C, VDD1 to VSS2 | 12.6 pF | 13.6 pF | 13.7 pF | 11.5 pF |
+| C, VDD2 to VSS1 | 13.9 pF | 14.9 pF | 14.8 pF | 12.6 pF |
+| C, VDD1 to VDD2 | 4.9 pF | 4.9 pF | 5.0 pF | 5.0 pF |
+| C, VSS1 to VSS2 | 7.5 pF | 7.3 pF | 8.0 pF | 7.9 pF |
+| C, VDD1 to VSS1 (decoupling) | 12.7 pF | 13.8 pF | 13.8 pF | 11.7 pF |
+| C, VDD2 to VSS2 (decoupling) | 30.6 pF | 31.7 pF | 32.5 pF | 29.3 pF |
+| isolation, 1 / 10 / 100 MHz | -107 / -87 / -67 dB | -107 / -87 / -67 dB | -107 / -87 / -67 dB | -107 / -87 / -67 dB |
+| VDD1 ripple reaching VDD2, 1 / 10 / 100 MHz | -85 / -64 / -44 dB | -85 / -64 / -44 dB | -84 / -64 / -44 dB | -85 / -64 / -44 dB |
 
 The capacitances are taken at 10 MHz between one pin and another with every other pin at AC
 ground (they change by less than 10 % from 1 to 100 MHz). The isolation is |S21| between a
@@ -214,41 +281,49 @@ ground (they change by less than 10 % from 1 to 100 MHz). The isolation is |S21|
 each supply behind 2 ohm; the ripple figure is how much of a ripple on VDD1 appears on VDD2
 when VDD2 is held only by its own 2 ohm supply. With the grounds joined, the 12-14 pF from a
 supply to the other domain's ground only loads each supply, and the coupling that remains
-goes mostly through the steering pair (VDD1-VDD2, about 6 pF). If the grounds are joined only
-through package inductance, the 12-14 pF cross capacitance carries the ground bounce of one
-domain into the other: at 100 MHz 13 pF is about 120 ohm, which the integrator should weigh
-against the package's ground impedance. The steering pair and the ground diodes are still
-schematics, so the VDD1-VDD2 and VSS1-VSS2 figures will move once they are drawn.
+goes mostly through the steering pair (VDD1-VDD2, about 5 pF, most of it the drawn pair's
+straps). If the grounds are joined only through package inductance, the 12-14 pF cross
+capacitance carries the ground bounce of one domain into the other: at 100 MHz 13 pF is about
+120 ohm, which the integrator should weigh against the package's ground impedance. The top
+level is not drawn, so its buses will add to these figures.
 
 ## Area and floorplan
 
-| cell | drawn | size | area |
+Every leaf is drawn; the top level that places them is not.
+
+| cell | used | size | area |
 |---|---|---|---|
-| norquad_bigfet (x4) | yes | 102 x 94 um | 9,591 um2 each |
-| norquad_detector | yes | 107 x 106 um | 11,377 um2 |
-| norquad_driver (x2) | yes | 130 x 55 um | 7,153 um2 each |
-| norquad_steer | no | about 200 x 140 um with its rings (estimate) | about 28,000 um2 |
-| norquad_gnddiode (two halves) | no | about 102 x 50 um each (estimate) | about 10,200 um2 |
-| macro, floorplan below | no | 484 x 316 um | 0.153 mm2 (cells 0.102 mm2) |
+| norquad_bigfet | x4 | 108.8 x 94.4 um | 10,271 um2 each |
+| norquad_steer | x1 | 184.6 x 112.4 um | 20,754 um2 |
+| norquad_detector | x1 | 106.7 x 106.6 um | 11,377 um2 |
+| norquad_driver_nmos | x2 | 129.8 x 32.4 um | 4,204 um2 each |
+| norquad_driver_pmos | x2 | 116.4 x 22.7 um | 2,644 um2 each |
+| norquad_gnddiode_vss1, _vss2 | x1 each | 88.4 x 36.4 um | 3,215 um2 each |
+| leaves in all | | | 0.093 mm2 |
+| macro, placement below | | 472 x 273 um (estimate) | 0.129 mm2 |
 
-The drawn sizes are the cells' boxes from `make layout` (`signoff run` reports the same areas).
-The macro is not drawn: the floorplan below (`doc/plot_datasheet.py`) places the drawn cells at
-their size and the two undrawn ones at an estimate, so the macro's area is an estimate too. It
-is about twenty times the reference's 100 x 75 um for its device with diode strings
-("Quad-SCR Device for Cross-Domain ESD Protection", section IV-A): an SCR carries amperes in a
-small area because it regenerates, where a BigFET needs 3,000 um of channel, and the 200 ps
-edge needs the 11 pF MIM in each BigFET and an 8,000 um steering pair.
+The sizes are the cells' boxes from `make layout` (`signoff run signoff/norquad_CELL.toml`
+reports the same areas). The placement below (`doc/plot_datasheet.py`) puts the drawn leaves
+round the isolated p-well by hand, with 6 um from the isolation to every VOR n-well, so the
+macro's box is an estimate until the top level is drawn. It is about seventeen times the
+reference's 100 x 75 um for its device with diode strings ("Quad-SCR Device for Cross-Domain
+ESD Protection", section IV-A): an SCR carries amperes in a small area because it
+regenerates, where a BigFET needs 3,000 um of channel, and the 200 ps edge needs the 11 pF
+MIM in each BigFET and an 8,000 um steering pair.
 
-The floorplan shows the two substrate regions. VSS1 taps the common p-substrate. M12, M22, the
-ground diode that has its body on VSS2 and drv2's NMOS sit in one isolated p-well on VSS2 over
-nBuLay (226 x 162 um, as `cells/norquad.spice` models it with the kit's isolbox), ringed by an
-n-well, with the ring and nBuLay on VDD2. drv2's PMOS, whose n-well is on VOR, must stay
-outside the nBuLay, since an n-well over nBuLay would join VOR to VDD2. The steering pair's
-n-well on VOR is the one p+/n-well/p-substrate/n+ (PNPN) structure that can latch: it is
-ringed by a p+ ring on VSS1 and an outer n-well ring, with latch-up spacing to any n+ of the
-other cells (design review DR-8). Latch-up is not simulated, because no model here carries the
-parasitic PNPN; the rings and spacing must be checked by the kit's latch-up rules when the
-top level is drawn.
+The placement shows the two substrate regions. VSS1 taps the common p-substrate. M12, M22, the
+ground diode that has its body on VSS2 and drv2's NMOS half sit in one isolated p-well on VSS2
+over nBuLay (236 x 144 um, as `cells/norquad.spice` models it with the kit's isolbox), ringed
+by an n-well, with the ring and nBuLay on VDD2. The only n-wells on VOR are the steering pair
+and the drivers' PMOS halves, and they stay outside the nBuLay, since an n-well over nBuLay
+would join VOR to VDD2; no leaf holds both a VOR n-well and a VSS2-referred device. The kit's
+rules ask at least 2.2 um from nBuLay to an n-well of another net and 1.8 um of p-well
+between n-wells of different nets. The steering pair's n-well on VOR is the one
+p+/n-well/p-substrate/n+ (PNPN) structure that can latch: it is drawn inside a 2 um p+ ring on
+VSS1, 1 um from the well, and a 3 um outer n-well ring on VOR, 1.5 um beyond that (design
+review DR-8). Latch-up is not simulated, because no model here carries the parasitic PNPN;
+the spacing to the other cells' n+ must be checked by the kit's latch-up rules when the top
+level is drawn.
 
 ![floorplan](floorplan.png)
 
@@ -263,18 +338,18 @@ cross-domain stress beside the whole clamp:
 
 | corner | model | transistors | error | tau (fired) | path Ron, V0 |
 |---|---|---|---|---|---|
-| tt | 2.186 V | 2.169 V | 0.76 % | 594 ns | 1.40 ohm, 1.13 V |
-| ss_cold | 2.180 V | 2.168 V | 0.55 % | 519 ns | 1.48 ohm, 1.11 V |
-| ss_hot | 2.517 V | 2.492 V | 1.00 % | 597 ns | 1.67 ohm, 1.26 V |
-| ff_hot | 2.245 V | 2.219 V | 1.17 % | 522 ns | 1.40 ohm, 1.16 V |
+| tt | 2.185 V | 2.168 V | 0.75 % | 594 ns | 1.40 ohm, 1.13 V |
+| ss_cold | 2.179 V | 2.167 V | 0.55 % | 519 ns | 1.47 ohm, 1.11 V |
+| ss_hot | 2.508 V | 2.489 V | 0.76 % | 598 ns | 1.67 ohm, 1.26 V |
+| ff_hot | 2.241 V | 2.217 V | 1.07 % | 522 ns | 1.40 ohm, 1.16 V |
 
-`signoff run signoff/norquad.toml` (row model_agreement, at most 10 %), transistors with the
-extracted core. Ron and V0 are the self-biased path's own, rails included; in the whole clamp
+`signoff run signoff/norquad.toml` (row model_agreement, at most 10 %), transistors with every
+leaf extracted. Ron and V0 are the self-biased path's own, rails included; in the whole clamp
 the second path through the other ground lowers the voltage at 1 A. Over the sweep
-(runs/sweep.txt) the model stays within 1.2 % at 1 A and 3 % at 2 A on the supply paths; its straight-line path
-reads 5-13 % high at 0.25 A, and on the ground-to-ground path, which no block run covers
-whole (the fit takes the ground diodes, the body diodes and the return from separate runs),
-it is off by up to 14 % (ss_cold, 1 A). On slow supply ramps the model's peak current is about twice the transistors' and its
+(runs/sweep.txt) the model stays within 1.1 % at 1 A and 3 % at 2 A on the supply paths; its
+straight-line path reads 5-13 % high at 0.25 A, and on the ground-to-ground path, which no
+block run covers whole (the fit takes the ground diodes, the body diodes and the return from
+separate runs), it is off by up to 5.8 % (ss_cold, 2 A). On slow supply ramps the model's peak current is about twice the transistors' and its
 standby current leaves out the BigFETs' off current (runs/dr6.txt). The model's gates follow
 TRIG at once: it does not carry the drivers' slow gate release, so it is no guide to the
 let-go.
@@ -285,15 +360,16 @@ let-go.
 
 | figures | run | view |
 |---|---|---|
-| rows, path voltages at 1 A, vf-TLP, ramp rows, model agreement, let-go, latch | `signoff run signoff/norquad.toml`, all four corners | extracted detector, driver and BigFET; schematic steering pair and ground diodes |
-| paths at 0.25, 1 and 2 A; model sweeps | `make sweep` (runs/sweep.txt) | model, and the same view as above for the transistor points |
+| rows, path voltages at 1 A, vf-TLP, ramp rows, model agreement, let-go, latch | `signoff run signoff/norquad.toml`, all four corners | every leaf extracted, estimated rails |
+| every path under the 200 ps edge | `signoff sim signoff/norquad.toml vftlp_paths --corner C` | as above |
+| paths at 0.25, 1 and 2 A; model sweeps | `make sweep` (runs/sweep.txt) | model, and as above for the transistor points |
 | crossings | `make crossings` (runs/crossings.txt) | as above |
-| recorded cases, on-time, pad stems | `make recorded` (runs/recorded.txt) | as above |
+| recorded cases, on-time, pad stems, VOR wells | `make recorded` (runs/recorded.txt) | as above |
+| hold margin, latch under mismatch | `make hold` (runs/hold.txt) | as above |
+| diode-string window | `make dstring` (runs/dstring.txt) | kit devices |
 | model against transistors on a ramp and a preset-VOR zap | `make dr6` (runs/dr6.txt) | model and as above |
 | coupling and isolation | `signoff sim signoff/norquad.toml ac_iso --corner C` | as above |
 | standby at each temperature | `signoff sim signoff/norquad.toml standby --corner C` | as above |
-| cell areas | `signoff run signoff/norquad_CELL.toml` | drawn layout |
+| cell areas, block rows | `signoff run signoff/norquad_CELL.toml` | drawn layout, extracted |
+| via counts | the cells' GDS from `make layout` | drawn layout |
 | plots | `make plots` (`doc/plot_datasheet.py`, `doc/plot_layout.py`) | as the run each plot names |
-
-"Schematic" in signoff's own tables means that at least one cell (the steering pair and the
-ground diodes) is still a schematic.

@@ -53,6 +53,15 @@ the layout notes and later figures say which cells were extracted.
   and to 5.21 V on the extracted cells (5.33 V there with 4,000 um). The drop on the
   extracted cells is 1.02-1.10 V at the four corners with either width, higher than on the
   schematic because the drawn drivers load VOR with more than the old wire estimates.
+- With the ground diodes drawn, vftlp_cross at tt fell from 4.64 to 4.55 V. Their extraction
+  carries 1 pF of wiring between the grounds where the schematic had a 0.1 pF estimate, and
+  its devices take their junctions from the layout; which of the two moved the peak was not
+  run apart. With the
+  steering pair drawn as well it fell to 4.01 V, and at the four corners to 4.01-4.53 V with
+  VOR 0.41-0.50 V behind VDD1 (`signoff run signoff/norquad.toml`): the pair's supply straps
+  run beside its VOR straps, about 2.3 pF from each supply to VOR, which lifts VOR with the
+  edge. The 0.5 V budget is then met at the four corners and missed by 1 mV at ss with bcs
+  passives, -40 C (0.501 V, `make crossings`), so it stays listed.
 
 ## A clamp that fails to fire stalled the bench instead of failing the row
 - Symptom: with a driver stage missing (the planted fault), tlp_cross ended in "Timestep
@@ -301,3 +310,70 @@ passes when the gates come off and the supply current falls back to standby.
   1.53 V of gate drive (tt), so its mark was never met and the deck lost every figure.
 - Fix: the gates are timed to 1 V, the rows' fired level (t_gate_ps 354-376 ps at the four
   corners).
+
+## The isolbox knee lost on reset, and pasted into every deck
+- Symptom: the three `altermod` lines for the isolbox's solver knee and their comment stood
+  in 19 decks, 93 lines in all, one set for each macro instance (design review RV-10).
+- Cause: the knee is a change to model cards that live inside each instance of the kit's
+  isolbox, so each deck named its own instances. An included `.control` block runs once,
+  before the deck's own, and `reset` (paths.sp, ramp_time.sp) reloads the cards without it.
+- Fix: `benches/isolbox.spice` holds the list of model cards, the knee and its reason; each
+  deck includes it and applies it to its own instances in a three-line loop after every load
+  or reset. The 19 benches at tt printed the same 271 figures before and after
+  (`signoff sim signoff/norquad.toml BENCH --corner tt --samples 0`, each bench).
+
+## BigFET: a wider drain island gained a column of TopVia1 only at 4.4 um
+- Symptom: widening the central drain islands from 2.6 to 4.0 um gave 51 TopVia1 cuts an
+  island (3 x 17), short of the 68 that doubling needs (read from the GDS).
+- Cause: the TopVia1 region sits 0.45 um inside the island, and Magic places cuts at its own
+  pitch with a border, so 3.1 um of via region holds three columns.
+- Fix: islands 4.4 um wide, 68 cuts each; the cell grows from 101.6 to 108.8 um wide and
+  bigfet_path did not move (2.51-2.88 V, `signoff run signoff/norquad_bigfet.toml`).
+
+## Driver split: the old layout joined two nets only through the other half
+- Symptom: reading the one-piece driver before splitting it, OUT (MN2's drain, RPD and RFB)
+  reached the PMOS devices only through the PMOS OUT band, and MP2's gate reached N1 only
+  through the arm drawn in the NMOS part.
+- Cause: in one cell every net could take the shortest way, whichever half it crossed.
+- Fix: a Metal4 bar in the NMOS half from MN2's drain to its OUT riser, and an N1 arm along
+  the PMOS half's bottom edge. Placed at one origin the two halves reproduce the old cell;
+  drv_edge moved by under 0.1 ps (`signoff run signoff/norquad_driver.toml`).
+
+## Extraction: a cell with no substrate tap
+- Symptom: `make layout` stopped on the driver's PMOS half with "no NMOS or resistor body to
+  find the substrate net".
+- Cause: the PMOS half lies wholly in its n-well, and Magic hangs its 16 fF of metal to
+  substrate on an untied node that only capacitors reach.
+- Fix: the netlist step maps Magic's untied substrate to node 0, as signoff's own extraction
+  does (tests/extract/run.tcl, case pex_raw_untied). In the clamp those 16 fF go to the bench
+  ground rather than VSS1.
+
+## Steering pair: via cuts out of step where bands meet columns
+- Symptom: 29,188 V3.a and V4.a errors, and 8 M1.b and 16 M2.b notches, in the first drawn
+  steering pair (`signoff run signoff/norquad_steer.toml`).
+- Cause: Magic filled touching wide Via3 and Via4 regions with cuts on different grids, which
+  merged into 0.25 x 0.19 um shapes; where two rows' n+ rings meet, the generator stops its
+  Metal1 and Metal2 0.1 um short of the shared line.
+- Fix: wide via regions are drawn as rows of single cuts on one 0.48 um pitch for the whole
+  cell (0.29 um between rows, V3.b1), and Metal1 and Metal2 are drawn straight through along
+  the shared ring sides.
+
+## The other supply floated up when only 1 Mohm held it
+- Symptom: steer_drop with all four BigFET drains on VDD1 and VDD2 on 1 Mohm alone gave a
+  0.72 V VOR drop on the extracted pair (1.06 V on the schematic pair) at tt, over the 0.5 V
+  budget, with VDD2 lifted to 1.5 V.
+- Cause: the drawn pair couples VDD2 to VDD1 and VOR (MX1's gate, its junctions in the VOR
+  well, 2.3 pF of strap to VOR), and with nothing else on VDD2 it follows them up, so MX1,
+  whose gate it is, barely turns on. In the clamp VDD2 always carries M21 and M22 with their
+  11 pF MIMs.
+- Fix: the block benches of the steering pair and of the driver (steer_drop, drv_edge,
+  drv_powerup) put one BigFET of each gate net on the other supply, as in the clamp.
+  steer_drop gives 0.24-0.37 V at the four corners.
+
+## drv_powerup's guard hid the planted driver fault
+- Symptom: with inverter 2 on IN, drv_powerup was voided ("VOR reached only 0.86 V")
+  instead of failing by value.
+- Cause: the gates had come up and the BigFETs held the rail down; the guard counted any
+  low rail as a bad run.
+- Fix: the guard voids the run only while the gates stay below half of VOR (cases
+  drv_powerup_fired and drv_powerup_held).

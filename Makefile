@@ -59,7 +59,9 @@ build/gds/%.gds: layout/%.tcl layout/add_extblock.py
 	@test -s $@ || { echo "magic wrote no GDS for $*"; tail -20 build/magic/$*.log; exit 1; }
 	klayout -b -r layout/add_extblock.py -rd gds=$@ >> build/magic/$*.log 2>&1 \
 	  || { rm -f $@; echo "EXTBlock fix-up failed for $*"; tail -5 build/magic/$*.log; exit 1; }
-build/gds/norquad_gnddiode_vss1.gds build/gds/norquad_gnddiode_vss2.gds: layout/gnddiode.tcl
+build/gds/norquad_gnddiode_vss1.gds build/gds/norquad_gnddiode_vss2.gds: layout/gnddiode.tcl layout/rows.tcl
+build/gds/norquad_bigfet.gds: layout/rows.tcl
+build/gds/norquad_driver_nmos.gds build/gds/norquad_driver_pmos.gds: layout/driver.tcl
 
 build/pex/%.spice: build/gds/%.gds build/netlist/%.spice layout/extract.tcl
 	@mkdir -p build/pex build/magic

@@ -166,8 +166,9 @@ runs/, outside CI), `make plots`
   norquad_gnddiode_vss2), netlisted by xschem into build/netlist; `cells/norquad.spice`, the
   hand-written top level with the rail resistors (each with its layer, size and squares), the
   isolbox, and the driver and the ground diodes joined from their leaves.
-- `layout/`: one Magic Tcl script per leaf, writing build/gds/CELL.gds (the two ground
-  diodes share `gnddiode.tcl`); `add_extblock.py` adds the EXTBlock layer that Magic leaves
+- `layout/`: one Magic Tcl script per leaf, writing build/gds/CELL.gds; the BigFET and the
+  ground diodes draw their finger rows with `rows.tcl`, the two ground diodes share
+  `gnddiode.tcl`, and the driver's halves share the helpers in `driver.tcl`; `add_extblock.py` adds the EXTBlock layer that Magic leaves
   out around poly resistors;
   `extract.tcl` and `pex_netlist.tcl` extract each GDS into build/pex/CELL.spice with
   parallel fingers merged (the netlist every row simulates).

@@ -377,3 +377,16 @@ passes when the gates come off and the supply current falls back to standby.
   low rail as a bad run.
 - Fix: the guard voids the run only while the gates stay below half of VOR (cases
   drv_powerup_fired and drv_powerup_held).
+
+## Diode-string trigger: no window over the specification's range
+- Symptom: the reference's section V trigger (M diodes from VOR to TRIG in place of C, firing
+  when the rail passes M VD + VTH) trips, for M = 5, at 3.35 V at ff_hot and 3.51 V at ss_hot,
+  under a 3.6 V supply, and for M = 6 at 5.66 V at ss_cold, over the 5.0 V rows and BVDSS
+  (`make dstring`, runs/dstring.txt: kit dpantenna 10 x 10 um, a 10/0.45 um threshold NMOS,
+  the clamp's 80 kohm TRIG load).
+- Cause: at the 5-8 uA trip current one diode drops 0.59 V hot and 0.84 V cold, and the
+  threshold moves from 0.41 V (ff_hot) to 0.62 V (ss_cold), so every M spreads 1.5 V or more
+  over the corners, more than the 1.4 V between 3.6 and 5.0 V (design review PR-1).
+- Status: not built; listed in signoff/pending (`dstring_variant`) with its best window, M = 5
+  at 3.35-4.85 V. A diode string would suit a lower supply, where three diodes clear it with
+  margin.

@@ -34,7 +34,7 @@ PEX      := $(DRAWN:%=build/pex/%.spice)
 # xschem wants a writable ~/.xschem; give it one inside the build, so that an empty HOME serves.
 XHOME    := $(CURDIR)/build/xschem-home
 
-.PHONY: all netlists layout model tlp test measures recorded crossings hold dstring plots clean
+.PHONY: all netlists layout macro model tlp test measures recorded crossings hold dstring plots clean
 all: netlists layout model
 
 netlists: $(NETLISTS)
@@ -50,7 +50,7 @@ build/netlist/%.spice: cells/%.sch
 # Each drawn cell: its Magic Tcl script writes build/gds/CELL.gds, and layout/extract.tcl
 # the netlist that the benches simulate, build/pex/CELL.spice. Magic writes poly resistors
 # without EXTBlock, which the kit's DRC deck and LVS need, so KLayout adds it.
-layout: $(GDS) $(PEX)
+layout: $(GDS) $(PEX) macro
 
 build/gds/%.gds: layout/%.tcl layout/add_extblock.py
 	@mkdir -p build/gds build/magic
@@ -63,11 +63,26 @@ build/gds/norquad_gnddiode_vss1.gds build/gds/norquad_gnddiode_vss2.gds: layout/
 build/gds/norquad_bigfet.gds: layout/rows.tcl
 build/gds/norquad_driver_nmos.gds build/gds/norquad_driver_pmos.gds: layout/driver.tcl
 
-build/pex/%.spice: build/gds/%.gds build/netlist/%.spice layout/extract.tcl
+build/pex/%.spice: build/gds/%.gds build/netlist/%.spice layout/extract.tcl layout/pex_netlist.tcl
 	@mkdir -p build/pex build/magic
 	rm -f $@
 	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl > build/magic/$*.pex.log 2>&1 < /dev/null
 	@test -s $@ || { echo "no extraction for $*"; grep -i error build/magic/$*.pex.log; exit 1; }
+
+# The macro: layout/norquad.tcl places the leaves' GDS and draws the isolated p-well, the
+# buses and the pins, and writes the LEF abstract; cells/connectivity.tcl writes its LVS
+# netlist from the simulation netlist (rails joined, no isolbox).
+macro: build/gds/norquad.gds build/lef/norquad.lef build/netlist/norquad.spice build/pex/norquad.spice
+
+build/gds/norquad.gds build/lef/norquad.lef &: layout/norquad.tcl $(GDS)
+	@mkdir -p build/gds build/lef build/magic
+	rm -f build/gds/norquad.gds build/lef/norquad.lef
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/norquad.tcl > build/magic/norquad.log 2>&1 < /dev/null
+	@test -s build/gds/norquad.gds -a -s build/lef/norquad.lef || { echo "magic wrote no GDS or LEF for norquad"; tail -20 build/magic/norquad.log; exit 1; }
+
+build/netlist/norquad.spice: cells/norquad.spice cells/connectivity.tcl $(NETLISTS)
+	@mkdir -p build/netlist
+	tclsh cells/connectivity.tcl cells/norquad.spice $@ $(NETLISTS)
 
 # The model, compiled for ngspice; the model bench (model/model.tcl) fits it at each corner.
 model: build/model/norquad.osdi

@@ -7,11 +7,21 @@ set cell $::env(CELL)
 set out build/pex/$cell.spice
 file mkdir build/pex/work
 
-# read the written layout, flat
+# read the written layout, flat: a cell with instances (the macro) is flattened first, since
+# Magic extracts the macro's overlaps of parent and child in minutes and the flat copy in
+# seconds
 gds readonly true
 gds read build/gds/$cell.gds
 load $cell
 select top cell
+if {[llength [cellname list children $cell]]} {
+    flatten ${cell}_flat
+    load ${cell}_flat
+    cellname delete $cell
+    cellname rename ${cell}_flat $cell
+    load $cell
+    select top cell
+}
 
 # extract
 extract path build/pex/work

@@ -78,10 +78,15 @@ proc pex_netlist {cell raw ports {untied ""}} {
     return [join [linsert $lines $ends {*}$ties] "\n"]
 }
 
-# port order of an xschem netlist (its *.iopin, *.ipin and *.opin lines)
+# port order of an xschem netlist (its *.iopin, *.ipin and *.opin lines), or of a
+# hand-written one (its first .subckt line)
 proc schematic_ports {text} {
     set ports {}
     foreach line [split $text "\n"] {
+        if {[regexp -nocase {^\.subckt +\S+ +(.*)$} $line -> list]} {
+            if {![llength $ports]} {set ports [regexp -all -inline {\S+} $list]}
+            break
+        }
         if {[regexp {^\*\.(iopin|ipin|opin) +(\S+)} $line -> kind port]} {lappend ports $port}
     }
     return $ports

@@ -123,11 +123,14 @@ set height 412.5
 # ringed by an n-well on VDD2 whose edge lies 0.5 um outside the nBuLay. Every p+ tap
 # stays 1 um from the ring (NW.f1 0.62); VSS1 taps stay 1.5 um from the nBuLay (NBL.f 0.5);
 # the VOR n-wells stay 2.8 um from the ring and 3.3 um from the nBuLay (NW.b1 1.8, NBL.d 2.2).
-foreach r {
+set nbulay {
     {15.5 131.7 278.96 228.3}
     {110.5 95.1 278.96 131.7}
     {139.14 228.3 278.96 260.2}
-} {rect dnwell {*}$r}
+}
+foreach r $nbulay {rect dnwell {*}$r}
+# its outline, walked round from the south-west corner of the channel
+set nbulay_perimeter [expr {2 * (278.96 - 15.5) + 2 * (260.2 - 95.1)}]
 
 # Ring bands, 2 um of n-well. Where the band runs between two cells whose Metal1 comes
 # within 0.4 um of their edges (the channel) it has no tap; elsewhere it carries a 1 um n+
@@ -164,11 +167,20 @@ topvia1 277.56 160.1 279.36 209.9
 # gap, and east over the VSS2 diode's VSS1 plate (28 um) to the VSS1 pin.
 # VSS2: the north row's source bars, the VSS1 diode's VSS2 plate and the VSS2 diode's bar,
 # and west to the VSS2 pin.
+# Each band is widened across the column gap, and each ends under its cross path's supply
+# pin: VSS2 on the west edge under VDD1, VSS1 on the east edge under VDD2. Every piece keeps
+# 1.64 um from the drain plates and stays under 30 um across (Slt.c).
+set vss1_top 95.4
+set vss2_top [expr {$north + 7.0}]
 rect m6 0.5 88.4 $west 102.4
-rect m6 [expr {$west + $fet}] 88.4 $east 95.4
+rect m6 [expr {$west + $fet}] 88.4 $east $vss1_top
+rect m6 [expr {$west + $fet + 1.7}] 66.0 [expr {$east - 1.7}] 88.4
 rect m6 [expr {$east + $fet}] 88.4 $width 123.4
-rect m6 0.5 104.2 $west [expr {$north + 7.0}]
-rect m6 [expr {$west + $fet}] $north $east [expr {$north + 7.0}]
+rect m6 [expr {$east + $fet + 1.74}] 20.0 $width 88.4
+rect m6 0.5 104.2 $west $vss2_top
+rect m6 0.5 $vss2_top [expr {$west - 1.7}] 200.0
+rect m6 [expr {$west + $fet}] $north $east $vss2_top
+rect m6 [expr {$west + $fet + 1.7}] 112.0 [expr {$east - 1.7}] $north
 # Bridges across the 1.84 um between a diode and the next row, in 8 um pieces 3 um apart, so
 # that the diode's plate, the bridge and the source bar never make a plate over 30 um wide
 # (Slt.c); the east one stops 5 um short of the VSS1 block.
@@ -312,9 +324,11 @@ foreach {lx1 lx2} {-8.27 -0.45 168.49 176.31} {
     via via6 $x1 352.0 $x2 401.0
 }
 
+file mkdir build/layout
+
 # Pins on TopMetal2 at the edges, in the order VDD1 VSS1 VDD2 VSS2
 foreach {name index x1 y1 x2 y2} [list \
-        VDD1 1 0 160.0 10.0 220.0 \
+        VDD1 1 0 142.0 10.0 200.0 \
         VSS1 2 284.0 88.0 $width 123.0 \
         VDD2 3 289.0 20.0 $width 80.0 \
         VSS2 4 0 106.0 10.0 137.0] {
@@ -323,23 +337,58 @@ foreach {name index x1 y1 x2 y2} [list \
     port make $index
 }
 
-# Buses, for the top netlist's rails: each supply sheet over its ground band, L = mu0 h l / w
-# for a bar over its return plane, h = 2.8 um from TopMetal2 to TopMetal1
-set h 2.8e-6
-proc loop_ph {width length} {return [expr {4e-7 * acos(-1) * $::h * $length / $width * 1e12}]}
-foreach {net layer w l what} {
-    VDD1 TopMetal2 129.0 60.0 "pin to M11's drain, over the VSS1 band"
-    VDD1 TopMetal2 129.0 95.0 "pin to M12's drain, over the VSS2 band"
-    VDD2 TopMetal2 133.0 60.0 "pin to M21's drain, over the VSS1 band"
-    VDD2 TopMetal2 133.0 95.0 "pin to M22's drain, over the VSS2 band"
-    VSS1 TopMetal1 14.0 160.0 "M11's source bar and the VSS1 diode's bar to the column gap"
-    VSS1 TopMetal1 35.0 131.5 "column gap and M21's side to the VSS1 pin"
-    VSS2 TopMetal1 35.0 15.0 "M12's source bar to the VSS2 pin"
-    VSS2 TopMetal1 14.0 175.0 "M22's bar and the VSS2 diode's bar to the column gap and M12"
-} {
-    bus $net $layer $w $l $what
-    puts [format "      %.1f mohm at 27 C, %.1f pH" [expr {$l / $w * ($layer eq "TopMetal2" ? 11.0 : 18.0)}] [loop_ph $w $l]]
+# Buses, for the top netlist's rails: each leg from a pin to a BigFET, with its resistance
+# at 27 C (TopMetal2 11, TopMetal1 18 mohm/sq, kit process specification) and its inductance
+# as a bar over its return, L = mu0 h l / w, h = 5.5 um from TopMetal1's middle to
+# TopMetal2's (kit technology LEF). A supply leg's return is the ground band under it and
+# counts once for the pair; a ground leg's L is that of the pair it forms with the supply
+# over it. The rails file holds each cross path's legs at its pins, for the macro's benches.
+set h 5.5e-6
+proc leg {net layer width length what} {
+    set sheet [expr {$layer eq "TopMetal2" ? 11.0 : 18.0}]
+    set mohm [expr {$length / $width * $sheet}]
+    set ph [expr {4e-7 * acos(-1) * $::h * $length / $width * 1e12}]
+    puts [format "bus %-5s %-9s width %6.2f um  length %6.2f um  %5.2f sq  %5.1f mohm  %4.1f pH  %s" \
+        $net $layer $width $length [expr {$length / $width}] $mohm $ph $what]
+    foreach key {mohm ph} value [list $mohm $ph] {
+        set sum [expr {[dict exists $::rail $net $key] ? [dict get $::rail $net $key] : 0}]
+        dict set ::rail $net $key [expr {$sum + $value}]
+    }
 }
+set rail {}
+set m12_mid [expr {($west + 5.5 + $west + $fet - 1.0) / 2}]
+set m21_mid [expr {($east + 1.0 + $east + $fet - 1.0) / 2}]
+set band [expr {7.0 + 27.56}]
+# cross path VDD1 to VSS2 through M12, pins on the west edge
+leg VDD1 TopMetal2 58.0 $m12_mid "VDD1 pin to the middle of M12's drain vias, over the VSS2 band"
+leg VSS2 TopMetal1 $band $m12_mid "M12's source bar with the VSS1 diode's VSS2 plate (bridged) to the VSS2 pin"
+# cross path VDD2 to VSS1 through M21, pins on the east edge
+leg VDD2 TopMetal2 60.0 [expr {$width - $m21_mid}] "VDD2 pin to the middle of M21's drain vias, over the VSS1 band"
+leg VSS1 TopMetal1 $band [expr {$width - $m21_mid}] "M21's source bar with the VSS2 diode's VSS1 plate (bridged) to the VSS1 pin"
+set file [open build/layout/norquad_pins.spice w]
+puts $file "* Generated by layout/norquad.tcl (make macro): each pin's rail, the drawn bus legs of its"
+puts $file "* cross path from the pin to the BigFET (VDD1 and VSS2 through M12, VDD2 and VSS1 through M21)."
+puts $file ".subckt norquad_pins VDD1 VSS1 VDD2 VSS2 VDD1_IN VSS1_IN VDD2_IN VSS2_IN"
+foreach net {VDD1 VSS1 VDD2 VSS2} {
+    puts $file [format "XR%s %s %s_L Rparasitic R=%.4f" $net $net $net [expr {[dict get $rail $net mohm] / 1000.0}]]
+    puts $file [format "L%s %s_L %s_IN %.3fp" $net $net $net [dict get $rail $net ph]]
+    puts [format "rail %-5s %5.1f mohm  %4.1f pH" $net [dict get $rail $net mohm] [dict get $rail $net ph]]
+}
+puts $file ".ends norquad_pins"
+
+# The isolated p-well's junctions for the kit's isolbox: the rectangle with the nBuLay's drawn
+# area and perimeter.
+set area 0
+foreach r $nbulay {lassign $r x1 y1 x2 y2; set area [expr {$area + ($x2 - $x1) * ($y2 - $y1)}]}
+set half [expr {$nbulay_perimeter / 4.0}]
+set long [expr {$half + sqrt($half * $half - $area)}]
+set short [expr {$area / $long}]
+puts $file "* the isolated p-well: nBuLay [format %.0f $area] um2 within [format %.0f $nbulay_perimeter] um of edge"
+puts $file ".subckt norquad_well VSS2 VDD2 VSS1"
+puts $file [format "xiso VSS2 VDD2 VSS1 isolbox w=%.1fu l=%.1fu" $long $short]
+puts $file ".ends norquad_well"
+puts [format "isolbox w %.1f um l %.1f um (nBuLay %.0f um2, edge %.0f um)" $long $short $area $nbulay_perimeter]
+close $file
 
 select top cell
 puts [format "cell norquad %.2f x %.2f um, %.4f mm2" {*}[box size] [expr {[lindex [box size] 0] * [lindex [box size] 1] / 1e6}]]

@@ -252,9 +252,15 @@ via via2 144.0 [expr {$g2y - 0.1}] 148.0 [expr {$g2y + 1.1}]
 # drv2's spaced join: IN, N1, OUT and VOR carried across the isolation ring
 set join_low [expr {[aty drv2n 13.1] - 0.2}]
 set join_high [expr {[aty drv2p 13.1] + 0.2}]
+# Each printed with its resistance at 27 C (Metal2-5 88 mohm/sq), for the top netlist's
+# norquad_driver_spaced.
 foreach {layer x1 x2 net} {m2 1.28 24.68 IN m2 35.91 46.29 N1 m4 0.98 24.98 N1 m4 113.46 116.36 OUT
         m5 107.52 116.36 VOR} {
     rect $layer [atx drv2n $x1] $join_low [atx drv2n $x2] $join_high
+    set w [expr {$x2 - $x1}]
+    set l [expr {$join_high - $join_low}]
+    puts [format "join %-4s Metal%s width %6.2f um  length %5.2f um  %5.3f sq  %5.1f mohm" \
+        $net [string index $layer 1] $w $l [expr {$l / $w}] [expr {$l / $w * 88.0}]]
 }
 
 # VSS1 to the small blocks: a Metal3 to Metal5 column up the west edge from the VSS1 band,

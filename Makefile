@@ -1,10 +1,12 @@
 # Norquad build and checks.
-#   make          the leaf netlists (xschem), the drawn cells (GDS and extracted netlists)
-#                 and the Verilog-A model (OpenVAF)
+#   make          the leaf netlists (xschem), the drawn cells (GDS and extracted netlists),
+#                 the macro (its GDS, LEF, LVS netlist and extracted netlist) and the
+#                 Verilog-A model (OpenVAF)
 #   make tlp      the main job: 1 A VDD1-to-VSS2 stress at typical, prints the clamp voltage
 #   make test     what CI runs: build, the known-answer tests of the benches' measurements
 #                 (tests/measures), of the extraction's netlist step (tests/extract) and of
-#                 the model's fits (tests/model), then
+#                 the model's fits (tests/model), the check of drv2's join straps against
+#                 the drawn macro (tests/layout), then
 #                 signoff run, whole, on every configuration in signoff/
 #   make recorded the cases outside the rows (design review DR-7), the detector's on-time and
 #                 the pad stems' inductance, at tt and ff_hot, into runs/recorded.txt
@@ -106,6 +108,7 @@ measures:
 	tclsh tests/model/run.tcl
 	tclsh tests/model/dr6.tcl
 	tclsh tests/model/sweep.tcl
+	tclsh tests/layout/joins.tcl
 
 tlp: netlists layout
 	signoff sim signoff/norquad.toml tlp_cross --corner tt

@@ -1,15 +1,16 @@
 * drv_edge: the driver block under a vf-TLP edge, fed through the steering pair, all unpowered
-* One driver, its two halves joined at N1 and OUT, drives two norquad_bigfet gates, one drain
-* on the zapped rail and one on the other supply as in the clamp, both sources on the ground. Its IN is TRIG of a real norquad_detector, so
-* TRIG follows VOR as in the clamp. Leaf cells only (no top netlist, no isolbox): one ground,
-* no rail resistance.
+* One driver, as drv2 is drawn (its two halves spaced across the isolation ring and joined by
+* the macro's straps, norquad_driver_spaced in the top netlist), drives two norquad_bigfet
+* gates, one drain on the zapped rail and one on the other supply as in the clamp, both
+* sources on the ground. Its IN is TRIG of a real norquad_detector, so TRIG follows VOR as in
+* the clamp. No isolbox: one ground, no rail resistance.
+.include ../cells/norquad.spice
 .include stress.spice
 .option method=gear reltol=1e-4
 
 xsteer rail vdd2 vor 0 norquad_steer
 xdet   vor trig 0 0 norquad_detector
-xdrvn  vor trig n1 out 0 norquad_driver_nmos
-xdrvp  vor trig n1 out norquad_driver_pmos
+xdrv   vor trig out 0 norquad_driver_spaced
 xma    rail out 0 norquad_bigfet
 * The other supply's BigFET holds the cross pair's gate down, as in the clamp: on 1 Mohm
 * alone the drawn pair's coupling lifts that supply and starves the cross pair.

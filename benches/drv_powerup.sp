@@ -1,15 +1,16 @@
 * drv_powerup: the driver holding two BigFET gates off while its supply ramps up
 * The rail ramps from 0 to {vdd} in 10 us behind 50 ohm and feeds VOR through the steering
-* pair; the other supply goes to the ground through 1 Mohm. One driver, its two halves joined
-* at N1 and OUT, takes IN from TRIG of a real norquad_detector and drives two norquad_bigfet
-* gates, one drain on the ramped rail and one on the other supply as in the clamp. Leaf cells
-* only: one ground.
+* pair; the other supply goes to the ground through 1 Mohm. One driver, as drv2 is drawn (its
+* halves spaced across the isolation ring and joined by the macro's straps,
+* norquad_driver_spaced in the top netlist), takes IN from TRIG of a real norquad_detector and
+* drives two norquad_bigfet gates, one drain on the ramped rail and one on the other supply as
+* in the clamp. One ground.
+.include ../cells/norquad.spice
 .option method=gear reltol=1e-4
 
 xsteer rail vdd2 vor 0 norquad_steer
 xdet   vor trig 0 0 norquad_detector
-xdrvn  vor trig n1 out 0 norquad_driver_nmos
-xdrvp  vor trig n1 out norquad_driver_pmos
+xdrv   vor trig out 0 norquad_driver_spaced
 xma    rail out 0 norquad_bigfet
 xmb    vdd2 out 0 norquad_bigfet
 

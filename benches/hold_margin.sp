@@ -4,13 +4,13 @@
 * inverter 2's PMOS holds OUT up until N1 is within about a threshold of VOR. In the second, the detector's TRIG carries the inputs of both drivers' NMOS
 * halves with their OUT at VOR, as a fired clamp holds them: TRIG settles at the floor. A
 * clamp fired on a powered supply lets go only while the floor stays below the trip.
+.include ../cells/norquad.spice
 .option method=gear reltol=1e-4
 
 vvor vor 0 {vdd}
 
-* trip
-xan vor in an1 aout 0 norquad_driver_nmos
-xap vor in an1 aout norquad_driver_pmos
+* trip, on the driver as drv2 is drawn (halves spaced across the isolation ring)
+xa vor in aout 0 norquad_driver_spaced
 vin in 0 0
 
 * floor
@@ -22,7 +22,7 @@ xbn2 vor trig bn2 vor 0 norquad_driver_nmos
 set num_threads=1
 dc vin 0 4 1m
 let half = v(vor) / 2
-meas dc trip_v when v(an1)=half fall=1
+meas dc trip_v when v(xa.n1)=half fall=1
 meas dc release_v when v(aout)=half rise=1
 meas dc floor_v find v(trig) at=0
 meas dc vor_v find v(vor) at=0

@@ -15,8 +15,9 @@
 *
 * Substrate (design review DR-8): VSS1 taps the common p-substrate. M12, M22, drv2's NMOS and
 * the ground diode with its body on VSS2 sit in one isolated p-well on VSS2 over nBuLay, ringed
-* by an n-well: the kit's isolbox (iso p-well, n-well, substrate), sized 236 x 144 um as the
-* datasheet's floorplan places those cells (doc/plot_datasheet.py). The ring and nBuLay are
+* by an n-well: the kit's isolbox (iso p-well, n-well, substrate), 313.5 x 115.1 um, the
+* rectangle with the drawn nBuLay's area (36,076 um2) and edge (857 um) that
+* layout/norquad.tcl prints. The ring and nBuLay are
 * on VDD2, the isolated domain's own supply, not on VOR: the p-well to nBuLay junction is
 * about 1 fF/um2, and on VOR it held VOR 2.8 V below a 200 ps edge (design notes). VDD2 >=
 * VSS2 in every stress and when powered, so the junction stays off.
@@ -32,7 +33,7 @@ XRG2 VSS2 vss2b Rparasitic R=0.033
 xsteer vdd1b vdd2b vor vss1b norquad_steer
 xdet   vor trig vss1b vss2b norquad_detector
 xdrv1  vor trig g1 vss1b norquad_driver
-xdrv2  vor trig g2 vss2b norquad_driver
+xdrv2  vor trig g2 vss2b norquad_driver_spaced
 
 * BigFET drain, 24 mohm: in the cell, Metal3+Metal4 bands 17.4 x 15.6 um = 1.12 sq at
 * 44 mohm/sq, 8 in parallel (6.2) and TopMetal1 76 x 109 um = 0.70 sq (12.6); bus to the pad
@@ -57,7 +58,7 @@ xm22 d22 g2 s22 norquad_bigfet
 xgd vss1b vss2b norquad_gnddiode
 
 * VSS2 isolated p-well: iso p-well, n-well ring and nBuLay on VDD2, substrate
-xiso vss2b vdd2b vss1b isolbox w=236u l=144u
+xiso vss2b vdd2b vss1b isolbox w=313.5u l=115.1u
 .ends norquad
 
 * Ground diodes as drawn: the VSS1-bodied leaf in the substrate, the VSS2-bodied leaf in the
@@ -81,3 +82,18 @@ xgd2 gd2 gs2 norquad_gnddiode_vss2
 xn VOR IN n1 OUT VSS norquad_driver_nmos
 xp VOR IN n1 OUT norquad_driver_pmos
 .ends norquad_driver
+
+* drv2 as drawn in the macro: its PMOS half lifted 3.52 um off the NMOS half, so that the
+* isolated p-well's ring fits between them, and IN, N1, OUT and VOR carried across on the
+* straps that layout/norquad.tcl prints (0.2 um into each half, 3.92 um long): IN Metal2
+* 23.4 um wide, 14.7 mohm; N1 Metal2 10.38 um and Metal4 24.0 um wide, 33.2 and 14.4 mohm in
+* parallel, 10.0 mohm; OUT Metal4 2.9 um wide, 119.0 mohm; VOR Metal5 8.84 um wide, 39.0 mohm.
+* The straps' own capacitance, a few fF, is left out.
+.subckt norquad_driver_spaced VOR IN OUT VSS
+xn VOR IN n1 OUT VSS norquad_driver_nmos
+XRJIN IN in_p Rparasitic R=0.0147
+XRJN1 n1 n1_p Rparasitic R=0.0100
+XRJOUT OUT out_p Rparasitic R=0.1190
+XRJVOR VOR vor_j Rparasitic R=0.0390
+xp vor_j in_p n1_p out_p norquad_driver_pmos
+.ends norquad_driver_spaced

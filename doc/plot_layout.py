@@ -35,7 +35,7 @@ def plot(cell):
 
 
 if __name__ == "__main__":
-    cells = sys.argv[1:] or [path.stem for path in sorted((ROOT / "layout").glob("norquad_*.tcl"))]
+    cells = sys.argv[1:] or [path.stem for path in sorted((ROOT / "layout").glob("norquad*.tcl"))]
     if not cells:
         raise SystemExit("no drawn cell under layout/")
     for name in cells:

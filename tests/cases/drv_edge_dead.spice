@@ -1,5 +1,6 @@
 * bench: drv_edge
-* cells: norquad_steer norquad_driver_nmos norquad_driver_pmos norquad_detector norquad_bigfet
+* cells: norquad_steer norquad_detector norquad_bigfet
+* replace: ../cells/norquad.spice => driver_spaced_standin.spice
 * A driver whose output never rises: the bench must fail, not print a delay.
 * expect: fails
 * expect: t_drv_ps 0

@@ -1,5 +1,6 @@
 * bench: drv_edge
-* cells: norquad_steer norquad_driver_nmos norquad_driver_pmos norquad_detector norquad_bigfet
+* cells: norquad_steer norquad_detector norquad_bigfet
+* replace: ../cells/norquad.spice => driver_spaced_standin.spice
 * Known answer: OUT rises 0 to 3 V in 400 ps, so it passes 2 V at 266.7 ps; the rail peaks
 * at 5.0 V at 300 ps and VOR follows 0.4 V below it.
 * expect: t_drv_ps 266.67

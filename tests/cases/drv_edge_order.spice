@@ -1,5 +1,6 @@
 * bench: drv_edge
-* cells: norquad_steer norquad_driver_nmos norquad_driver_pmos norquad_detector norquad_bigfet
+* cells: norquad_steer norquad_detector norquad_bigfet
+* replace: ../cells/norquad.spice => driver_spaced_standin.spice
 * Known answer in the other order: the rail and the drop peak late (4.0 V and 0.6 V at 2 ns)
 * after a lower first peak (3.0 V and 0.1 V at 300 ps); OUT passes 2 V at 400 ps.
 * expect: t_drv_ps 400

@@ -1,5 +1,6 @@
 * bench: drv_powerup
-* cells: norquad_steer norquad_driver_nmos norquad_driver_pmos norquad_detector norquad_bigfet
+* cells: norquad_steer norquad_detector norquad_bigfet
+* replace: ../cells/norquad.spice => driver_spaced_standin.spice
 * Known answer in the other order: OUT reaches 0.18 V at 4 us and only 0.10 V at 19.5 us. At
 * 5 us (source at 1.8 V) a 3 mA pulse in each BigFET pulls the rail to 1.627 V and the other
 * supply to -10.7 V (through the steering stand-in's 1 Mohm), so the supply gives 3.464 mA,

@@ -1,5 +1,6 @@
 * bench: drv_powerup
-* cells: norquad_steer norquad_driver_nmos norquad_driver_pmos norquad_detector norquad_bigfet
+* cells: norquad_steer norquad_detector norquad_bigfet
+* replace: ../cells/norquad.spice => driver_spaced_standin.spice
 * A driver that lets the gates up: OUT rises to 1.5 V at 5 us and stays there, and the
 * BigFETs (10 ohm each from drain to source) hold the rail near 0.33 V. The rail is down
 * because the gates are up, so the run gives the figure, which fails the row by value.

@@ -1,5 +1,6 @@
 * bench: drv_powerup
-* cells: norquad_steer norquad_driver_nmos norquad_driver_pmos norquad_detector norquad_bigfet
+* cells: norquad_steer norquad_detector norquad_bigfet
+* replace: ../cells/norquad.spice => driver_spaced_standin.spice
 * A rail held down: each BigFET is 10 ohm from drain to source, so the rail and VOR stay
 * near 0.33 V and the gates stay low for the wrong reason. The run must fail, not pass.
 * expect: fails

@@ -1,5 +1,6 @@
 * bench: drv_powerup
-* cells: norquad_steer norquad_driver_nmos norquad_driver_pmos norquad_detector norquad_bigfet
+* cells: norquad_steer norquad_detector norquad_bigfet
+* replace: ../cells/norquad.spice => driver_spaced_standin.spice
 * Known answer: OUT rises to 0.15 V at 6 us, during the ramp, and falls back. Each BigFET is
 * 3.6 kohm from drain to source; the rail's own is 3.6 kohm to ground, and the steering
 * stand-in (10 ohm to VOR, 1 Mohm on to the other supply, whose BigFET and 1 Mohm hold it near

@@ -1,5 +1,6 @@
 * bench: drv_powerup
-* cells: norquad_steer norquad_driver_nmos norquad_driver_pmos norquad_detector norquad_bigfet
+* cells: norquad_steer norquad_detector norquad_bigfet
+* replace: ../cells/norquad.spice => driver_spaced_standin.spice
 * Known answer with late peaks: OUT reaches 0.10 V at 4 us and 0.18 V at 19.5 us, 9.5 us past
 * the ramp's end. The supply current ends the ramp at 0.990 mA, and at 19.2 us a further
 * 1 mA pulse in each BigFET pulls the rail to 3.501 V and the other supply to -3.56 V, so

@@ -1,5 +1,6 @@
 * bench: hold_margin
-* cells: norquad_driver_nmos norquad_driver_pmos norquad_detector
+* cells: norquad_driver_nmos norquad_detector
+* replace: ../cells/norquad.spice => driver_spaced_standin.spice
 * Known answer at VOR = 3.6 V: N1 falls through VOR / 2 at IN = 1.7 V and OUT rises through
 * VOR / 2 at IN = 1.5 V; R1 || R2 = 133.3 kohm against the two 400 kohm holds on VOR puts
 * TRIG at 0.4 VOR = 1.44 V, so the margin is 1.5 - 1.44 = 0.06 V.

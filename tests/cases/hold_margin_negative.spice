@@ -1,5 +1,6 @@
 * bench: hold_margin
-* cells: norquad_driver_nmos norquad_driver_pmos norquad_detector
+* cells: norquad_driver_nmos norquad_detector
+* replace: ../cells/norquad.spice => driver_spaced_standin.spice
 * Known answer with the floor above the release, which must read as a negative margin: R1 =
 * R2 = 400 kohm against the two 400 kohm holds put TRIG at VOR / 2 = 1.8 V, over the 1.5 V
 * release, so the margin is -0.3 V.

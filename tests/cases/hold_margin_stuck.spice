@@ -1,5 +1,6 @@
 * bench: hold_margin
-* cells: norquad_driver_nmos norquad_driver_pmos norquad_detector
+* cells: norquad_driver_nmos norquad_detector
+* replace: ../cells/norquad.spice => driver_spaced_standin.spice
 * Must fail: inverter 1's output never leaves VOR, so there is no trip to measure.
 * expect: fails
 * Stand-ins for the cells: ideal elements with known curves (a test case, not the IP).

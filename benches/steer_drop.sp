@@ -1,4 +1,4 @@
-* steer_drop: the steering pair under a 1 A, 100 ns stress into VDD1, loaded by its real next stage
+* steer_drop: the steering pair under the 1 A, 200 ps edge into VDD1, loaded by its real next stage
 * VOR feeds a norquad_detector and two drivers (their two halves each), and each drives one norquad_bigfet
 * on VDD1 and one on VDD2, as in the clamp. Leaf cells only (no top netlist, no isolbox): one
 * ground, no rail resistance.
@@ -19,8 +19,8 @@ xm12  vdd1 g2 0 norquad_bigfet
 xm21  vdd2 g1 0 norquad_bigfet
 xm22  vdd2 g2 0 norquad_bigfet
 
-* 1 A: 50 ohm x 1 A + the 5.0 V cross row limit = 55 V open circuit, into VDD1
-xz vdd1 0 zap_tlp amp=55
+* 1 A: 50 ohm x 1 A + the 6.0 V cdm_peak limit = 56 V open circuit, into VDD1 (as vftlp_cross)
+xz vdd1 0 zap_vf amp=56
 * the other, unpowered supply goes to the ground through 1 Mohm
 rf2 vdd2 0 1meg
 
@@ -31,22 +31,29 @@ save v(xz.src) v(vdd1) v(vor)
 * models stall: the run stops there, and the figures come from the run so far.
 stop when v(vdd1) > 5.3
 * every node starts at 0 V
-tran 10p 120n uic
+tran 1p 6n uic
+
+* The window opens where VDD1 passes the cross pair's threshold: below it no device
+* conducts and VOR trails VDD1 only through the straps' coupling. 0.65 V is the
+* sg13_hv_pmos threshold at l = 0.4 um (0.1 uA x W/L, kit model at tt; 0.57 V ff, 0.70 V ss).
+let vth_pmos = 0.65
+meas tran t_open when v(vdd1)=$&vth_pmos rise=1
 let tend = time[length(time) - 1]
-let w0 = 20e-9
-let w1 = 100e-9
-let wa = 112.5e-9
-if tend < 119.9e-9
-  let w0 = 0
+let w1 = 5.25e-9
+let i0 = 1e-9
+let i1 = 5e-9
+if tend < 5.99e-9
   let w1 = tend
-  let wa = tend
+  let i0 = 0
+  let i1 = tend
   let t_bvdss_ns = tend * 1e9
   print t_bvdss_ns
 end
 let drop = v(vdd1) - v(vor)
-meas tran vor_drop_v max drop from=0 to=$&wa
+meas tran vor_drop_v max drop from=$&t_open to=$&w1
 let idut = (v(xz.src) - v(vdd1)) / 50
-meas tran idut_a min idut from=$&w0 to=$&w1
-print vor_drop_v idut_a
+meas tran idut_a min idut from=$&i0 to=$&i1
+let t_open_ps = t_open * 1e12
+print vor_drop_v idut_a t_open_ps
 .endc
 .end

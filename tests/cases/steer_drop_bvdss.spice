@@ -1,12 +1,13 @@
 * bench: steer_drop
 * cells: norquad_steer norquad_detector norquad_driver_nmos norquad_driver_pmos norquad_bigfet
-* A clamp that never holds: VDD1 rises 0.2 V/ns and passes BVDSS (5.3 V) at 26.5 ns, where the
-* run stops; the drop is taken over the run so far (0.35 V at 10 ns), not the 0.9 V at 60 ns.
-* expect: t_bvdss_ns 26.5
+* A clamp that never holds: VDD1 sits at 4.0 V and from 2 ns rises 10 V/ns, so it passes
+* BVDSS (5.3 V) at 2.13 ns, where the run stops; the drop is taken from the threshold
+* (40.6 ps) over the run so far (0.35 V at 1 ns), not the 0.9 V at 20 ps or at 2.5 ns.
+* expect: t_bvdss_ns 2.13
 * expect: vor_drop_v 0.35
 * Stand-ins for the five cells: ideal sources with known waveforms (a test case, not the IP).
 .subckt norquad_steer VDD1 VDD2 VOR VSS1
-vdrop VDD1 VOR pwl(0 0 10n 0.35 20n 0.1 60n 0.9)
+vdrop VDD1 VOR pwl(0 0 20p 0.9 30p 0.1 1n 0.35 1.5n 0.1 2.1n 0.1 2.5n 0.9)
 .ends norquad_steer
 .subckt norquad_detector VOR TRIG VSS1 VSS2
 rtr TRIG VSS1 1k
@@ -18,7 +19,7 @@ rout OUT VSS 1k
 rn1 N1 OUT 1meg
 .ends norquad_driver_pmos
 .subckt norquad_bigfet D G S
-vd dint S pwl(0 0 50n 10)
+vd dint S pwl(0 0 250p 4.0 2n 4.0 3n 14)
 rd D dint 1m
 rg G S 1meg
 .ends norquad_bigfet

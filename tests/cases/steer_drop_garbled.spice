@@ -6,7 +6,7 @@
 * expect: vor_drop_v 0
 * Stand-ins for the five cells: ideal sources with known waveforms (a test case, not the IP).
 .subckt norquad_steer VDD1 VDD2 VOR
-vdrop VDD1 VOR pwl(0 0 1n 0.42 3n 0.15 100n 0.15 112.5n 0 120n 0)
+vdrop VDD1 VOR pwl(0 0 60p 0.47 70p 0.1 5n 0.1 5.25n 0 6n 0)
 .ends norquad_steer
 .subckt norquad_detector VOR TRIG VSS1 VSS2
 rtr TRIG VSS1 1k
@@ -18,7 +18,7 @@ rout OUT VSS 1k
 rn1 N1 OUT 1meg
 .ends norquad_driver_pmos
 .subckt norquad_bigfet D G S
-vd dint S pwl(0 0 12.5n 2.4 20n 2.4 30n 2.9 40n 2.2 100n 2.2 112.5n 0 120n 0)
+vd dint S pwl(0 0 250p 4.4 5n 4.4 5.25n 0 6n 0)
 rd D dint 1m
 rg G S 1meg
 .ends norquad_bigfet

@@ -244,7 +244,9 @@ port make 1
 box values [expr {$east - 5.0}]um [expr {$mid - 2.0}]um [expr {$east - 1.0}]um [expr {$mid + 2.0}]um
 label VDD2 c m5
 port make 2
-box values [expr {$centre_x1 + 1.0}]um [expr {$north - 5.0}]um [expr {$centre_x2 - 1.0}]um [expr {$north - 1.0}]um
+# VOR at mid-column, so that the far VOR band is half the column away (the drivers' gate
+# charge comes out here). Metal5, for the top's TopVia1.
+box values [expr {$centre_x1 + 1.0}]um [expr {$mid - 2.0}]um [expr {$centre_x2 - 1.0}]um [expr {$mid + 2.0}]um
 label VOR c m5
 port make 3
 lassign $vss_w x1 y1 x2
@@ -267,6 +269,18 @@ foreach band $bands {
 strap VDD1 "Metal3-Metal5" [expr {$xa - 0.45 - $west}] [expr {$north - $south}] "west column"
 strap VDD2 "Metal3-Metal5" [expr {$east - $xd - 0.45}] [expr {$north - $south}] "east column"
 strap VOR "Metal3-Metal5" [expr {$centre_x2 - $centre_x1}] [expr {$north - $south}] "centre column"
+
+# Pins to the farthest band of their net (its centre line), along the column. B0 carries only
+# the diode pair's current and is left out.
+set far [dict create VDD 0 VOR 0]
+foreach band [lrange $bands 1 end] {
+    lassign $band net y1 y2
+    set run [expr {abs(($y1 + $y2) / 2.0 - $mid)}]
+    if {$run > [dict get $far $net]} {dict set far $net $run}
+}
+strap VDD1 "Metal3-Metal5" [expr {$xa - 0.45 - $west}] [dict get $far VDD] "west column, pin to the far VDDx band"
+strap VDD2 "Metal3-Metal5" [expr {$east - $xd - 0.45}] [dict get $far VDD] "east column, pin to the far VDDx band"
+strap VOR "Metal3-Metal5" [expr {$centre_x2 - $centre_x1}] [dict get $far VOR] "centre column, pin to the far VOR band"
 puts [format "ring  outer n-well %.2f um wide, %.2f um from the p+ ring (%.2f um wide, %.2f um from the VOR n-well)" \
     $nwide $nspace $pwide $pspace]
 

@@ -1,16 +1,23 @@
 * steer_drop: the steering pair under the 1 A, 200 ps edge into VDD1, loaded by its real next stage
 * VOR feeds a norquad_detector and two drivers (their two halves each), and each drives one norquad_bigfet
 * on VDD1 and one on VDD2, as in the clamp. Leaf cells only (no top netlist, no isolbox): one
-* ground, no rail resistance.
+* ground, and of the rails only the straps that carry the gate charge.
 .include stress.spice
 .option method=gear reltol=1e-4
 
-xdut  vdd1 vdd2 vor 0 norquad_steer
+* the steering pair's and the PMOS halves' VOR straps, as in cells/norquad.spice
+XRSV1 vdd1 vdd1_s Rparasitic R=0.035
+XRSV2 vdd2 vdd2_s Rparasitic R=0.035
+XRSVO vor_s vor Rparasitic R=0.073
+XRVP1 vor vor_p1 Rparasitic R=0.020
+XRVP2 vor vor_p2 Rparasitic R=0.020
+
+xdut  vdd1_s vdd2_s vor_s 0 norquad_steer
 xdet  vor trig 0 0 norquad_detector
 xdrv1n vor trig n11 g1 0 norquad_driver_nmos
-xdrv1p vor trig n11 g1 norquad_driver_pmos
+xdrv1p vor_p1 trig n11 g1 norquad_driver_pmos
 xdrv2n vor trig n12 g2 0 norquad_driver_nmos
-xdrv2p vor trig n12 g2 norquad_driver_pmos
+xdrv2p vor_p2 trig n12 g2 norquad_driver_pmos
 xm11  vdd1 g1 0 norquad_bigfet
 xm12  vdd1 g2 0 norquad_bigfet
 * VDD2's own BigFETs hold MX1's gate down. With VDD2 on 1 Mohm alone, its coupling to VDD1

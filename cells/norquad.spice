@@ -28,8 +28,18 @@ XRP2 VDD2 vdd2b Rparasitic R=0.033
 XRG1 VSS1 vss1b Rparasitic R=0.033
 XRG2 VSS2 vss2b Rparasitic R=0.033
 
-* supply-OR, detector and the two drivers (low current: on the buses directly)
-xsteer vdd1b vdd2b vor vss1b norquad_steer
+* supply-OR, detector and the two drivers. The steering pair's straps carry the drivers' gate
+* charge, 0.54 A at 262 ps into VDD1 (vftlp_cross, tt), so they are here: Metal3-Metal5
+* stacks (layout/norquad_steer.tcl prints them), 88 / 3 = 29.3 mohm/sq.
+* VDDx pin to the cross pair, 35 mohm: a quarter of the current each through the column to an
+* outer band (5.50 and 4.38 sq) and along it (R/3 of 7.40 and 5.04 sq), half into the middle
+* band at the pin (R/3 of 3.81 sq): (5.50 + 2.47 + 4.38 + 1.68) / 16 + 1.27 / 4 = 1.19 sq
+* VOR, 73 mohm: the whole current over the centre column from the mid-column pin to the far
+* VOR band, 26.8 x 10.7 um = 2.50 sq (split between the two bands it would be 1.64 sq)
+XRSV1 vdd1b vdd1_s Rparasitic R=0.035
+XRSV2 vdd2b vdd2_s Rparasitic R=0.035
+XRSVO vor_s vor Rparasitic R=0.073
+xsteer vdd1_s vdd2_s vor_s vss1b norquad_steer
 xdet   vor trig vss1b vss2b norquad_detector
 xdrv1  vor trig g1 vss1b norquad_driver
 xdrv2  vor trig g2 vss2b norquad_driver
@@ -79,5 +89,8 @@ xgd2 gd2 gs2 norquad_gnddiode_vss2
 * isolated p-well for drv2), the PMOS half in its own n-well on VOR.
 .subckt norquad_driver VOR IN OUT VSS
 xn VOR IN n1 OUT VSS norquad_driver_nmos
-xp VOR IN n1 OUT norquad_driver_pmos
+xp vor_p IN n1 OUT norquad_driver_pmos
+* PMOS half's VOR band, 9.6 um of Metal3-Metal5, from a landing at the middle of inverter 2's
+* 78 um out to both ends: half the current over 4.06 sq each way, R/3: 2 x 1.35 / 4 = 0.68 sq
+XRVP VOR vor_p Rparasitic R=0.020
 .ends norquad_driver

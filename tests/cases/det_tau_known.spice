@@ -1,11 +1,26 @@
 * bench: det_tau
-* cells: norquad_detector
-* Known answer: TRIG decays as 2.5 V exp(-t / 400 ns) from the start, so the fit between
-* 30 and 110 ns gives 400 ns and the peak is 2.5 V.
+* cells: norquad_detector norquad_driver_nmos norquad_driver_pmos norquad_bigfet
+* Known answer: TRIG decays as 0.45 V exp(-t / 400 ns) from the start, so the fit between
+* 30 and 110 ns gives 400 ns and the peak is 0.45 V. OUT of drv1 peaks at 0.12 V, of drv2 at
+* 0.05 V: both idle, and the higher is 0.12 V.
 * expect: tau_ns 400
-* expect: trig_peak_v 2.5
-* Stand-in for the detector: ideal sources with known waveforms (a test case, not the IP).
+* expect: trig_peak_v 0.45
+* expect: out_max_v 0.12
+* Stand-ins for the detector, the driver halves and the BigFETs: ideal sources with known
+* waveforms (a test case, not the IP). Each OUT is its driver's 1 kohm to ground, lifted by a
+* current into the bench's own nodes g1 and g2.
 .subckt norquad_detector VOR TRIG VSS1 VSS2
-btr TRIG VSS1 v=2.5*exp(-time/400n)
+btr TRIG VSS1 v=0.45*exp(-time/400n)
 rv VOR VSS1 1k
 .ends norquad_detector
+.subckt norquad_driver_nmos VOR IN N1 OUT VSS
+rout OUT VSS 1k
+.ends norquad_driver_nmos
+.subckt norquad_driver_pmos VOR IN N1 OUT
+rn1 N1 OUT 1meg
+.ends norquad_driver_pmos
+.subckt norquad_bigfet D G S
+rg G S 1meg
+.ends norquad_bigfet
+ig1 0 g1 pwl(0 0 20n 0.12m 60n 0)
+ig2 0 g2 pwl(0 0 20n 0.05m 60n 0)

@@ -1,11 +1,24 @@
 * bench: det_tau
-* cells: norquad_detector
-* A swapped edge: TRIG rises towards 2.5 V instead of decaying. The bench must fail, not
+* cells: norquad_detector norquad_driver_nmos norquad_driver_pmos norquad_bigfet
+* A swapped edge: TRIG rises towards 0.45 V instead of decaying. The bench must fail, not
 * print a time constant.
 * expect: fails
 * expect: tau_ns 0
-* Stand-in for the detector: ideal sources with known waveforms (a test case, not the IP).
+* Stand-ins for the detector, the driver halves and the BigFETs: ideal sources with known
+* waveforms (a test case, not the IP). Each OUT is its driver's 1 kohm to ground, lifted by a
+* current into the bench's own nodes g1 and g2.
 .subckt norquad_detector VOR TRIG VSS1 VSS2
-btr TRIG VSS1 v=2.5*(1-exp(-time/400n))
+btr TRIG VSS1 v=0.45*(1-exp(-time/400n))
 rv VOR VSS1 1k
 .ends norquad_detector
+.subckt norquad_driver_nmos VOR IN N1 OUT VSS
+rout OUT VSS 1k
+.ends norquad_driver_nmos
+.subckt norquad_driver_pmos VOR IN N1 OUT
+rn1 N1 OUT 1meg
+.ends norquad_driver_pmos
+.subckt norquad_bigfet D G S
+rg G S 1meg
+.ends norquad_bigfet
+ig1 0 g1 pwl(0 0 1n 0)
+ig2 0 g2 pwl(0 0 1n 0)

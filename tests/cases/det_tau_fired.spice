@@ -1,0 +1,24 @@
+* bench: det_tau
+* cells: norquad_detector norquad_driver_nmos norquad_driver_pmos norquad_bigfet
+* TRIG decays as in the known answer, but drv2 fires: its OUT reaches 1.5 V at 50 ns. The
+* load is then no longer the idle one, and the bench must fail rather than print a time constant.
+* expect: fails
+* expect: tau_ns 0
+* Stand-ins for the detector, the driver halves and the BigFETs: ideal sources with known
+* waveforms (a test case, not the IP). Each OUT is its driver's 1 kohm to ground, lifted by a
+* current into the bench's own nodes g1 and g2.
+.subckt norquad_detector VOR TRIG VSS1 VSS2
+btr TRIG VSS1 v=0.45*exp(-time/400n)
+rv VOR VSS1 1k
+.ends norquad_detector
+.subckt norquad_driver_nmos VOR IN N1 OUT VSS
+rout OUT VSS 1k
+.ends norquad_driver_nmos
+.subckt norquad_driver_pmos VOR IN N1 OUT
+rn1 N1 OUT 1meg
+.ends norquad_driver_pmos
+.subckt norquad_bigfet D G S
+rg G S 1meg
+.ends norquad_bigfet
+ig1 0 g1 pwl(0 0 1n 0)
+ig2 0 g2 pwl(0 0 50n 1.5m 400n 1.5m)

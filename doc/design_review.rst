@@ -3,8 +3,8 @@ Norquad design review
 
 Every finding of the plan's design review (DR-1 to DR-9), of the second review of the plan
 (cases 1 and 2), of the review of the first landing (RV-1 to RV-6), of the review of the drawn
-core (RV-7 to RV-11) and of the plan review of the work beyond the specification (PR-1 to
-PR-5), with its severity, the fix or the reason for none, and the test or run that covers it
+core (RV-7 to RV-11), of the review of the drawn leaves (RV-12, RV-14, RV-16) and of the plan
+review of the work beyond the specification (PR-1 to PR-5), with its severity, the fix or the reason for none, and the test or run that covers it
 with its result here. High
 blocks a row or a release, medium is a real weakness outside the rows, and low is
 housekeeping.
@@ -40,20 +40,22 @@ ff_hot from ``signoff run signoff/norquad.toml``; "the crossings" means ``make c
      - high
      - BigFET 3,000 um with an 11 pF D-S MIM, inverter 2 PMOS 2,000 um, cross-coupled
        steering (8,000 um each since the first landing)
-     - row cdm_peak: 4.01 V at tt, worst 4.53 V at ss_hot (limit 6.0 V); crossings at most
-       4.66 V (ss with bcs passives, 105 C). Block row drv_edge (driver configuration, on the
+     - row cdm_peak: 4.04 V at tt, worst 4.56 V at ss_hot with the steering pair's straps
+       (RV-14; 4.01 and 4.53 V without), limit 6.0 V; crossings at most 4.66 V (ss with bcs
+       passives, 105 C, without the straps). Block row drv_edge (driver configuration, on the
        drawn steering pair): 237-256 ps to 2 V at the four corners (limit 500 ps).
    * - DR-3
      - gate charge credited to the steering PMOS's p+/n-well junction
      - medium
      - cross-coupled pair carries the charge in its channel. Drawn, the pair's supply straps
        run beside its VOR straps (2.3 pF from each supply to VOR), which lifts VOR with the
-       edge. The 0.5 V budget is met at the four corners and missed by 1 mV at one crossing,
-       so it stays listed (``vor_drop_budget``)
-     - vor_drop_v: 0.24-0.36 V in tlp_cross and 0.41-0.50 V in vftlp_cross at the four
-       corners (0.97-1.06 V before the pair was drawn); 0.501 V at ss with bcs passives,
-       -40 C (``make crossings``). Block row steer_drop on the 100 ns stress: 0.24-0.37 V
-       (limit 0.5 V). The kit's PMOS model and the extraction carry no n-well junction to the
+       edge. With the pair's straps in the top netlist (RV-14) the 0.5 V budget is missed by
+       3 mV at ss_cold, so it stays listed (``vor_drop_budget``)
+     - vor_drop_v: 0.24-0.36 V in tlp_cross and 0.42-0.50 V in vftlp_cross at the four
+       corners with the straps (0.41-0.50 V without, 0.97-1.06 V before the pair was drawn);
+       0.501 V at ss with bcs passives, -40 C, without the straps (``make crossings``).
+       Block row steer_drop, now on the 200 ps edge with both grounds held: 0.51-0.60 V,
+       missed (RV-12). The kit's PMOS model and the extraction carry no n-well junction to the
        substrate: ``rec_vor_well`` (``make recorded``) stands the isolbox's n-well diode in
        for the VOR wells and gives 0.48 V (tt) and 0.43 V (ff_hot) against 0.45 and 0.41 V
        without.
@@ -150,7 +152,8 @@ ff_hot from ``signoff run signoff/norquad.toml``; "the crossings" means ``make c
      - high
      - steering cross pair 4,000 to 8,000 um; target 5.5 V at every corner and crossing
        on the extracted cells
-     - vftlp_cross: worst 4.53 V at ss_hot, 4.66 V at the ss/bcs crossing (met). Pad
+     - vftlp_cross: worst 4.53 V at ss_hot, 4.66 V at the ss/bcs crossing (met); 4.56 V at
+       ss_hot with the steering pair's straps (RV-14). Pad
        stems at 27 pH each (TopMetal2, 60 x 20 um): 4.09 V at the pads at tt and 4.18 V
        at ff_hot against 4.01 and 4.09 V without (``rec_stem_l`` in ``make recorded``).
    * - RV-4
@@ -228,6 +231,47 @@ ff_hot from ``signoff run signoff/norquad.toml``; "the crossings" means ``make c
      - ``signoff sim signoff/norquad.toml vftlp_paths --corner C`` at the four corners:
        highest 4.53 V (VDD1-VSS2, ss_hot), same-domain VDD1-VSS1 at most 4.49 V, the VDD2
        paths at most 4.16 V, the ground pair at most 1.94 V
+   * - RV-12
+     - steer_drop judged the steering pair on the 10 ns edge, where its worst point (0.30 V
+       at 0.83 ns, ss_hot) came before any device conducted, so it could not fail on the
+       200 ps case behind DR-3
+     - medium
+     - steer_drop runs the 1 A, 200 ps source into VDD1 (56 V behind 50 ohm) with the same
+       load, judged from where VDD1 passes the cross pair's threshold (0.65 V) to the end of
+       the pulse. It misses 0.5 V, so the steering pair is not yet fixed (design notes)
+     - ``signoff sim signoff/norquad_steer.toml steer_drop --corner C`` at the four corners,
+       extracted leaves. With no strap resistance: 0.464 V (tt), 0.507 V (ss_cold), 0.535 V
+       (ss_hot), 0.437 V (ff_hot). With the straps of RV-14: 0.508, 0.526, 0.603 and
+       0.512 V, missed at every corner (limit 0.5 V). On the 10 ns edge the row read
+       0.24-0.37 V.
+   * - RV-14
+     - VOR's metal was in no netlist, while the steering pair's VDD1 pin carries 0.52 A at
+       265 ps; VOR's pin sat at the north end of the centre column, about 67 um (0.18 ohm)
+       from the far VOR band
+     - low
+     - VOR's pin moved to mid-column (Metal5), 26.8 um from the far VOR band. The steering
+       pair's straps (35 mohm to each VDDx pin, 73 mohm on VOR) and each PMOS half's VOR band
+       (20 mohm) are in the top netlist as Rparasitic, from the lengths the layout scripts
+       print; steer_drop carries the same straps
+     - ``signoff run signoff/norquad_steer.toml --only drc,lvs``: DRC and LVS pass.
+       ``signoff sim signoff/norquad.toml vftlp_cross --corner C`` at the four corners,
+       extracted leaves, before and after: cdm_peak 4.01 to 4.04 V (tt), 4.03 to 4.05 V
+       (ss_cold), 4.53 to 4.56 V (ss_hot), 4.09 to 4.13 V (ff_hot); vor_drop_v 0.455 to
+       0.464, 0.496 to 0.503, 0.459 to 0.475 and 0.407 to 0.419 V, so the DR-3 budget is now
+       missed by 3 mV at ss_cold (``vor_drop_budget``). At tt tlp_cross (2.17 V) and
+       model_agreement (0.75 %) are unchanged. steer_drop as in RV-12.
+   * - RV-16
+     - det_tau loaded the detector with hand copies of inverter 1 and the holds, the holds
+       on ground while TRIG sat above inverter 1's trip, a state the clamp never has
+     - low
+     - det_tau runs on the drawn driver halves (two drivers, each on two BigFET gates with
+       drains on VOR), supplied from VOR. VOR settles at the supply and steps 0.5 V, since
+       a step from 0 V fires the drivers; the run gives no figure if either OUT passes 0.2 V
+     - ``signoff run signoff/norquad_detector.toml``, extracted: det_tau 642 ns (tt),
+       731 ns (ss_cold), 766 ns (ss_hot), 622 ns (ff_hot), OUT at most 0.125 V (limits
+       200-1,000 ns; 268-605 ns on the old load). The planted detector fault (R1 and R2 at
+       half length) now reads 366-464 ns, inside the limits, so it is no longer caught and
+       the configuration ends SIGNOFF FAIL on its faults (design notes).
    * - PR-1
      - the diode-string detector of the reference's section V has no window over the
        specification's range: the trip is M VD + VTH, and VD and VTH spread more over the

@@ -390,3 +390,47 @@ passes when the gates come off and the supply current falls back to standby.
 - Status: not built; listed in signoff/pending (`dstring_variant`) with its best window, M = 5
   at 3.35-4.85 V. A diode string would suit a lower supply, where three diodes clear it with
   margin.
+
+## Steering pair: VOR more than 0.5 V behind VDD1 on the 200 ps edge
+- Symptom: steer_drop, moved to the 200 ps edge (design review RV-12), gave 0.507 V at
+  ss_cold and 0.535 V at ss_hot with no strap resistance, and 0.508-0.603 V at the four
+  corners with the pair's straps in (`signoff sim signoff/norquad_steer.toml steer_drop
+  --corner C`, extracted leaves), against 0.5 V.
+- Cause: the worst point comes while the cross pair charges the gates (ss_hot: 0.535 V at
+  318 ps, VDD1 at its 4.2 V peak, G1 rising through 1.4 V). The block bench holds both
+  grounds at 0 V, so every gate takes its whole charge from VOR. In vftlp_cross VSS1 floats
+  up to 1.26 V with the edge and carries drv1's gates with it, so VOR gives less (0.459 V at
+  ss_hot there, before the straps). The straps then add 108 mohm between VDD1 and the
+  drivers' VOR at about 0.5 A.
+- Fix: none yet, and the row stays missed. In a copy of the extracted netlist with the cross
+  devices at 12,000 um each (m = 600 in place of 400, the same straps and wiring) the drop is
+  0.461 V at ss_hot and 0.480 V at ss_cold; a wider pair also grows the cell and its straps,
+  which that run leaves out.
+
+## det_tau: the drawn drivers fire on the old step, and the old figure read VOR's sag
+- Symptom: with the drawn driver halves as TRIG's load and VOR stepped from 0 V to the supply
+  as before, both OUTs rose to 0.79 V, the BigFETs (drains on VOR) held VOR there, and
+  det_tau read 1,068 ns at tt.
+- Cause: a step from 0 V puts TRIG at VOR, above inverter 1's trip, so the drivers fire. The
+  old bench tied the holds to ground and left the inverters' outputs free, a state the clamp
+  never has. Its two points also fell where the two inverters, near their trip, drew current
+  from VOR through the 50 ohm source: VOR sagged 0.25 V between 30 and 110 ns, C carried the
+  sag onto TRIG, and the decay looked faster than it is (408 ns between 30 and 70 ns, 276 ns
+  between 190 and 230 ns, tt).
+- Fix: VOR settles at the supply and then steps 0.5 V. TRIG peaks at 0.43-0.45 V, under
+  inverter 1's NMOS threshold, so the drivers stay idle (OUT at most 0.125 V) and the decay
+  is one exponential (640-645 ns between any two points from 30 to 390 ns, tt). det_tau is
+  622-766 ns at the four corners (`signoff run signoff/norquad_detector.toml`). The old
+  hand-copied load on the same step also gives 642 ns at tt, so the longer figure comes from
+  the step, not from the drawn load.
+
+## The detector fault is no longer caught by det_tau
+- Symptom: with det_tau on the drawn drivers, the planted fault (every R1 and R2 segment at
+  half length) reads 390 ns (tt), 446 ns (ss_cold), 464 ns (ss_hot) and 366 ns (ff_hot),
+  inside the row's 200-1,000 ns, and `signoff run signoff/norquad_detector.toml` ends
+  SIGNOFF FAIL on its faults.
+- Cause: halving R1 and R2 takes TRIG's resistance from 80 to 50 kohm (the holds' 200 kohm
+  stays in parallel), so tau falls to 0.62 of its value, and the idle figure's low end,
+  622 ns, is far from 200 ns. The old figure sat at 268 ns at ff_hot, low enough for the
+  halved resistors to pass under 200 ns.
+- Fix: none in this change. The row, its limits, the fault and the design are unchanged.

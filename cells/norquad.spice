@@ -90,7 +90,8 @@ xgd2 gd2 gs2 norquad_gnddiode_vss2
 .subckt norquad_driver VOR IN OUT VSS
 xn VOR IN n1 OUT VSS norquad_driver_nmos
 xp vor_p IN n1 OUT norquad_driver_pmos
-* PMOS half's VOR band, 9.6 um of Metal3-Metal5, from a landing at the middle of inverter 2's
-* 78 um out to both ends: half the current over 4.06 sq each way, R/3: 2 x 1.35 / 4 = 0.68 sq
+* PMOS half's VOR band (layout/norquad_driver_pmos.tcl prints it), Metal3-Metal5 from a landing
+* at the port's middle, 39 x 9.6 um to each end of inverter 2: half the current over 4.06 sq
+* each way, R/3: 2 x 1.35 / 4 = 0.68 sq at 29.3 mohm/sq
 XRVP VOR vor_p Rparasitic R=0.020
 .ends norquad_driver

@@ -69,6 +69,9 @@ port_label OUT 4 metal4 [lindex $out_column 0] $edge_y [lindex $out_column 1] $l
 # strap sizes
 report VOR metal3+metal4+metal5 along $vor_x1 $vor_y1 $width $vor_y2
 report VOR metal5 up [lindex $vor_column 0] $edge_y [lindex $vor_column 1] $vor_y2
+# inverter 2's gate charge: the band from the port's middle to one end of MP2
+report VOR metal3+metal4+metal5 along [first_strip $mp2] $vor_y1 \
+    [expr {([first_strip $mp2] + [last_strip $mp2]) / 2.0}] $vor_y2
 report OUT metal3+metal4 along [expr {[first_strip $mp2] - 0.3}] $out_y1 $width $out_y2
 report OUT metal4 up [lindex $out_column 0] $edge_y [lindex $out_column 1] $out_y2
 report N1 metal4 up $n1_x1 $edge_y $n1_x2 $n1_y2

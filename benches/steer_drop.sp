@@ -1,7 +1,8 @@
 * steer_drop: the steering pair under the 1 A, 200 ps edge into VDD1, loaded by its real next stage
 * VOR feeds a norquad_detector and two drivers (their two halves each), and each drives one norquad_bigfet
-* on VDD1 and one on VDD2, as in the clamp. Leaf cells only (no top netlist, no isolbox): one
-* ground, and of the rails only the straps that carry the gate charge.
+* on VDD1 and one on VDD2, as in the clamp. Leaf cells only (no top netlist, no isolbox). The grounds
+* are the cross zap's: VSS2 grounded, VSS1 floating on the ground diodes, so drv1's gates ride up
+* with VSS1. Of the rails, only the straps that carry the gate charge and the ground diodes' own.
 .include stress.spice
 .option method=gear reltol=1e-4
 
@@ -12,28 +13,37 @@ XRSVO vor_s vor Rparasitic R=0.073
 XRVP1 vor vor_p1 Rparasitic R=0.020
 XRVP2 vor vor_p2 Rparasitic R=0.020
 
-xdut  vdd1_s vdd2_s vor_s 0 norquad_steer
-xdet  vor trig 0 0 norquad_detector
-xdrv1n vor trig n11 g1 0 norquad_driver_nmos
+xdut  vdd1_s vdd2_s vor_s vss1 norquad_steer
+xdet  vor trig vss1 0 norquad_detector
+xdrv1n vor trig n11 g1 vss1 norquad_driver_nmos
 xdrv1p vor_p1 trig n11 g1 norquad_driver_pmos
 xdrv2n vor trig n12 g2 0 norquad_driver_nmos
 xdrv2p vor_p2 trig n12 g2 norquad_driver_pmos
-xm11  vdd1 g1 0 norquad_bigfet
+xm11  vdd1 g1 vss1 norquad_bigfet
 xm12  vdd1 g2 0 norquad_bigfet
 * VDD2's own BigFETs hold MX1's gate down. With VDD2 on 1 Mohm alone, its coupling to VDD1
 * and VOR (MX1's gate, its junctions in the VOR well) lifts it to 1.5 V, MX1 barely turns
 * on and VOR falls 0.72 V behind VDD1 (extracted pair, tt).
-xm21  vdd2 g1 0 norquad_bigfet
+xm21  vdd2 g1 vss1 norquad_bigfet
 xm22  vdd2 g2 0 norquad_bigfet
+
+* ground diodes and their straps, as norquad_gnddiode in cells/norquad.spice
+XRGS1 vss1 gs1 Rparasitic R=0.031
+XRGD1 gd1 0 Rparasitic R=0.011
+xgd1  gs1 gd1 norquad_gnddiode_vss1
+XRGD2 vss1 gd2 Rparasitic R=0.011
+XRGS2 gs2 0 Rparasitic R=0.031
+xgd2  gd2 gs2 norquad_gnddiode_vss2
 
 * 1 A: 50 ohm x 1 A + the 6.0 V cdm_peak limit = 56 V open circuit, into VDD1 (as vftlp_cross)
 xz vdd1 0 zap_vf amp=56
-* the other, unpowered supply goes to the ground through 1 Mohm
+* VSS2 is the grounded pin (node 0); VSS1 and the other supply go to it through 1 Mohm
+rf1 vss1 0 1meg
 rf2 vdd2 0 1meg
 
 .control
 set num_threads=1
-save v(xz.src) v(vdd1) v(vor)
+save v(xz.src) v(vdd1) v(vor) v(vss1)
 * Past BVDSS (5.3 V at least, kit process specification) the clamp has failed and the
 * models stall: the run stops there, and the figures come from the run so far.
 stop when v(vdd1) > 5.3

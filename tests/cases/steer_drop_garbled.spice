@@ -1,10 +1,10 @@
 * bench: steer_drop
-* cells: norquad_steer norquad_detector norquad_driver_nmos norquad_driver_pmos norquad_bigfet
+* cells: norquad_steer norquad_detector norquad_driver_nmos norquad_driver_pmos norquad_bigfet norquad_gnddiode_vss1 norquad_gnddiode_vss2
 * A garbled input: the steering pair's stand-in lost its VSS1 port. The bench must fail, not
 * print a figure.
 * expect: fails
 * expect: vor_drop_v 0
-* Stand-ins for the five cells: ideal sources with known waveforms (a test case, not the IP).
+* Stand-ins for the seven cells: ideal sources with known waveforms (a test case, not the IP).
 .subckt norquad_steer VDD1 VDD2 VOR
 vdrop VDD1 VOR pwl(0 0 60p 0.47 70p 0.1 5n 0.1 5.25n 0 6n 0)
 .ends norquad_steer
@@ -22,3 +22,10 @@ vd dint S pwl(0 0 250p 4.4 5n 4.4 5.25n 0 6n 0)
 rd D dint 1m
 rg G S 1meg
 .ends norquad_bigfet
+* the ground diodes as low resistances, so VSS1 stays at VSS2 and the BigFETs' VDD1 is the stated one
+.subckt norquad_gnddiode_vss1 VSS1 VSS2
+rgd VSS1 VSS2 1m
+.ends norquad_gnddiode_vss1
+.subckt norquad_gnddiode_vss2 VSS1 VSS2
+rgd VSS1 VSS2 1m
+.ends norquad_gnddiode_vss2

@@ -1,5 +1,5 @@
 * bench: steer_drop
-* cells: norquad_steer norquad_detector norquad_driver_nmos norquad_driver_pmos norquad_bigfet
+* cells: norquad_steer norquad_detector norquad_driver_nmos norquad_driver_pmos norquad_bigfet norquad_gnddiode_vss1 norquad_gnddiode_vss2
 * Known answer: VDD1 rises to 5.2 V in 250 ps, so it passes the 0.65 V threshold at 31.25 ps.
 * VOR falls 0.9 V behind VDD1 at 20 ps, before that, which must not count; 0.47 V at 60 ps,
 * after it, which must; and 0.3 V later. VDD1 then sits at 4.4 V in the 1-5 ns window, so
@@ -8,7 +8,7 @@
 * expect: vor_drop_v 0.47
 * expect: t_open_ps 31.25
 * expect: idut_a 1.032 0.004
-* Stand-ins for the five cells: ideal sources with known waveforms (a test case, not the IP).
+* Stand-ins for the seven cells: ideal sources with known waveforms (a test case, not the IP).
 .subckt norquad_steer VDD1 VDD2 VOR VSS1
 vdrop VDD1 VOR pwl(0 0 20p 0.9 30p 0.1 60p 0.47 70p 0.1 1n 0.3 5n 0.3 5.25n 0 6n 0)
 .ends norquad_steer
@@ -26,3 +26,10 @@ vd dint S pwl(0 0 250p 5.2 500p 4.4 5n 4.4 5.25n 0 6n 0)
 rd D dint 1m
 rg G S 1meg
 .ends norquad_bigfet
+* the ground diodes as low resistances, so VSS1 stays at VSS2 and the BigFETs' VDD1 is the stated one
+.subckt norquad_gnddiode_vss1 VSS1 VSS2
+rgd VSS1 VSS2 1m
+.ends norquad_gnddiode_vss1
+.subckt norquad_gnddiode_vss2 VSS1 VSS2
+rgd VSS1 VSS2 1m
+.ends norquad_gnddiode_vss2

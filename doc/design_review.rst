@@ -54,11 +54,11 @@ ff_hot from ``signoff run signoff/norquad.toml``; "the crossings" means ``make c
      - vor_drop_v: 0.24-0.36 V in tlp_cross and 0.42-0.50 V in vftlp_cross at the four
        corners with the straps (0.41-0.50 V without, 0.97-1.06 V before the pair was drawn);
        0.501 V at ss with bcs passives, -40 C, without the straps (``make crossings``).
-       Block row steer_drop, now on the 200 ps edge with both grounds held: 0.51-0.60 V,
-       missed (RV-12). The kit's PMOS model and the extraction carry no n-well junction to the
-       substrate: ``rec_vor_well`` (``make recorded``) stands the isolbox's n-well diode in
-       for the VOR wells and gives 0.48 V (tt) and 0.43 V (ff_hot) against 0.45 and 0.41 V
-       without.
+       Block row steer_drop, on the 200 ps edge with the cross zap's grounds: 0.45-0.52 V,
+       missed at ss_cold and ss_hot (RV-12). The kit's PMOS model and the extraction carry no
+       n-well junction to the substrate: ``rec_vor_well`` (``make recorded``) stands the
+       isolbox's n-well diode in for the VOR wells and gives 0.48 V (tt) and 0.43 V (ff_hot)
+       against 0.45 and 0.41 V without.
    * - DR-4
      - BigFET too wide for the gates-fired margin on the cross zap
      - high
@@ -238,12 +238,18 @@ ff_hot from ``signoff run signoff/norquad.toml``; "the crossings" means ``make c
      - medium
      - steer_drop runs the 1 A, 200 ps source into VDD1 (56 V behind 50 ohm) with the same
        load, judged from where VDD1 passes the cross pair's threshold (0.65 V) to the end of
-       the pulse. It misses 0.5 V, so the steering pair is not yet fixed (design notes)
+       the pulse, on the cross zap's grounds: VSS2 grounded, VSS1 on the two ground-diode
+       leaves (with their straps) and 1 Mohm, drv1, M11, M21 and R1 on VSS1. It misses 0.5 V
+       at ss_cold and ss_hot. A wider cross pair (30, 40 and 50 um fingers) was drawn and
+       not kept: it brings ss_hot under the limit but not ss_cold (design notes)
      - ``signoff sim signoff/norquad_steer.toml steer_drop --corner C`` at the four corners,
-       extracted leaves. With no strap resistance: 0.464 V (tt), 0.507 V (ss_cold), 0.535 V
-       (ss_hot), 0.437 V (ff_hot). With the straps of RV-14: 0.508, 0.526, 0.603 and
-       0.512 V, missed at every corner (limit 0.5 V). On the 10 ns edge the row read
-       0.24-0.37 V.
+       extracted leaves, straps of RV-14. Both grounds held: 0.508 V (tt), 0.526 V
+       (ss_cold), 0.603 V (ss_hot), 0.512 V (ff_hot). Cross zap's grounds: 0.480, 0.521,
+       0.521 and 0.451 V, missed at ss_cold and ss_hot (limit 0.5 V), VSS1 up to 1.26 V
+       (ss_hot). Cross pair at 12,000, 16,000 and 20,000 um a side, each drawn and
+       extracted with its own straps: 0.505, 0.502 and 0.505 V at ss_cold, 0.411-0.465 V at
+       the other corners. ``signoff run signoff/norquad_steer.toml``: DRC and LVS pass, the
+       row fails. On the 10 ns edge the row read 0.24-0.37 V.
    * - RV-14
      - VOR's metal was in no netlist, while the steering pair's VDD1 pin carries 0.52 A at
        265 ps; VOR's pin sat at the north end of the centre column, about 67 um (0.18 ohm)
@@ -266,12 +272,14 @@ ff_hot from ``signoff run signoff/norquad.toml``; "the crossings" means ``make c
      - low
      - det_tau runs on the drawn driver halves (two drivers, each on two BigFET gates with
        drains on VOR), supplied from VOR. VOR settles at the supply and steps 0.5 V, since
-       a step from 0 V fires the drivers; the run gives no figure if either OUT passes 0.2 V
+       a step from 0 V fires the drivers; the run gives no figure if either OUT passes 0.2 V.
+       The row's floor goes from 200 to 500 ns, about 20 % under the lowest corner, so that
+       the half-length detector fault is caught again. The maximum stays at 1,000 ns
      - ``signoff run signoff/norquad_detector.toml``, extracted: det_tau 642 ns (tt),
-       731 ns (ss_cold), 766 ns (ss_hot), 622 ns (ff_hot), OUT at most 0.125 V (limits
-       200-1,000 ns; 268-605 ns on the old load). The planted detector fault (R1 and R2 at
-       half length) now reads 366-464 ns, inside the limits, so it is no longer caught and
-       the configuration ends SIGNOFF FAIL on its faults (design notes).
+       731 ns (ss_cold), 766 ns (ss_hot), 622 ns (ff_hot), OUT at most 0.125 V (268-605 ns
+       on the old load). The planted detector fault (R1 and R2 at half length) reads
+       366-464 ns, inside the old 200-1,000 ns and under the new 500 ns floor at all four
+       corners, so it is caught and the configuration ends SIGNOFF PASS.
    * - PR-1
      - the diode-string detector of the reference's section V has no window over the
        specification's range: the trip is M VD + VTH, and VD and VTH spread more over the

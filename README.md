@@ -16,11 +16,10 @@ an NMOS half and a PMOS half, so that drv2's NMOS can sit in the isolated p-well
 BigFET and the ground diodes (one leaf a ground). The top level (the isolated p-well with its
 ring, the buses, the pins) is not drawn yet, so the rails and pad stems in
 `cells/norquad.spice` are estimates. Every locked row and the model's agreement among them are
-met at all four signed-off corners. Two block configurations do not pass: the steering pair
-misses its own row, steer_drop, now judged on the 200 ps edge, and the detector's planted
-fault is no longer caught by det_tau once that row runs on the drawn drivers (both in
-`doc/design-notes.md`). The integrator's datasheet is `doc/datasheet.md`. Open items:
-`signoff/pending`.
+met at all four signed-off corners. One block configuration does not pass: the steering pair
+misses its own row, steer_drop, on the 200 ps edge at ss_cold and ss_hot, and a wider cross
+pair was tried and not kept (`doc/design-notes.md`). The integrator's datasheet is
+`doc/datasheet.md`. Open items: `signoff/pending`.
 
 ## Block diagram
 
@@ -105,8 +104,8 @@ as noted above; steer_drop at one corner is `signoff sim signoff/norquad_steer.t
 
 | configuration | row | limit | tt | worst corner |
 |---|---|---|---|---|
-| norquad_steer | steer_drop: VOR's drop below VDD1 on the 1 A, 200 ps edge, from VDD1 = 0.65 V to the pulse's end, both grounds held, loaded by the detector, both drivers and four BigFET gates, through the pair's straps | <= 0.5 V | 0.508 V, missed | 0.603 V (ss_hot); missed at every corner, 0.437-0.535 V without the straps |
-| norquad_detector | det_tau: TRIG's decay time constant after a 0.5 V step of VOR from the supply, both grounds at 0 V, TRIG loaded by both drawn drivers (each on two BigFET gates), idle | 200-1,000 ns | 642 ns | 622 ns (ff_hot), 766 ns (ss_hot) |
+| norquad_steer | steer_drop: VOR's drop below VDD1 on the 1 A, 200 ps edge, from VDD1 = 0.65 V to the pulse's end, VSS2 grounded and VSS1 floating on the ground-diode leaves, loaded by the detector, both drivers and four BigFET gates, through the pair's straps | <= 0.5 V | 0.480 V | 0.521 V (ss_cold and ss_hot), missed; 0.451 V (ff_hot) |
+| norquad_detector | det_tau: TRIG's decay time constant after a 0.5 V step of VOR from the supply, both grounds at 0 V, TRIG loaded by both drawn drivers (each on two BigFET gates), idle | 500-1,000 ns | 642 ns | 622 ns (ff_hot), 766 ns (ss_hot) |
 | norquad_driver (both halves) | drv_edge: output to 2 V into two BigFET gates, 250 ps edge, fed through the steering pair | <= 500 ps | 239 ps | 256 ps (ss_hot) |
 | norquad_driver (both halves) | drv_powerup: output during a 10 us supply ramp | <= 0.2 V | 0.038 V | 0.042 V (ss_cold) |
 | norquad_bigfet | bigfet_path: D-S voltage at 1 A, gate from the drain through a 2,000 um PMOS | <= 3.5 V | 2.51 V | 2.88 V (ss_hot) |

@@ -405,7 +405,8 @@ passes when the gates come off and the supply current falls back to standby.
 - Fix: none yet, and the row stays missed. In a copy of the extracted netlist with the cross
   devices at 12,000 um each (m = 600 in place of 400, the same straps and wiring) the drop is
   0.461 V at ss_hot and 0.480 V at ss_cold; a wider pair also grows the cell and its straps,
-  which that run leaves out.
+  which that run leaves out. The bench then got the cross zap's grounds, and the drawn pair
+  was widened in three steps (next note).
 
 ## det_tau: the drawn drivers fire on the old step, and the old figure read VOR's sag
 - Symptom: with the drawn driver halves as TRIG's load and VOR stepped from 0 V to the supply
@@ -433,4 +434,47 @@ passes when the gates come off and the supply current falls back to standby.
   stays in parallel), so tau falls to 0.62 of its value, and the idle figure's low end,
   622 ns, is far from 200 ns. The old figure sat at 268 ns at ff_hot, low enough for the
   halved resistors to pass under 200 ns.
-- Fix: none in this change. The row, its limits, the fault and the design are unchanged.
+- Fix: the row's floor goes from 200 to 500 ns, about 20 % under the 622 ns that the drawn
+  next stage gives at ff_hot, the lowest corner. A detector whose RC has fallen further no
+  longer gives the on-time the clamp was sized for. The maximum stays at 1,000 ns, and the
+  fault and the design are unchanged. `signoff run signoff/norquad_detector.toml` ends
+  SIGNOFF PASS: det_tau 642 ns (tt), 731 ns (ss_cold), 766 ns (ss_hot) and 622 ns (ff_hot),
+  extracted leaves, and the fault reads 366-464 ns, outside the row at all four corners.
+
+## Steering pair: a wider cross pair does not bring steer_drop under 0.5 V at ss_cold
+- Symptom: steer_drop now carries the cross zap's grounds: VSS2 grounded, VSS1 on the two
+  ground-diode leaves (with their straps) and 1 Mohm, and drv1, M11, M21 and the detector's R1
+  on VSS1. On the drawn 8,000 um pair it reads 0.480 V (tt), 0.521 V (ss_cold), 0.521 V
+  (ss_hot) and 0.451 V (ff_hot) against 0.5 V (`signoff sim signoff/norquad_steer.toml
+  steer_drop --corner C`, extracted leaves). VSS1 rides up to 1.26 V at 243 ps (ss_hot, a
+  hand rerun of the run folder), as in vftlp_cross.
+- Cause: the drop has two peaks. At VDD1's crest, near 300 ps, the cross pair carries the
+  drivers' gate charge, and this peak falls as the pair widens (0.521 to 0.460 V at ss_hot).
+  The other comes early, at 150-170 ps with VDD1 near 2 V. VSS1 is already at 1.07 V there
+  and carries VDD2, MX1's gate, up with it through M21's drain-source MIM and the pair's own
+  gate capacitance (VDD2 at 0.84 V at 150 ps with 20 um fingers, 0.94 V with 40 um, ss_cold).
+  MX1 then has about 1 V of gate drive, close to its cold threshold, and its gate capacitance
+  grows with its width, so the early peak hardly moves. Past 40 um the longer centre column
+  (the VOR strap goes from 73 mohm at 20 um to 156 mohm at 50 um) takes back what the width
+  gains.
+- Attempts: the finger width, with four rows of 100 fingers a side, the centre column, the
+  rings and the 184.58 um width kept, and the cell grown in height only. Each size was drawn
+  and extracted (`make netlists layout`), its straps taken from the lengths the script prints
+  and put in the bench, and run at the four corners as above (VDD1 - VOR in V, extracted
+  leaves):
+
+  | fingers | a side | cell box (um) | VDDx / VOR strap | tt | ss_cold | ss_hot | ff_hot |
+  |---|---|---|---|---|---|---|---|
+  | 20 um, as drawn | 8,000 um | 184.58 x 112.44 | 35 / 73 mohm | 0.480 | 0.521 | 0.521 | 0.451 |
+  | 30 um | 12,000 um | 184.58 x 152.44 | 38 / 101 mohm | 0.463 | 0.505 | 0.465 | 0.416 |
+  | 40 um | 16,000 um | 184.58 x 192.44 | 43 / 128 mohm | 0.460 | 0.502 | 0.460 | 0.411 |
+  | 50 um | 20,000 um | 184.58 x 232.44 | 50 / 156 mohm | 0.463 | 0.505 | 0.463 | 0.415 |
+
+  No size meets 0.5 V at ss_cold, let alone with 20 mV to spare. The block bench has no
+  isolbox, whose nBuLay and ring on VDD2 sit over the VSS2 p-well and hold VDD2 down in the
+  clamp. A hand rerun of the ss_cold run folder with the kit's isolbox added (236 x 144 um,
+  as in the top netlist) gives 0.503 V with 20 um fingers, the same as vftlp_cross there, and
+  0.487 V with 40 um fingers.
+- Status: not kept. The pair stays at 20 um fingers, the row stays missed at ss_cold and
+  ss_hot, and `signoff run signoff/norquad_steer.toml` ends SIGNOFF FAIL. The early peak
+  needs more gate drive for MX1 while VSS1 rises, which the pair's width alone does not give.

@@ -308,7 +308,8 @@ rect m3 142.5 [aty drv2n 11.8] [atx drv2n 0.5] [aty drv2n 12.4]
 # VOR on TopMetal1: over both PMOS halves' VOR bands, up the steering pair's centre column
 # (TopVia1 along its whole length, so that the column carries no current lengthwise), and
 # along the north edge to the detector's bottom plate.
-rect m6 9.0 274.6 263.0 285.0
+# 22.4 um of TopMetal1 from the column to drv2's band, about 80 mohm to its middle
+rect m6 9.0 274.6 263.0 297.0
 via via5 [atx drv1p 2.0] 276.5 [atx drv1p 115.0] [aty drv1p 34.26]
 via via5 [atx drv2p 2.0] [expr {[aty drv2p 24.76] + 0.4}] [atx drv2p 115.0] 284.2
 lassign [at steer 78.67 0] cx1
@@ -321,13 +322,18 @@ lassign [at det 70.9 -52.15] vx2 vy2
 rect m6 [expr {$vx1 - 0.2}] 396.0 [expr {$vx2 + 0.2}] $height
 via via5 [expr {$vx1 + 0.4}] [expr {$vy1 + 0.4}] [expr {$vx2 - 0.4}] [expr {$vy2 - 0.4}]
 
-# Steering pair's supply columns up to the sheets
-foreach {lx1 lx2} {-8.27 -0.45 168.49 176.31} {
+# Steering pair's supply columns up to the sheets: TopVia1 along each whole column, so that
+# the column carries no current lengthwise, and TopVia2 beside it over the cross pair, on a
+# TopMetal1 plate 24 um wide (Slt.c).
+foreach {lx1 lx2 plate1 plate2 top via1 via2} {
+    -8.27 -0.45 0.5 24.5 410.0 17.6 24.0
+    168.49 176.31 165.0 189.08 401.0 165.5 177.0
+} {
     set x1 [expr {[atx steer $lx1] + 0.5}]
     set x2 [expr {[atx steer $lx2] - 0.5}]
-    rect m6 $x1 299.0 $x2 401.0
-    via via5 [expr {$x1 + 0.4}] 299.5 [expr {$x2 - 0.4}] 349.0
-    via via6 $x1 352.0 $x2 401.0
+    rect m6 $plate1 299.0 $plate2 $top
+    via via5 [expr {$x1 + 0.4}] 299.5 [expr {$x2 - 0.4}] [expr {$top - 0.5}]
+    via via6 $via1 300.0 $via2 [expr {$top - 0.5}]
 }
 
 file mkdir build/layout

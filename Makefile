@@ -120,7 +120,7 @@ test: netlists layout model measures
 	  echo "== signoff run $$c"; signoff run $$c || status=1; \
 	done; exit $$status
 
-RECORDED  := det_ontime rec_powerdown rec_preset rec_neighbour rec_stem_l rec_vor_well
+RECORDED  := det_ontime rec_powerdown rec_preset rec_neighbour rec_stem_l rec_vor_well rec_injector
 CROSSINGS := ss_bcs_cold ss_bcs_hot ff_wcs_hot ff_hot_3v0 ss_cold_3v6
 
 # Each line of the record is one bench at one corner, as signoff sim printed it; a run that

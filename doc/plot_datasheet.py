@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The datasheet's plots: TLP I-V, vf-TLP waveform, ramp current and the floorplan.
+"""The datasheet's plots: TLP I-V, vf-TLP waveform and ramp current.
 
 Run from the project's root by `make plots` after `make` and `make sweep`; it reruns the
 vf-TLP and ramp benches through signoff into build/plots and reads runs/sweep.txt.
@@ -14,7 +14,6 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-from matplotlib.patches import Rectangle  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 DOC = ROOT / "doc"
@@ -150,65 +149,8 @@ def ramp():
     save(figure, "ramp.png")
 
 
-# ---- Floorplan: every leaf at its drawn size, placed by hand (the top is not drawn)
-
-# name, x, y, width, height (um), drawn
-BLOCKS = [
-    ("M11", 0, 0, 108.8, 94.4, True),
-    ("M21", 115, 0, 108.8, 94.4, True),
-    ("gnddiode VSS1", 0, 100, 88.4, 36.4, True),
-    ("drv1 NMOS", 94, 100, 129.8, 32.4, True),
-    ("drv1 PMOS", 94, 132.4, 116.4, 22.7, True),
-    ("detector", 0, 161, 106.7, 106.6, True),
-    ("steering pair", 113, 161, 184.6, 112.4, True),
-    ("M12", 242, 6, 108.8, 94.4, True),
-    ("M22", 357, 6, 108.8, 94.4, True),
-    ("gnddiode VSS2", 242, 106, 88.4, 36.4, True),
-    ("drv2 NMOS", 336, 106, 129.8, 32.4, True),
-    ("drv2 PMOS", 349, 151, 116.4, 22.7, True),
-]
-# VSS2 isolated p-well over nBuLay, its n-well ring on VDD2, 6 um round what it holds; drv2's
-# PMOS half and the steering pair's wells stay 6 um or more outside it
-ISOLATED = (236, 0, 236, 144.4)
-
-
-def overlaps(first, second):
-    _, x1, y1, w1, h1, _ = first
-    _, x2, y2, w2, h2, _ = second
-    return x1 < x2 + w2 and x2 < x1 + w1 and y1 < y2 + h2 and y2 < y1 + h1
-
-
-def floorplan():
-    for k, block in enumerate(BLOCKS):
-        for other in BLOCKS[k + 1:]:
-            if overlaps(block, other):
-                sys.exit(f"floorplan: {block[0]} overlaps {other[0]}")
-    width = max([x + w for _, x, _, w, _, _ in BLOCKS] + [ISOLATED[0] + ISOLATED[2]])
-    height = max([y + h for _, _, y, _, h, _ in BLOCKS] + [ISOLATED[1] + ISOLATED[3]])
-    cells = sum(w * h for _, _, _, w, h, _ in BLOCKS)
-    figure, axes = plt.subplots(figsize=(6.4, 4.6))
-    x, y, w, h = ISOLATED
-    axes.add_patch(Rectangle((x, y), w, h, fill=True, color="#dde8f7", ec="#3060a0", lw=2))
-    axes.text(x + w - 4, y - 9, "VSS2 iso p-well, ring on VDD2", ha="right", fontsize=7, color="#3060a0")
-    for name, x, y, w, h, drawn in BLOCKS:
-        axes.add_patch(Rectangle((x, y), w, h, fill=True, color="#f0f0f0" if drawn else "#fff4d8",
-                                 ec="k", lw=1, ls="-" if drawn else "--"))
-        axes.text(x + w / 2, y + h / 2, f"{name}\n{w} x {h}", ha="center", va="center", fontsize=7)
-    _, x, y, w, h, _ = BLOCKS[6]
-    axes.add_patch(Rectangle((x + 5, y + 5), w - 10, h - 10, fill=False, ec="#a05000", lw=1))
-    axes.text(x + w / 2, y + 8, "p+ ring on VSS1 inside an outer n-well ring on VOR", ha="center", fontsize=6, color="#a05000")
-    axes.set_xlim(-10, width + 10)
-    axes.set_ylim(-15, height + 20)
-    axes.set_aspect("equal")
-    axes.set_xlabel("um")
-    axes.set_title(f"placement estimate of the drawn leaves: {width:.0f} x {height:.0f} um = "
-                   f"{width * height / 1e6:.3f} mm2 (cells {cells / 1e6:.3f} mm2)", fontsize=8)
-    save(figure, "floorplan.png")
-    print(f"floorplan {width:.1f} x {height:.1f} um, cells {cells:.0f} um2")
-
-
 if __name__ == "__main__":
     BUILD.mkdir(parents=True, exist_ok=True)
-    wanted = sys.argv[1:] or ["floorplan", "vftlp", "ramp", "tlp_iv"]
+    wanted = sys.argv[1:] or ["vftlp", "ramp", "tlp_iv"]
     for name in wanted:
-        {"floorplan": floorplan, "vftlp": vftlp, "ramp": ramp, "tlp_iv": tlp_iv}[name]()
+        {"vftlp": vftlp, "ramp": ramp, "tlp_iv": tlp_iv}[name]()

@@ -284,12 +284,80 @@ supply to the other domain's ground only loads each supply, and the coupling tha
 goes mostly through the steering pair (VDD1-VDD2, about 5 pF, most of it the drawn pair's
 straps). If the grounds are joined only through package inductance, the 12-14 pF cross
 capacitance carries the ground bounce of one domain into the other: at 100 MHz 13 pF is about
-120 ohm, which the integrator should weigh against the package's ground impedance. The top
-level is not drawn, so its buses will add to these figures.
+120 ohm, which the integrator should weigh against the package's ground impedance. These
+figures come from the top netlist on the extracted leaves; the drawn macro's buses lie over
+one another and add their own capacitance, which this bench does not carry yet.
 
-## Area and floorplan
+## The drawn macro
 
-Every leaf is drawn; the top level that places them is not.
+The macro is one GDS cell, `norquad`, 299.0 x 412.5 um (0.1233 mm2), drawn by
+`layout/norquad.tcl` from the seven leaves (`make macro`, which also writes its LEF abstract,
+build/lef/norquad.lef). It passes the kit's DRC and matches its netlist in LVS
+(`signoff run signoff/norquad_macro.toml`). The plan's area budget is 0.12 mm2; the drawn box
+is 2.8 % over it (listed as `macro_area` in signoff/pending).
+
+![the drawn macro](layout_norquad.png)
+
+The four BigFETs stand in two rows of two: supply VDD1 on the west column (M11, M12), VDD2 on
+the east (M21, M22), ground VSS1 in the south row and VSS2 in the north row. The ground diodes
+fill the channel between the rows, and their TopMetal1, bridged to the BigFETs' source bars,
+forms the two ground bands. Each supply is a TopMetal2 sheet over its column, which reaches
+every drain plate through TopVia2 and runs over the ground bands. The drivers sit over the
+north row and the steering pair and the detector on top.
+
+| pin | metal | edge | labelled span | width along the edge |
+|---|---|---|---|---|
+| VDD1 | TopMetal2 | west | y 142.0-200.0 um | 58 um |
+| VSS2 | TopMetal2 | west | y 106.0-137.0 um | 31 um |
+| VSS1 | TopMetal2 | east | y 88.0-123.0 um | 35 um |
+| VDD2 | TopMetal2 | east | y 20.0-80.0 um | 60 um |
+
+The pins of each cross path sit together: VDD1 and VSS2 on the west edge, VDD2 and VSS1 on
+the east edge, and each supply pin lies over its cross path's ground band. The narrowest pin
+(VSS2, 31 um) carries 32 mA/um at 1 A and 65 mA/um at 2 A, against the kit's DC rating of
+16 mA/um for TopMetal2 (kit technology LEF); the kit gives no pulse rating.
+
+The top script prints each bus from a pin to its BigFET, with its resistance at 27 C and its
+inductance as a bar over its return plane (5.5 um from TopMetal1 to TopMetal2):
+
+| bus | metal | width x length | resistance | inductance |
+|---|---|---|---|---|
+| VDD1 pin to M12's drain | TopMetal2 | 58.0 x 68.7 um | 13.0 mohm | 8.2 pH |
+| M12's source to the VSS2 pin | TopMetal1 | 34.6 x 68.7 um | 35.8 mohm | 13.7 pH |
+| VDD2 pin to M21's drain | TopMetal2 | 60.0 x 76.9 um | 14.1 mohm | 8.9 pH |
+| M21's source to the VSS1 pin | TopMetal1 | 34.6 x 76.9 um | 40.1 mohm | 15.4 pH |
+
+So each cross path's loop at its pins is at most 22-24 pH (the two legs summed), against the
+plan's 0.1 nH. The macro's own row runs the 1 A cross stress on the macro extracted whole,
+with these rails at its pins: 2.13 V (tt), 2.14 V (ss_cold), 2.45 V (ss_hot), 2.17 V (ff_hot)
+against 5.0 V (`signoff sim signoff/norquad_macro.toml tlp_macro --corner C`, extracted
+layout). The rows of the clamp itself still run on the top netlist's estimated pad stems and
+buses (`cells/norquad.spice`).
+
+### Substrate regions and latch-up
+
+VSS1 taps the common p-substrate through the p+ rings of M11, M21, the VSS1 ground diode,
+drv1's NMOS half, the detector and the steering pair. M12, M22, the VSS2 ground diode and
+drv2's NMOS half sit in one isolated p-well over nBuLay (36,076 um2, modelled as the kit's
+isolbox of 313.5 x 115.1 um), ringed by a 2 um n-well with an n+ tap, both on VDD2. drv2's
+PMOS half is lifted 3.52 um off its NMOS half so that the ring passes between them; IN, N1,
+OUT and VOR cross the gap on straps of 10-119 mohm. The VOR n-wells (the steering pair and
+both PMOS halves) keep at least 2.8 um from the ring and 3.3 um from the nBuLay (the kit asks
+1.8 um and 2.2 um), and every p+ tap keeps 1 um from the ring.
+
+The VSS1 ground diode's drain is VSS2 n+ in the VSS1 substrate. While VSS1 rides above
+VSS2, as it does on a zap into VDD1 with VSS2 grounded, that junction injects electrons into
+the substrate: about 0.21 A for a few hundred picoseconds on the 1 A, 200 ps cross zap, and
+under a microampere once the clamp holds (`signoff sim signoff/norquad.toml rec_injector
+--corner C`, tt and ss_cold, extracted leaves). The nearest n-well is the isolation ring on
+VDD2, 1 um beyond the diode's own p+ ring, which collects them to VDD2; the nearest VOR well
+(drv1's PMOS half) is 130 um away, behind the isolation ring, M12 and the drivers' p+ rings.
+We assume that this keeps the injected charge away from the steering pair's and the drivers'
+PNPN structures. Latch-up is not simulated, because no model here carries the parasitic
+PNPN; the kit's DRC deck, which the macro passes, checks only the distance from each
+NMOS's n+ to a p-well tie (LU.b).
+
+The leaves' own sizes:
 
 | cell | used | size | area |
 |---|---|---|---|
@@ -300,32 +368,12 @@ Every leaf is drawn; the top level that places them is not.
 | norquad_driver_pmos | x2 | 116.4 x 22.7 um | 2,644 um2 each |
 | norquad_gnddiode_vss1, _vss2 | x1 each | 88.4 x 36.4 um | 3,215 um2 each |
 | leaves in all | | | 0.093 mm2 |
-| macro, placement below | | 472 x 273 um (estimate) | 0.129 mm2 |
+| macro, as drawn | | 299.0 x 412.5 um | 0.1233 mm2 |
 
-The sizes are the cells' boxes from `make layout` (`signoff run signoff/norquad_CELL.toml`
-reports the same areas). The placement below (`doc/plot_datasheet.py`) puts the drawn leaves
-round the isolated p-well by hand, with 6 um from the isolation to every VOR n-well, so the
-macro's box is an estimate until the top level is drawn. It is about seventeen times the
-reference's 100 x 75 um for its device with diode strings ("Quad-SCR Device for Cross-Domain
-ESD Protection", section IV-A): an SCR carries amperes in a small area because it
-regenerates, where a BigFET needs 3,000 um of channel, and the 200 ps edge needs the 11 pF
-MIM in each BigFET and an 8,000 um steering pair.
-
-The placement shows the two substrate regions. VSS1 taps the common p-substrate. M12, M22, the
-ground diode that has its body on VSS2 and drv2's NMOS half sit in one isolated p-well on VSS2
-over nBuLay (236 x 144 um, as `cells/norquad.spice` models it with the kit's isolbox), ringed
-by an n-well, with the ring and nBuLay on VDD2. The only n-wells on VOR are the steering pair
-and the drivers' PMOS halves, and they stay outside the nBuLay, since an n-well over nBuLay
-would join VOR to VDD2; no leaf holds both a VOR n-well and a VSS2-referred device. The kit's
-rules ask at least 2.2 um from nBuLay to an n-well of another net and 1.8 um of p-well
-between n-wells of different nets. The steering pair's n-well on VOR is the one
-p+/n-well/p-substrate/n+ (PNPN) structure that can latch: it is drawn inside a 2 um p+ ring on
-VSS1, 1 um from the well, and a 3 um outer n-well ring on VOR, 1.5 um beyond that (design
-review DR-8). Latch-up is not simulated, because no model here carries the parasitic PNPN;
-the spacing to the other cells' n+ must be checked by the kit's latch-up rules when the top
-level is drawn.
-
-![floorplan](floorplan.png)
+The macro is about sixteen times the reference's 100 x 75 um for its device with diode strings
+("Quad-SCR Device for Cross-Domain ESD Protection", section IV-A): an SCR carries amperes in a
+small area because it regenerates, where a BigFET needs 3,000 um of channel, and the 200 ps
+edge needs the 11 pF MIM in each BigFET and an 8,000 um steering pair.
 
 ## The model
 

@@ -478,3 +478,71 @@ passes when the gates come off and the supply current falls back to standby.
 - Status: not kept. The pair stays at 20 um fingers, the row stays missed at ss_cold and
   ss_hot, and `signoff run signoff/norquad_steer.toml` ends SIGNOFF FAIL. The early peak
   needs more gate drive for MX1 while VSS1 rises, which the pair's width alone does not give.
+
+## Macro floorplan, and the cut that keeps it near 0.12 mm2
+- Symptom: the leaves alone are 0.093 mm2, and the placement estimate with the isolated
+  p-well, its spacings and a channel for the buses came to 0.129 mm2 against the plan's
+  0.12 mm2 (design review PR-5). Each BigFET's box is set by its 11 pF MIM, not by its array.
+- Plan: the four BigFETs stand in two rows of two, rows by ground (VSS1 south, in the common
+  substrate; VSS2 north, in the isolated p-well) and columns by supply (VDD1 west, VDD2
+  east). The south row is flipped so that both rows turn their TopMetal1 source bars to the
+  channel between them. The cut is that channel: the two ground diodes fill it, and their own
+  TopMetal1 bars and plates, bridged to the BigFETs' source bars, are the two ground bands,
+  so no area goes to a bus channel. Each ground diode abuts the BigFET of its own body's
+  ground on Metal5 and TopMetal1 and keeps 1.84 um from the other (TM1.b), which sets the rows
+  38.2 um apart. The supply buses are TopMetal2 sheets over the cells, one a column, so they
+  cost no area either. The drivers sit over the north row, drv1 outside and drv2's NMOS half
+  inside the isolated p-well, with drv2's PMOS half lifted 3.52 um to let the ring through;
+  the steering pair and the detector (flipped, TRIG and VSS2 to the south) take the top.
+- Result: the drawn box is 299.0 x 412.5 um = 0.1233 mm2 (`make macro`,
+  build/magic/norquad.log), 2.8 % over the budget. The width is set by the top row (steering
+  pair 184.6 um and detector 107.0 um side by side), the height by the two BigFET rows, the
+  channel, the drivers and the top row. What would close it is the plan's other cut: part of
+  each BigFET's MIM units (36 of 28 x 28 um) moved over the steering pair's and the drivers'
+  arrays, which would shorten the BigFET rows. It is not drawn; the miss is listed
+  (`macro_area`).
+
+## Macro: the placed leaves were missing from the GDS
+- Symptom: the first `make macro` wrote a GDS of 2 MB with the top's own shapes and no
+  instance (a KLayout listing of build/gds/norquad.gds), after Magic had printed "The box is
+  in cell norquad_bigfet, not in the edit cell norquad" for each leaf.
+- Cause: the script loaded each leaf to read its box just before placing it, and Magic's
+  `getcell` then went to the leaf's own window, not to the macro.
+- Fix: every leaf's box is read once, before the macro is loaded; each instance is then
+  placed by its box's lower left corner, and the script reads back where Magic put it, so
+  that a leaf's own coordinates turn into the macro's through one procedure (`at`). The
+  driver halves are placed by their common origin, so they meet on their shared edge
+  to the grid.
+
+## Macro: Magic extracted the hierarchical macro in eight minutes
+- Symptom: `make build/pex/norquad.spice` took 7 min 51 s, almost all of it in Magic's
+  extraction.
+- Cause: the macro's TopMetal2 sheets, TopMetal1 bands and ring lie over every leaf, and
+  Magic extracts each overlap of parent and child apart.
+- Fix: layout/extract.tcl flattens a cell that has instances before it extracts (the leaves
+  have none and are unchanged). The flat macro extracts in about 30 s, the same devices and
+  nets (LVS matches both ways).
+
+## Macro: the kit's slit, enclosure and spacing rules on the buses
+- Symptom: the first DRC of the macro (`signoff run signoff/norquad_macro.toml --only drc`)
+  failed Slt.c on TopMetal1 and TopMetal2 (no plate over 30 um wide without slits), TV1.d
+  (372 TopVia1 cuts with less than 0.42 um of TopMetal1 round them), M5.f (0.44 um between
+  a ground diode's Metal5 and the other ground's BigFET) and, once bridges were cut into
+  pieces, TM1.b (notches of 0.64 um).
+- Cause: the supply sheets were solid; TopVia1 regions had been drawn on the same outline as
+  their TopMetal1, while the kit's cuts sit only 0.1 um inside a TopVia1 region; the channel
+  was one ground diode high plus 0.44 um, and a bridge across 0.44 um made either a plate
+  over 30 um (solid) or notches (in pieces).
+- Fix: the sheets carry 3 x 20 um holes on a 25 um pitch in columns, and their TopVia2
+  arrays keep to the metal between the columns; every TopVia1 region lies 0.4 um inside its
+  TopMetal1; each ground diode abuts the BigFET of its own body's ground (same net on
+  Metal5 and TopMetal1) and keeps 1.84 um from the other, bridged by 8 um pieces 3 um apart;
+  the bands across the column gap and under the pins stay under 30 um across.
+
+## tlp_macro: timestep too small at the first step
+- Symptom: the first tlp_macro run stopped at 0.2 ps with "Timestep too small ... trouble
+  with node vss1" (`signoff sim signoff/norquad_macro.toml tlp_macro --corner tt`), with or
+  without the inductors and the isolbox.
+- Cause: the generated rails subcircuit had ports VDD1 ... and vdd1 ...: ngspice folds case,
+  so each rail's two ends were one node and the macro's inner rails hung on nothing.
+- Fix: the inner ports are VDD1_IN and so on. The run then gives 2.13 V at tt.

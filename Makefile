@@ -110,7 +110,7 @@ measures:
 	tclsh tests/model/sweep.tcl
 	tclsh tests/layout/joins.tcl
 
-tlp: netlists layout
+tlp: netlists $(GDS) $(PEX)
 	signoff sim signoff/norquad.toml tlp_cross --corner tt
 
 test: netlists layout model measures

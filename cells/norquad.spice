@@ -30,20 +30,45 @@ XRG1 VSS1 vss1b Rparasitic R=0.033
 XRG2 VSS2 vss2b Rparasitic R=0.033
 
 * supply-OR, detector and the two drivers. The steering pair's straps carry the drivers' gate
-* charge, 0.54 A at 262 ps into VDD1 (vftlp_cross, tt), so they are here: Metal3-Metal5
-* stacks (layout/norquad_steer.tcl prints them), 88 / 3 = 29.3 mohm/sq.
-* VDDx pin to the cross pair, 35 mohm: a quarter of the current each through the column to an
-* outer band (5.50 and 4.38 sq) and along it (R/3 of 7.40 and 5.04 sq), half into the middle
-* band at the pin (R/3 of 3.81 sq): (5.50 + 2.47 + 4.38 + 1.68) / 16 + 1.27 / 4 = 1.19 sq
-* VOR, 73 mohm: the whole current over the centre column from the mid-column pin to the far
-* VOR band, 26.8 x 10.7 um = 2.50 sq (split between the two bands it would be 1.64 sq)
-XRSV1 vdd1b vdd1_s Rparasitic R=0.035
-XRSV2 vdd2b vdd2_s Rparasitic R=0.035
-XRSVO vor_s vor Rparasitic R=0.073
+* charge, 0.54 A at 262 ps into VDD1 (vftlp_cross, tt), so they are here as the macro draws
+* them (layout/norquad.tcl, layout/norquad_steer.tcl). Each of the pair's three Metal3-Metal5
+* columns (88 / 3 = 29.3 mohm/sq) lies under TopVia1 along its whole length. The VDDx columns
+* are fed from TopVia2 beside them and carry no current lengthwise, so the bands and the via
+* arrays are left; the VOR column shares the run down to the drivers with the TopMetal1 over
+* it (below). Vias at the kit technology LEF's 4.0 ohm a TopVia1 cut and 2.2 ohm a TopVia2
+* cut, the cuts counted from the drawn regions (TopVia1 0.42 um on a 0.84 um pitch, 0.1 um
+* in; TopVia2 0.9 um on 1.96 um, 0.5 um in). A band fed from one end counts R/3.
+* VDD1, 36 mohm: TopVia2 3 x 55 cuts (13.3) beside the column, the TopMetal1 plate 11.9 um
+* across to the column over 109.3 um, 0.11 sq (2.0), TopVia1 7 x 130 cuts (4.4), and the three
+* VDD1 bands in parallel, R/3 of 5.04, 3.81 and 7.40 sq = 0.56 sq (16.4)
+* VDD2, 32 mohm: TopVia2 5 x 51 cuts (8.6), the plate 14.4 um across over 100.3 um, 0.14 sq
+* (2.6), TopVia1 7 x 120 cuts (4.8), the bands as VDD1's (16.4)
+* VOR, 22 mohm: only the zapped side's half of the pair conducts, so the current comes over
+* that side's halves of the two VOR bands, R/3 of 3.86 sq each in parallel = 0.64 sq (18.9),
+* and TopVia1 11 x 131 cuts (2.8)
+XRSV1 vdd1b vdd1_s Rparasitic R=0.036
+XRSV2 vdd2b vdd2_s Rparasitic R=0.032
+XRSVO vor_s vor Rparasitic R=0.022
 xsteer vdd1_s vdd2_s vor_s vss1b norquad_steer
 xdet   vor trig vss1b vss2b norquad_detector
-xdrv1  vor trig g1 vss1b norquad_driver
-xdrv2  vor trig g2 vss2b norquad_driver_spaced
+
+* VOR on TopMetal1 from the centre column to the drivers. TopVia1 lands along each PMOS
+* half's whole VOR band, so the band carries no current lengthwise.
+* Down the column to the 22.4 um strip, 55 mohm: TopMetal1 10.7 um wide with the column under
+* it, 18 and 29.3 mohm/sq in parallel = 11.2 mohm/sq; the whole current over the 40.6 um from
+* the lower VOR band's centre to the cell's edge (3.80 sq, 42.3) and 1 um of TopMetal1 alone
+* (1.7), the upper band's half over the 42.4 um between the bands' centres (3.96 sq, counted
+* a quarter, 11.0)
+* drv1, 19 mohm: its band lies under the strip from 87.2 um west of the column to 25.6 um
+* east, each arm R/3 and weighted by its share of the current squared (0.60 and 0.05):
+* (0.60 x 3.89 + 0.05 x 1.14) / 3 = 0.80 sq (14.3), and TopVia1 7 x 134 cuts (4.3)
+* drv2, 75 mohm: 51.6 um of the strip to the near end of its band (2.30 sq) and R/3 along
+* the band's 112.8 um (1.68 sq), 3.98 sq (71.7), and TopVia1 10 x 134 cuts (3.0)
+XRVC vor vor_t Rparasitic R=0.055
+XRVD1 vor_t vor1 Rparasitic R=0.019
+XRVD2 vor_t vor2 Rparasitic R=0.075
+xdrv1  vor1 trig g1 vss1b norquad_driver
+xdrv2  vor2 trig g2 vss2b norquad_driver_spaced
 
 * BigFET drain, 24 mohm: in the cell, Metal3+Metal4 bands 17.4 x 15.6 um = 1.12 sq at
 * 44 mohm/sq, 8 in parallel (6.2) and TopMetal1 76 x 109 um = 0.70 sq (12.6); bus to the pad
@@ -87,14 +112,12 @@ xgd2 gd2 gs2 norquad_gnddiode_vss2
 .ends norquad_gnddiode
 
 * Gate driver from its two drawn halves, joined at N1 and OUT: the NMOS half on VSS (in the
-* isolated p-well for drv2), the PMOS half in its own n-well on VOR.
+* isolated p-well for drv2), the PMOS half in its own n-well on VOR. The macro's TopMetal1
+* lands on the PMOS half's VOR band along its whole length, and the NMOS half takes VOR from
+* it at their common edge.
 .subckt norquad_driver VOR IN OUT VSS
 xn VOR IN n1 OUT VSS norquad_driver_nmos
-xp vor_p IN n1 OUT norquad_driver_pmos
-* PMOS half's VOR band (layout/norquad_driver_pmos.tcl prints it), Metal3-Metal5 from a landing
-* at the port's middle, 39 x 9.6 um to each end of inverter 2: half the current over 4.06 sq
-* each way, R/3: 2 x 1.35 / 4 = 0.68 sq at 29.3 mohm/sq
-XRVP VOR vor_p Rparasitic R=0.020
+xp VOR IN n1 OUT norquad_driver_pmos
 .ends norquad_driver
 
 * drv2 as drawn in the macro: its PMOS half lifted 3.52 um off the NMOS half, so that the
@@ -102,12 +125,13 @@ XRVP VOR vor_p Rparasitic R=0.020
 * straps that layout/norquad.tcl prints (0.2 um into each half, 3.92 um long): IN Metal2
 * 23.4 um wide, 14.7 mohm; N1 Metal2 10.38 um and Metal4 24.0 um wide, 33.2 and 14.4 mohm in
 * parallel, 10.0 mohm; OUT Metal4 2.9 um wide, 119.0 mohm; VOR Metal5 8.84 um wide, 39.0 mohm.
-* The straps' own capacitance, a few fF, is left out.
+* The straps' own capacitance, a few fF, is left out. VOR comes from the TopMetal1 over the
+* PMOS half, so the NMOS half takes it through the VOR strap from the PMOS half's column.
 .subckt norquad_driver_spaced VOR IN OUT VSS
-xn VOR IN n1 OUT VSS norquad_driver_nmos
+xn vor_n IN n1 OUT VSS norquad_driver_nmos
 XRJIN IN in_p Rparasitic R=0.0147
 XRJN1 n1 n1_p Rparasitic R=0.0100
 XRJOUT OUT out_p Rparasitic R=0.1190
-XRJVOR VOR vor_j Rparasitic R=0.0390
-xp vor_j in_p n1_p out_p norquad_driver_pmos
+XRJVOR VOR vor_n Rparasitic R=0.0390
+xp VOR in_p n1_p out_p norquad_driver_pmos
 .ends norquad_driver_spaced

@@ -1,24 +1,32 @@
 * steer_drop: the steering pair under the 1 A, 200 ps edge into VDD1, loaded by its real next stage
 * VOR feeds a norquad_detector and two drivers (their two halves each), and each drives one norquad_bigfet
-* on VDD1 and one on VDD2, as in the clamp. Leaf cells only (no top netlist, no isolbox). The grounds
-* are the cross zap's: VSS2 grounded, VSS1 floating on the ground diodes, so drv1's gates ride up
-* with VSS1. Of the rails, only the straps that carry the gate charge and the ground diodes' own.
+* on VDD1 and one on VDD2, as in the clamp. Leaf cells and the kit's isolbox, no top netlist. The
+* grounds are the cross zap's: VSS2 grounded, VSS1 floating on the ground diodes, so drv1's gates
+* ride up with VSS1. Of the rails, only the straps that carry the gate charge and the ground
+* diodes' own.
+.include isolbox.spice
 .include stress.spice
 .option method=gear reltol=1e-4
 
-* the steering pair's and the PMOS halves' VOR straps, as in cells/norquad.spice
-XRSV1 vdd1 vdd1_s Rparasitic R=0.035
-XRSV2 vdd2 vdd2_s Rparasitic R=0.035
-XRSVO vor_s vor Rparasitic R=0.073
-XRVP1 vor vor_p1 Rparasitic R=0.020
-XRVP2 vor vor_p2 Rparasitic R=0.020
+* the steering pair's straps, VOR's TopMetal1 to the drivers and drv2's joins across the
+* isolation ring, as in cells/norquad.spice
+XRSV1 vdd1 vdd1_s Rparasitic R=0.036
+XRSV2 vdd2 vdd2_s Rparasitic R=0.032
+XRSVO vor_s vor Rparasitic R=0.022
+XRVC vor vor_t Rparasitic R=0.055
+XRVD1 vor_t vor1 Rparasitic R=0.019
+XRVD2 vor_t vor2 Rparasitic R=0.075
+XRJIN trig in2p Rparasitic R=0.0147
+XRJN1 n12 n12p Rparasitic R=0.0100
+XRJOUT g2 g2p Rparasitic R=0.1190
+XRJVOR vor2 vor2n Rparasitic R=0.0390
 
 xdut  vdd1_s vdd2_s vor_s vss1 norquad_steer
 xdet  vor trig vss1 0 norquad_detector
-xdrv1n vor trig n11 g1 vss1 norquad_driver_nmos
-xdrv1p vor_p1 trig n11 g1 norquad_driver_pmos
-xdrv2n vor trig n12 g2 0 norquad_driver_nmos
-xdrv2p vor_p2 trig n12 g2 norquad_driver_pmos
+xdrv1n vor1 trig n11 g1 vss1 norquad_driver_nmos
+xdrv1p vor1 trig n11 g1 norquad_driver_pmos
+xdrv2n vor2n trig n12 g2 0 norquad_driver_nmos
+xdrv2p vor2 in2p n12p g2p norquad_driver_pmos
 xm11  vdd1 g1 vss1 norquad_bigfet
 xm12  vdd1 g2 0 norquad_bigfet
 * VDD2's own BigFETs hold MX1's gate down. With VDD2 on 1 Mohm alone, its coupling to VDD1
@@ -41,9 +49,18 @@ xz vdd1 0 zap_vf amp=56
 rf1 vss1 0 1meg
 rf2 vdd2 0 1meg
 
+* VSS2's isolated p-well: iso p-well on VSS2, n-well ring and nBuLay on VDD2, substrate on
+* VSS1, as the rectangle with the drawn nBuLay's area and edge (layout/norquad.tcl). The
+* p-well's junction to the nBuLay, on the grounded VSS2, holds VDD2 down while VSS1 rides up.
+xiso 0 vdd2 vss1 isolbox w=313.5u l=115.1u
+
 .control
 set num_threads=1
 save v(xz.src) v(vdd1) v(vor) v(vss1)
+* isolbox solver knees (isolbox.spice), on the deck's own instance
+foreach knee $isolbox_knees
+  altermod {$knee} fc=$isolbox_fc
+end
 * Past BVDSS (5.3 V at least, kit process specification) the clamp has failed and the
 * models stall: the run stops there, and the figures come from the run so far.
 stop when v(vdd1) > 5.3

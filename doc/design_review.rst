@@ -239,33 +239,48 @@ ff_hot from ``signoff run signoff/norquad.toml``; "the crossings" means ``make c
      - steer_drop runs the 1 A, 200 ps source into VDD1 (56 V behind 50 ohm) with the same
        load, judged from where VDD1 passes the cross pair's threshold (0.65 V) to the end of
        the pulse, on the cross zap's grounds: VSS2 grounded, VSS1 on the two ground-diode
-       leaves (with their straps) and 1 Mohm, drv1, M11, M21 and R1 on VSS1. It misses 0.5 V
-       at ss_cold and ss_hot. A wider cross pair (30, 40 and 50 um fingers) was drawn and
-       not kept: it brings ss_hot under the limit but not ss_cold (design notes)
+       leaves (with their straps) and 1 Mohm, drv1, M11, M21 and R1 on VSS1, and the
+       clamp's isolated p-well (the kit's isolbox between VSS2, VDD2 and VSS1, 313.5 x
+       115.1 um), which holds VDD2 down while VSS1 rises. It misses 0.5 V at ss_cold by
+       1.6 mV, on the early peak where MX1 is just switching on. A wider cross pair (30, 40
+       and 50 um fingers) was drawn and not kept: without the isolbox it brought ss_hot under
+       the limit but not ss_cold (design notes)
      - ``signoff sim signoff/norquad_steer.toml steer_drop --corner C`` at the four corners,
-       extracted leaves, straps of RV-14. Both grounds held: 0.508 V (tt), 0.526 V
-       (ss_cold), 0.603 V (ss_hot), 0.512 V (ff_hot). Cross zap's grounds: 0.480, 0.521,
-       0.521 and 0.451 V, missed at ss_cold and ss_hot (limit 0.5 V), VSS1 up to 1.26 V
-       (ss_hot). Cross pair at 12,000, 16,000 and 20,000 um a side, each drawn and
-       extracted with its own straps: 0.505, 0.502 and 0.505 V at ss_cold, 0.411-0.465 V at
-       the other corners. ``signoff run signoff/norquad_steer.toml``: DRC and LVS pass, the
-       row fails. On the 10 ns edge the row read 0.24-0.37 V.
+       extracted leaves. With the isolbox and the straps of RV-14 as the macro draws them:
+       0.463 V (tt), 0.502 V (ss_cold), 0.470 V (ss_hot), 0.417 V (ff_hot), missed at
+       ss_cold (limit 0.5 V). Earlier, without the isolbox and with the first straps: both
+       grounds held 0.508, 0.526, 0.603 and 0.512 V; cross zap's grounds 0.480, 0.521, 0.521
+       and 0.451 V, VSS1 up to 1.26 V (ss_hot); cross pair at 12,000, 16,000 and 20,000 um a
+       side, each drawn and extracted with its own straps, 0.505, 0.502 and 0.505 V at
+       ss_cold, 0.411-0.465 V at the other corners. ``signoff run
+       signoff/norquad_steer.toml`` (first straps): DRC and LVS pass, the row fails. On the
+       10 ns edge the row read 0.24-0.37 V.
    * - RV-14
      - VOR's metal was in no netlist, while the steering pair's VDD1 pin carries 0.52 A at
        265 ps; VOR's pin sat at the north end of the centre column, about 67 um (0.18 ohm)
        from the far VOR band
      - low
-     - VOR's pin moved to mid-column (Metal5), 26.8 um from the far VOR band. The steering
-       pair's straps (35 mohm to each VDDx pin, 73 mohm on VOR) and each PMOS half's VOR band
-       (20 mohm) are in the top netlist as Rparasitic, from the lengths the layout scripts
-       print; steer_drop carries the same straps
-     - ``signoff run signoff/norquad_steer.toml --only drc,lvs``: DRC and LVS pass.
+     - VOR's pin moved to mid-column (Metal5), 26.8 um from the far VOR band. The macro
+       contacts each of the pair's columns from TopMetal1 along its whole length and takes
+       VOR to the drivers on TopMetal1. The straps are in the top netlist as Rparasitic,
+       computed from that drawing (kit LEF cut resistances, cuts counted from the drawn
+       via regions): 36 mohm on VDD1 and 32 on VDD2 (TopVia2, plate, TopVia1, bands), 22 on
+       VOR to the TopMetal1 over the centre column, then 55 down the column and 19 and 75 on
+       to drv1's and drv2's PMOS halves, which replace the 20 mohm PMOS band. drv2's PMOS half
+       takes VOR from above, its NMOS half through the VOR join. steer_drop carries the same
+       straps. The first straps, from a pin at mid-column, were 35, 35 and 73 mohm
+     - ``signoff run signoff/norquad_steer.toml --only drc,lvs`` (first straps): DRC and LVS
+       pass; the macro's LVS netlist is unchanged by the new straps.
        ``signoff sim signoff/norquad.toml vftlp_cross --corner C`` at the four corners,
-       extracted leaves, before and after: cdm_peak 4.01 to 4.04 V (tt), 4.03 to 4.05 V
-       (ss_cold), 4.53 to 4.56 V (ss_hot), 4.09 to 4.13 V (ff_hot); vor_drop_v 0.455 to
-       0.464, 0.496 to 0.503, 0.459 to 0.475 and 0.407 to 0.419 V, so the DR-3 budget is now
-       missed by 3 mV at ss_cold (``vor_drop_budget``). At tt tlp_cross (2.17 V) and
-       model_agreement (0.75 %) are unchanged. steer_drop as in RV-12.
+       extracted leaves, without straps / first straps / the macro's straps: cdm_peak 4.01 /
+       4.04 / 4.04 V (tt), 4.03 / 4.05 / 4.06 V (ss_cold), 4.53 / 4.56 / 4.57 V (ss_hot),
+       4.09 / 4.13 / 4.14 V (ff_hot); vor_drop_v 0.455 / 0.464 / 0.463, 0.496 / 0.503 /
+       0.501, 0.459 / 0.475 / 0.469 and 0.407 / 0.419 / 0.417 V, so the DR-3 budget is
+       missed by 1.4 mV at ss_cold (``vor_drop_budget``). ``signoff sim
+       signoff/norquad.toml tlp_cross --corner C``: 2.17, 2.17, 2.49 and 2.22 V,
+       fires_cross 1.52, 1.60, 1.71 and 1.49 V, the same worst figures as before. ``signoff sim
+       signoff/norquad_driver.toml drv_edge --corner tt``: 239 ps, as before.
+       model_agreement (0.75 %, tt) was run with the first straps. steer_drop as in RV-12.
    * - RV-16
      - det_tau loaded the detector with hand copies of inverter 1 and the holds, the holds
        on ground while TRIG sat above inverter 1's trip, a state the clamp never has

@@ -17,8 +17,9 @@ BigFET and the ground diodes (one leaf a ground). The top level (the isolated p-
 ring, the buses, the pins) is not drawn yet, so the rails and pad stems in
 `cells/norquad.spice` are estimates. Every locked row and the model's agreement among them are
 met at all four signed-off corners. One block configuration does not pass: the steering pair
-misses its own row, steer_drop, on the 200 ps edge at ss_cold and ss_hot, and a wider cross
-pair was tried and not kept (`doc/design-notes.md`). The integrator's datasheet is
+misses its own row, steer_drop, on the 200 ps edge at ss_cold by 1.6 mV, with the pair's
+straps as the macro draws them and the isolated p-well in the bench; a wider cross pair was
+tried and not kept (`doc/design-notes.md`). The integrator's datasheet is
 `doc/datasheet.md`. Open items: `signoff/pending`.
 
 ## Block diagram
@@ -64,16 +65,17 @@ The figures below come from `signoff run signoff/norquad.toml` (whole, all four 
 with every leaf extracted from its layout (capacitance only) and the top netlist's estimated
 rails; "extracted" in the table means that view. "tt" is 3.3 V and 27 C; powered rows run at
 3.6 V as the specification asks. The command in the last column gives the row at tt alone.
-cdm_peak was rerun with `signoff sim` at the four corners after the steering pair's straps
-went into the top netlist (design review RV-14); tlp_cross and model were rerun at tt
-(2.17 V and 0.75 %, as before), and the other rows were not rerun since.
+cdm_peak and tlp_cross (cross_clamp_1a, receiver_vgs, fires_cross) were rerun with
+`signoff sim` at the four corners after the steering pair's straps were recomputed from the
+drawn macro (design review RV-14); tlp_cross gave the figures it gave before. model was rerun
+at tt with the earlier straps (0.75 %), and the other rows were not rerun since.
 
 | row | limit | tt | worst of tt, ss_cold, ss_hot, ff_hot | view | status | command at tt |
 |---|---|---|---|---|---|---|
 | cross_clamp_1a (1 A, VDD1-VSS2, 20-100 ns) | <= 5.0 V | 2.17 V | 2.49 V (ss_hot) | extracted | met | `make tlp` |
 | same_clamp_1a (1 A, VDD1-VSS1) | <= 4.5 V | 2.16 V | 2.48 V (ss_hot) | extracted | met | `signoff sim signoff/norquad.toml tlp_same --corner tt` |
 | receiver_vgs (VDD2-domain receiver) | <= 5.0 V | 2.17 V | 2.49 V (ss_hot) | extracted | met | `make tlp` |
-| cdm_peak (1 A, 5 ns, 200 ps rise) | <= 6.0 V | 4.04 V | 4.56 V (ss_hot) | extracted | met, 1.44 V margin | `signoff sim signoff/norquad.toml vftlp_cross --corner tt` |
+| cdm_peak (1 A, 5 ns, 200 ps rise) | <= 6.0 V | 4.04 V | 4.57 V (ss_hot) | extracted | met, 1.43 V margin | `signoff sim signoff/norquad.toml vftlp_cross --corner tt` |
 | fires_all_four (four zap directions) | >= 1.0 V | 1.52 V | tt only | extracted | met | `signoff sim signoff/norquad.toml fire --corner tt` |
 | fires_cross (1 A cross) | >= 1.0 V | 1.52 V | 1.49 V (ff_hot) | extracted | met | `make tlp` |
 | ramp_peak (10 us ramp, 8 samples) | <= 5 mA | 0.031 mA | tt only (samples) | extracted | met | `signoff sim signoff/norquad.toml ramp --corner tt` |
@@ -104,23 +106,23 @@ as noted above; steer_drop at one corner is `signoff sim signoff/norquad_steer.t
 
 | configuration | row | limit | tt | worst corner |
 |---|---|---|---|---|
-| norquad_steer | steer_drop: VOR's drop below VDD1 on the 1 A, 200 ps edge, from VDD1 = 0.65 V to the pulse's end, VSS2 grounded and VSS1 floating on the ground-diode leaves, loaded by the detector, both drivers and four BigFET gates, through the pair's straps | <= 0.5 V | 0.480 V | 0.521 V (ss_cold and ss_hot), missed; 0.451 V (ff_hot) |
+| norquad_steer | steer_drop: VOR's drop below VDD1 on the 1 A, 200 ps edge, from VDD1 = 0.65 V to the pulse's end, VSS2 grounded and VSS1 floating on the ground-diode leaves, loaded by the detector, both drivers and four BigFET gates, through the pair's straps, with the isolated p-well's junctions (isolbox) | <= 0.5 V | 0.463 V | 0.502 V (ss_cold), missed; 0.470 V (ss_hot), 0.417 V (ff_hot) |
 | norquad_detector | det_tau: TRIG's decay time constant after a 0.5 V step of VOR from the supply, both grounds at 0 V, TRIG loaded by both drawn drivers (each on two BigFET gates), idle | 500-1,000 ns | 642 ns | 622 ns (ff_hot), 766 ns (ss_hot) |
 | norquad_driver (both halves) | drv_edge: output to 2 V into two BigFET gates, 250 ps edge, fed through the steering pair | <= 500 ps | 239 ps | 256 ps (ss_hot) |
 | norquad_driver (both halves) | drv_powerup: output during a 10 us supply ramp | <= 0.2 V | 0.038 V | 0.042 V (ss_cold) |
 | norquad_bigfet | bigfet_path: D-S voltage at 1 A, gate from the drain through a 2,000 um PMOS | <= 3.5 V | 2.51 V | 2.88 V (ss_hot) |
 | norquad_gnddiode (both leaves) | gnddiode_vss1, gnddiode_vss2: each leaf alone at 1 A, 20-100 ns | <= 5.0 V | 2.51 V | 2.88 V (ss_hot) |
 
-Fast edges: vftlp_cross peaks at 4.56 V (ss_hot) at the four corners with the steering pair's
-straps (4.53 V without), and at 4.66 V (ss with bcs passives, 105 C, without the straps) over
-the crossings (`make crossings`, runs/crossings.txt). Every other
+Fast edges: vftlp_cross peaks at 4.57 V (ss_hot) at the four corners with the steering pair's
+straps as the macro draws them (4.53 V without), and at 4.66 V (ss with bcs passives, 105 C,
+without the straps) over the crossings (`make crossings`, runs/crossings.txt). Every other
 path peaks lower under the same stress: 4.49 V for VDD1-VSS1, 4.16 V for the VDD2 paths and
 1.94 V between the grounds, all at ss_hot (`signoff sim signoff/norquad.toml vftlp_paths
 --corner C`, without the straps). The drawn steering pair carries about 2.3 pF of strap
 from each supply to VOR, which lifts VOR with the edge: with the steering pair and the ground diodes as schematics
 cdm_peak was 4.64 V at tt and VOR fell about 1.0 V behind VDD1 on the 200 ps edge; with them
 drawn it is 4.01 V and 0.41-0.50 V (`doc/design-notes.md`), and with the pair's straps in the
-top netlist 4.04 V and 0.42-0.50 V (0.503 V at ss_cold). The macro's pad
+top netlist as the macro draws them 4.04 V and 0.42-0.50 V (0.501 V at ss_cold). The macro's pad
 stems and buses are not drawn; with 27 pH in each stem (argued in `benches/rec_stem_l.sp`)
 the peak seen at the pads is 4.09 V at tt and 4.18 V at ff_hot (`make recorded`,
 runs/recorded.txt), against the plan's 5.0 V target for the drawn macro.

@@ -475,6 +475,28 @@ passes when the gates come off and the supply current falls back to standby.
   clamp. A hand rerun of the ss_cold run folder with the kit's isolbox added (236 x 144 um,
   as in the top netlist) gives 0.503 V with 20 um fingers, the same as vftlp_cross there, and
   0.487 V with 40 um fingers.
-- Status: not kept. The pair stays at 20 um fingers, the row stays missed at ss_cold and
-  ss_hot, and `signoff run signoff/norquad_steer.toml` ends SIGNOFF FAIL. The early peak
+- Status of the three widths: not kept. The pair stays at 20 um fingers. The early peak
   needs more gate drive for MX1 while VSS1 rises, which the pair's width alone does not give.
+- Fourth attempt, the straps as the macro draws them and the isolated p-well in the bench.
+  In the macro TopVia1 runs along each of the pair's columns, TopVia2 feeds the VDDx columns
+  from beside them, and VOR reaches the drivers on TopMetal1 (a 10.7 um strip down the
+  centre column, then the 22.4 um strip over both PMOS halves). The top netlist's straps were
+  recomputed from that drawing: 36 mohm on VDD1, 32 on VDD2 and 22 on VOR up to the
+  TopMetal1 over the column (was 35, 35 and 73), then 55 mohm down the column and 19 and
+  75 mohm on to drv1 and drv2 (was 20 mohm in each PMOS half's band). steer_drop took the
+  same straps and drv2's joins, and the kit's isolbox between VSS2, VDD2 and VSS1 at the
+  drawn nBuLay's 313.5 x 115.1 um, with its solver knee. The 20 um pair gives 0.463 V (tt),
+  0.502 V (ss_cold), 0.470 V (ss_hot) and 0.417 V (ff_hot) (`signoff sim
+  signoff/norquad_steer.toml steer_drop --corner C`, extracted leaves), so ss_hot now passes
+  and ss_cold misses by 1.6 mV. vftlp_cross on the whole clamp reads 0.463, 0.501, 0.469 and
+  0.417 V (`signoff sim signoff/norquad.toml vftlp_cross --corner C`).
+  The worst point at ss_cold is the early peak, at 137 ps with VDD1 at 1.50 V and VSS1 at
+  0.69 V. The isolbox's p-well junction, on the grounded VSS2, now holds VDD2 at 0.33 V there
+  (0.41 V at 150 ps, where it was 0.84 V without it), so MX1 has 1.16 V of gate drive, and it
+  still carries VOR's charging current only with 0.5 V across it. The crest peak has fallen
+  to 0.37 V. The straps hardly matter this early: hand reruns of the ss_cold run folder give
+  0.503 V with the old straps and the isolbox, and 0.519 V with the new straps and no
+  isolbox. At 137 ps drv1's and drv2's own VOR sit only 1-2 mV below the measured VOR.
+- Status: the straps and the isolbox stay, since they are the clamp as drawn. The row stays
+  missed at ss_cold, so `signoff run signoff/norquad_steer.toml` cannot pass and was not
+  rerun.

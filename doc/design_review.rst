@@ -3,11 +3,10 @@ Norquad design review
 
 Every finding of the plan's design review (DR-1 to DR-9), of the second review of the plan
 (cases 1 and 2), of the review of the first landing (RV-1 to RV-6), of the review of the drawn
-core (RV-7 to RV-11), of the review of the drawn leaves (RV-12, RV-14, RV-16) and of the plan
-review of the work beyond the specification (PR-1 to PR-5), with its severity, the fix or the reason for none, and the test or run that covers it
-with its result here. High
-blocks a row or a release, medium is a real weakness outside the rows, and low is
-housekeeping.
+core (RV-7 to RV-11), of the review of the drawn leaves (RV-12 to RV-16) and of the plan
+review of the work beyond the specification (PR-1 to PR-5), with its severity, the fix or the
+reason for none, and the test or run that covers it with its result here. High blocks a row
+or a release, medium is a real weakness outside the rows, and low is housekeeping.
 
 Figures come from the whole clamp with every leaf extracted from its layout (capacitance
 only, ``layout/extract.tcl``) and the top netlist's estimated rails, unless a row says
@@ -40,22 +39,22 @@ ff_hot from ``signoff run signoff/norquad.toml``; "the crossings" means ``make c
      - high
      - BigFET 3,000 um with an 11 pF D-S MIM, inverter 2 PMOS 2,000 um, cross-coupled
        steering (8,000 um each since the first landing)
-     - row cdm_peak: 4.04 V at tt, worst 4.56 V at ss_hot with the steering pair's straps
-       (RV-14; 4.01 and 4.53 V without), limit 6.0 V; crossings at most 4.66 V (ss with bcs
-       passives, 105 C, without the straps). Block row drv_edge (driver configuration, on the
+     - row cdm_peak: 4.04 V at tt, worst 4.57 V at ss_hot with the steering pair's straps
+       as the macro draws them (RV-14; 4.01 and 4.53 V without), limit 6.0 V; crossings at
+       most 4.66 V (ss with bcs passives, 105 C, without the straps). Block row drv_edge (driver configuration, on the
        drawn steering pair): 237-256 ps to 2 V at the four corners (limit 500 ps).
    * - DR-3
      - gate charge credited to the steering PMOS's p+/n-well junction
      - medium
      - cross-coupled pair carries the charge in its channel. Drawn, the pair's supply straps
        run beside its VOR straps (2.3 pF from each supply to VOR), which lifts VOR with the
-       edge. With the pair's straps in the top netlist (RV-14) the 0.5 V budget is missed by
-       3 mV at ss_cold, so it stays listed (``vor_drop_budget``)
-     - vor_drop_v: 0.24-0.36 V in tlp_cross and 0.42-0.50 V in vftlp_cross at the four
+       edge. With the pair's straps as the macro draws them (RV-14) the 0.5 V budget is
+       missed by 1.4 mV at ss_cold, so it stays listed (``vor_drop_budget``)
+     - vor_drop_v: 0.24-0.36 V in tlp_cross and 0.417-0.501 V in vftlp_cross at the four
        corners with the straps (0.41-0.50 V without, 0.97-1.06 V before the pair was drawn);
        0.501 V at ss with bcs passives, -40 C, without the straps (``make crossings``).
-       Block row steer_drop, on the 200 ps edge with the cross zap's grounds: 0.45-0.52 V,
-       missed at ss_cold and ss_hot (RV-12). The kit's PMOS model and the extraction carry no
+       Block row steer_drop, on the 200 ps edge with the cross zap's grounds, the macro's
+       straps and the isolated p-well: 0.417-0.502 V, missed at ss_cold by 1.6 mV (RV-12). The kit's PMOS model and the extraction carry no
        n-well junction to the substrate: ``rec_vor_well`` (``make recorded``) stands the
        isolbox's n-well diode in for the VOR wells and gives 0.48 V (tt) and 0.43 V (ff_hot)
        against 0.45 and 0.41 V without.
@@ -152,8 +151,8 @@ ff_hot from ``signoff run signoff/norquad.toml``; "the crossings" means ``make c
      - high
      - steering cross pair 4,000 to 8,000 um; target 5.5 V at every corner and crossing
        on the extracted cells
-     - vftlp_cross: worst 4.53 V at ss_hot, 4.66 V at the ss/bcs crossing (met); 4.56 V at
-       ss_hot with the steering pair's straps (RV-14). Pad
+     - vftlp_cross: worst 4.53 V at ss_hot, 4.66 V at the ss/bcs crossing (met); 4.57 V at
+       ss_hot with the steering pair's straps as the macro draws them (RV-14). Pad
        stems at 27 pH each (TopMetal2, 60 x 20 um): 4.09 V at the pads at tt and 4.18 V
        at ff_hot against 4.01 and 4.09 V without (``rec_stem_l`` in ``make recorded``).
    * - RV-4
@@ -244,7 +243,8 @@ ff_hot from ``signoff run signoff/norquad.toml``; "the crossings" means ``make c
        115.1 um), which holds VDD2 down while VSS1 rises. It misses 0.5 V at ss_cold by
        1.6 mV, on the early peak where MX1 is just switching on. A wider cross pair (30, 40
        and 50 um fingers) was drawn and not kept: without the isolbox it brought ss_hot under
-       the limit but not ss_cold (design notes)
+       the limit but not ss_cold (design notes). After four recorded attempts the row is
+       listed in signoff/pending with its figure
      - ``signoff sim signoff/norquad_steer.toml steer_drop --corner C`` at the four corners,
        extracted leaves. With the isolbox and the straps of RV-14 as the macro draws them:
        0.463 V (tt), 0.502 V (ss_cold), 0.470 V (ss_hot), 0.417 V (ff_hot), missed at
@@ -255,6 +255,19 @@ ff_hot from ``signoff run signoff/norquad.toml``; "the crossings" means ``make c
        ss_cold, 0.411-0.465 V at the other corners. ``signoff run
        signoff/norquad_steer.toml`` (first straps): DRC and LVS pass, the row fails. On the
        10 ns edge the row read 0.24-0.37 V.
+   * - RV-13
+     - norquad_gnddiode_vss1 puts its VSS2 n+ in the VSS1 substrate with only a p+ ring; when
+       VSS1 rides above VSS2 it injects electrons, and the nearest n-wells might be VOR's
+     - medium
+     - the macro keeps the VSS1 ground diode in the channel between the BigFET rows, 1 um
+       from the isolation ring (n-well on VDD2), which collects what it injects; the nearest
+       VOR well (drv1's PMOS half) is 130 um away behind the ring, M12 and the drivers' p+
+       rings. The datasheet states the assumption and that latch-up is not simulated
+     - read: layout/norquad.tcl's placement and the macro's DRC (the kit's deck, LU.b
+       included), ``signoff run signoff/norquad_macro.toml``. Recorded estimate,
+       ``signoff sim signoff/norquad.toml rec_injector --corner C``: the leaf carries
+       0.205 A (tt) and 0.219 A (ss_cold) of junction current while VSS1 rides 1.22-1.30 V
+       over VSS2 on the 200 ps cross zap, and 0.4 uA or less once the clamp holds (4 ns)
    * - RV-14
      - VOR's metal was in no netlist, while the steering pair's VDD1 pin carries 0.52 A at
        265 ps; VOR's pin sat at the north end of the centre column, about 67 um (0.18 ohm)
@@ -281,6 +294,23 @@ ff_hot from ``signoff run signoff/norquad.toml``; "the crossings" means ``make c
        fires_cross 1.52, 1.60, 1.71 and 1.49 V, the same worst figures as before. ``signoff sim
        signoff/norquad_driver.toml drv_edge --corner tt``: 239 ps, as before.
        model_agreement (0.75 %, tt) was run with the first straps. steer_drop as in RV-12.
+   * - RV-15
+     - drv2's halves abutted with 2.28 um from the NMOS half's p+ to the PMOS half's n-well
+       and joined only by abutment, so drv2 could not be isolated as drawn; the RV-7 row read
+       as if the leaves alone met the spacing
+     - medium
+     - the leaves alone do not meet it: abutted, they keep 2.28 um, under the ring and its
+       spacings. The macro lifts drv2's PMOS half 3.52 um off its NMOS half, runs the
+       isolation ring (2 um n-well on VDD2) between them with 1 um to the NMOS half's p+, and
+       carries IN (Metal2), N1 (Metal2 and Metal4), OUT (Metal4) and VOR (Metal5) across on
+       straps that the script prints (10-119 mohm); the top netlist's norquad_driver_spaced
+       carries them. drv1 stays abutted outside the isolation
+     - the macro's DRC and LVS pass (``signoff run signoff/norquad_macro.toml``); drv_edge,
+       drv_powerup and hold_margin run the spaced join. ``signoff run
+       signoff/norquad_driver.toml`` (SIGNOFF PASS), four corners: drv_edge 237.5-256.1 ps
+       and drv_powerup 0.032-0.042 V spaced, the same as the abutted leaves alone gave
+       (237-256 ps, 0.032-0.042 V); ``tests/layout/joins.tcl`` holds the netlist's straps to
+       the drawn ones
    * - RV-16
      - det_tau loaded the detector with hand copies of inverter 1 and the holds, the holds
        on ground while TRIG sat above inverter 1's trip, a state the clamp never has
@@ -322,19 +352,25 @@ ff_hot from ``signoff run signoff/norquad.toml``; "the crossings" means ``make c
      - the drawn top's buses add inductance that no check sees (0.2 nH of loop costs about
        0.9 V on a 4.5 A/ns edge)
      - high
-     - the top level (next) runs each supply bus over its ground bus and prints each bus's
-       inductance into the top netlist; cdm_peak target 5.0 V at every corner on the drawn
-       macro
-     - not yet: the top is not drawn (``macro_top``). On the leaves with estimated pad stems
-       (27 pH each, ``rec_stem_l``) the peak at the pads is 4.09 V (tt) and 4.18 V (ff_hot),
-       and cdm_peak at the pins is 4.01-4.53 V, so about 0.5 V of the 5.0 V target is left
-       for the buses at ss_hot
+     - each supply is a TopMetal2 sheet over its column, run over the TopMetal1 ground bands
+       in the channel and over its cross path's ground band at its pin; the top script
+       prints each bus leg's resistance and its inductance as a bar over its return plane.
+       Putting those figures into the top netlist, cdm_peak at 5.0 V on the drawn macro and
+       the macro's vf-TLP row are the next piece of work (``drawn_buses_rows``)
+     - ``make macro`` (build/magic/norquad.log): each cross path's two legs at its pins
+       sum to 21.9 pH (VDD1-VSS2) and 24.3 pH (VDD2-VSS1), 49 and 54 mohm at 27 C. Row
+       macro_cross_clamp_1a on the macro extracted whole, with those rails at its pins:
+       2.13 V (tt), 2.14 V (ss_cold), 2.45 V (ss_hot), 2.17 V (ff_hot), limit 5.0 V
+       (``signoff run signoff/norquad_macro.toml``). The leaves' rows still run on the
+       estimated pad stems: cdm_peak 4.04-4.57 V
    * - PR-5
      - the area budget (0.10 mm2) is under the cells alone; each BigFET's size is set by its
        11 pF MIM
      - medium
-     - floorplan first, with its cut named, when the top is drawn; budget 0.12 mm2 measured
-     - drawn leaves 0.093 mm2; a placement by hand with the isolated p-well and its
-       spacings takes about 472 x 273 um, 0.129 mm2 (``doc/floorplan.png``), over the
-       budget until the top's floorplan cuts it (``macro_top``)
-
+     - floorplan first, with its cut named (design notes, "Macro floorplan"): the ground
+       diodes fill the channel between the BigFET rows and their TopMetal1 is the ground
+       bands, and the supplies are TopMetal2 sheets over the cells, so the buses take no
+       area; budget 0.12 mm2 measured. The further cut, MIM units over the steering pair
+       and the drivers, is named and not drawn
+     - drawn box 299.0 x 412.5 um = 0.1233 mm2 (``make macro``), 2.8 % over the budget,
+       listed (``macro_area``); the leaves alone are 0.093 mm2

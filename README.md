@@ -10,17 +10,33 @@ SG13G2 and ngspice have no snapback or SCR model, so each of the reference's SCR
 sg13_hv NMOS BigFET here; a MOSFET conducts as soon as its gate is up, which suits fast
 (CDM-like) edges. Its main figure: VDD1-to-VSS2 clamp voltage under 1 A, 100 ns, 10 ns rise.
 
-Status: every leaf is drawn in Magic, passes the kit's DRC and LVS in its own configuration,
-and every row runs on the extracted leaves: the steering pair, the detector, the driver (as
-an NMOS half and a PMOS half, so that drv2's NMOS can sit in the isolated p-well), the
-BigFET and the ground diodes (one leaf a ground). The top level (the isolated p-well with its
-ring, the buses, the pins) is not drawn yet, so the rails and pad stems in
-`cells/norquad.spice` are estimates. Every locked row and the model's agreement among them are
-met at all four signed-off corners. One block configuration does not pass: the steering pair
-misses its own row, steer_drop, on the 200 ps edge at ss_cold by 1.6 mV, with the pair's
-straps as the macro draws them and the isolated p-well in the bench; a wider cross pair was
-tried and not kept (`doc/design-notes.md`). The integrator's datasheet is
+Status: the macro is drawn. Its top cell, `norquad` (299.0 x 412.5 um, 0.1233 mm2), places
+the seven drawn leaves and holds the VSS2 isolated p-well, the buses and four pins; it passes
+the kit's DRC and LVS as one GDS, has a LEF abstract, and meets its own 1 A cross-stress row
+on the macro extracted whole (`signoff run signoff/norquad_macro.toml`). Every locked row
+runs on the extracted leaves under the top netlist `cells/norquad.spice`, whose pad stems and
+buses are still estimates (the drawn buses' figures are printed by the top script and go into
+the rows next), and every locked row and the model's agreement are met at all four signed-off
+corners. Two plan figures are missed and listed: the steering pair's own row, steer_drop, on
+the 200 ps edge at ss_cold by 1.6 mV after four recorded attempts, so its configuration ends
+SIGNOFF OPEN; and the area budget of 0.12 mm2, by 2.8 %. The integrator's datasheet is
 `doc/datasheet.md`. Open items: `signoff/pending`.
+
+![the drawn macro](doc/layout_norquad.png)
+
+| pin | metal | edge | labelled span |
+|---|---|---|---|
+| VDD1 | TopMetal2 | west | y 142.0-200.0 um |
+| VSS2 | TopMetal2 | west | y 106.0-137.0 um |
+| VSS1 | TopMetal2 | east | y 88.0-123.0 um |
+| VDD2 | TopMetal2 | east | y 20.0-80.0 um |
+
+The four BigFETs stand in two rows of two, VDD1 on the west column and VDD2 on the east,
+VSS1 in the south row and VSS2 in the north row; the ground diodes fill the channel between
+the rows and their TopMetal1 forms the two ground bands; each supply is a TopMetal2 sheet over
+its column. The drivers sit over the north row, drv2's NMOS half inside the isolated p-well
+and its PMOS half lifted out of it, and the steering pair and the detector take the top. The
+pins of each cross path sit together on one edge.
 
 ## Block diagram
 
@@ -54,10 +70,10 @@ tried and not kept (`doc/design-notes.md`). The integrator's datasheet is
 | norquad_gnddiode_vss2 | the same, VSS1 to VSS2, body on VSS2 (isolated p-well) | 88.4 x 36.4 |
 
 Sizes are the cells' boxes as `make layout` draws them (`doc/layout_*.png`). The leaves
-alone are 0.093 mm2; placed by hand with the isolated p-well and its spacings they take about
-472 x 273 um (`doc/floorplan.png`, an estimate until the top level is drawn). The steering pair
-and the driver's PMOS half are the only leaves with an n-well (on VOR), and neither holds an
-NMOS or a p+ tap on VSS2, so the top can keep every VOR well outside the isolated p-well.
+alone are 0.093 mm2, the drawn macro 0.1233 mm2 (`make macro`, build/magic/norquad.log). The
+steering pair and the driver's PMOS half are the only leaves with an n-well (on VOR), and
+the macro keeps each of them at least 2.8 um from the isolation ring and 3.3 um from the
+nBuLay.
 
 ## Results
 
@@ -106,6 +122,7 @@ as noted above; steer_drop at one corner is `signoff sim signoff/norquad_steer.t
 
 | configuration | row | limit | tt | worst corner |
 |---|---|---|---|---|
+| norquad_macro | macro_cross_clamp_1a: VDD1-to-VSS2 voltage at the pins, 1 A, 100 ns, 10 ns rise, on the macro extracted whole from its GDS, each pin through its drawn bus's resistance and inductance | <= 5.0 V | 2.13 V | 2.45 V (ss_hot) |
 | norquad_steer | steer_drop: VOR's drop below VDD1 on the 1 A, 200 ps edge, from VDD1 = 0.65 V to the pulse's end, VSS2 grounded and VSS1 floating on the ground-diode leaves, loaded by the detector, both drivers and four BigFET gates, through the pair's straps, with the isolated p-well's junctions (isolbox) | <= 0.5 V | 0.463 V | 0.502 V (ss_cold), missed; 0.470 V (ss_hot), 0.417 V (ff_hot) |
 | norquad_detector | det_tau: TRIG's decay time constant after a 0.5 V step of VOR from the supply, both grounds at 0 V, TRIG loaded by both drawn drivers (each on two BigFET gates), idle | 500-1,000 ns | 642 ns | 622 ns (ff_hot), 766 ns (ss_hot) |
 | norquad_driver (both halves) | drv_edge: output to 2 V into two BigFET gates, 250 ps edge, fed through the steering pair | <= 500 ps | 239 ps | 256 ps (ss_hot) |
@@ -122,10 +139,12 @@ path peaks lower under the same stress: 4.49 V for VDD1-VSS1, 4.16 V for the VDD
 from each supply to VOR, which lifts VOR with the edge: with the steering pair and the ground diodes as schematics
 cdm_peak was 4.64 V at tt and VOR fell about 1.0 V behind VDD1 on the 200 ps edge; with them
 drawn it is 4.01 V and 0.41-0.50 V (`doc/design-notes.md`), and with the pair's straps in the
-top netlist as the macro draws them 4.04 V and 0.42-0.50 V (0.501 V at ss_cold). The macro's pad
-stems and buses are not drawn; with 27 pH in each stem (argued in `benches/rec_stem_l.sp`)
-the peak seen at the pads is 4.09 V at tt and 4.18 V at ff_hot (`make recorded`,
-runs/recorded.txt), against the plan's 5.0 V target for the drawn macro.
+top netlist as the macro draws them 4.04 V and 0.42-0.50 V (0.501 V at ss_cold). The top
+netlist's pad stems and buses are still estimates; with 27 pH in each stem (argued in
+`benches/rec_stem_l.sp`) the peak seen at the pads is 4.09 V at tt and 4.18 V at ff_hot
+(`make recorded`, runs/recorded.txt), against the plan's 5.0 V target for the drawn macro.
+The drawn buses print 13-14 mohm and 8-9 pH from each supply pin to its cross BigFET and
+36-40 mohm and 14-15 pH back to the ground pin (datasheet, "The drawn macro").
 
 Recorded outside the rows (`make recorded`, runs/recorded.txt): a zap 10 us after a 1 us
 power-down clamps at 2.17 V (tt); a zap with the neighbour domain powered, or with VOR
@@ -163,7 +182,8 @@ list), ngspice, OpenVAF, xschem, Magic, KLayout, Tcl, GNU make, and the IHP SG13
                  # tests of the benches' measurements, the extraction step and the model's
                  # fits, then `signoff run` on each configuration in signoff/
 
-Other targets: `make` (leaf netlists, GDS, extracted netlists and the model), `make recorded`,
+Other targets: `make` (leaf netlists, GDS, extracted netlists, the macro and the model),
+`make macro` (the macro's GDS, LEF, LVS netlist and extracted netlist), `make recorded`,
 `make crossings`, `make hold`, `make dstring`, `make sweep` and `make dr6` (records under
 runs/, outside CI), `make plots`
 (the datasheet's plots and the layout pictures under doc/; the layout pictures need
@@ -175,8 +195,13 @@ runs/, outside CI), `make plots`
   norquad_driver_nmos, norquad_driver_pmos, norquad_bigfet, norquad_gnddiode_vss1,
   norquad_gnddiode_vss2), netlisted by xschem into build/netlist; `cells/norquad.spice`, the
   hand-written top level with the rail resistors (each with its layer, size and squares), the
-  isolbox, and the driver and the ground diodes joined from their leaves.
-- `layout/`: one Magic Tcl script per leaf, writing build/gds/CELL.gds; the BigFET and the
+  isolbox, the driver (drv1 abutted, drv2 spaced across the isolation ring) and the ground
+  diodes joined from their leaves; `cells/connectivity.tcl` writes the macro's LVS netlist
+  from it (rails joined, no isolbox).
+- `layout/`: one Magic Tcl script per leaf, writing build/gds/CELL.gds, and `norquad.tcl`,
+  the macro's top: it places the leaves, draws the isolated p-well, the buses, the joins of
+  drv2 and the pins, prints each bus and join, writes the LEF (build/lef/norquad.lef) and each
+  pin's rail for the macro's bench (build/layout/norquad_pins.spice); the BigFET and the
   ground diodes draw their finger rows with `rows.tcl`, the two ground diodes share
   `gnddiode.tcl`, and the driver's halves share the helpers in `driver.tcl`; `add_extblock.py` adds the EXTBlock layer that Magic leaves
   out around poly resistors;
@@ -189,7 +214,9 @@ runs/, outside CI), `make plots`
 - `signoff/`: `norquad.limits.toml` (copy of the locked specification), `norquad.toml` (the
   whole clamp), `norquad_steer.toml`, `norquad_detector.toml`, `norquad_driver.toml` (both
   halves), `norquad_bigfet.toml`, `norquad_gnddiode.toml` (both leaves), one per drawn block,
-  kind analog, sharing the corners in `common/drawn_cell.toml`, and `pending` (open items).
+  and `norquad_macro.toml` (the macro: DRC, LVS, extraction and LEF of the top cell, and its
+  1 A cross stress), kind analog, sharing the corners in `common/drawn_cell.toml`, and
+  `pending` (open items).
 - `crossings/`: the configuration for the crossing corners run outside CI.
 - `model/`: the Verilog-A model (`norquad.va`), its fits (`fit.tcl`), the model bench
   (`model.tcl`) with its block decks (`decks/`), and the drivers of `make sweep` and `make dr6`.
@@ -198,10 +225,12 @@ runs/, outside CI), `make plots`
 - `tests/faults/`: planted faults, each a patch that signoff applies to a copy: the driver
   with inverter 2 on IN (both halves, schematic and layout alike, caught by cdm_peak), the detector with
   every resistor segment at half length (caught by det_tau, a figure the model takes from
-  the blocks) and a BigFET row whose gates are left unjoined (caught by LVS).
+  the blocks), a BigFET row whose gates are left unjoined (caught by LVS) and the macro's
+  nBuLay with its channel rectangle left out (caught by the macro's LVS).
 - `tests/measures/run.py`, `tests/extract/run.tcl`, `tests/model/` and `tests/cases/`:
   known-answer tests of the benches' measurements (stand-ins for the clamp or its cells made
-  of ideal sources), of the extraction's netlist step and of the model's fits and records.
+  of ideal sources), of the extraction's netlist step and of the model's fits and records;
+  `tests/layout/joins.tcl` holds drv2's join straps in the top netlist to the drawn ones.
   Known misses are listed in `tests/measures/misses.txt`.
 - `doc/`: `datasheet.md`, `design_review.rst` (the review table), `design-notes.md` (design
   failures met and fixed), `plot_datasheet.py` and `plot_layout.py` with the pictures they

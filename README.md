@@ -81,10 +81,8 @@ The figures below come from `signoff run signoff/norquad.toml` (whole, all four 
 with every leaf extracted from its layout (capacitance only) and the top netlist's estimated
 rails; "extracted" in the table means that view. "tt" is 3.3 V and 27 C; powered rows run at
 3.6 V as the specification asks. The command in the last column gives the row at tt alone.
-cdm_peak and tlp_cross (cross_clamp_1a, receiver_vgs, fires_cross) were rerun with
-`signoff sim` at the four corners after the steering pair's straps were recomputed from the
-drawn macro (design review RV-14); tlp_cross gave the figures it gave before. model was rerun
-at tt with the earlier straps (0.75 %), and the other rows were not rerun since.
+Every figure is from `.ci/run` on a clean clone of this tree (the top netlist with the
+steering pair's straps as the macro draws them and drv2's spaced join).
 
 | row | limit | tt | worst of tt, ss_cold, ss_hot, ff_hot | view | status | command at tt |
 |---|---|---|---|---|---|---|
@@ -94,8 +92,8 @@ at tt with the earlier straps (0.75 %), and the other rows were not rerun since.
 | cdm_peak (1 A, 5 ns, 200 ps rise) | <= 6.0 V | 4.04 V | 4.57 V (ss_hot) | extracted | met, 1.43 V margin | `signoff sim signoff/norquad.toml vftlp_cross --corner tt` |
 | fires_all_four (four zap directions) | >= 1.0 V | 1.52 V | tt only | extracted | met | `signoff sim signoff/norquad.toml fire --corner tt` |
 | fires_cross (1 A cross) | >= 1.0 V | 1.52 V | 1.49 V (ff_hot) | extracted | met | `make tlp` |
-| ramp_peak (10 us ramp, 8 samples) | <= 5 mA | 0.031 mA | tt only (samples) | extracted | met | `signoff sim signoff/norquad.toml ramp --corner tt` |
-| ramp_settle (8 samples) | <= 1 uA | 4.1e-7 uA | tt only (samples) | extracted | met | same |
+| ramp_peak (10 us ramp, 8 samples) | <= 5 mA | 0.032 mA | tt only (samples) | extracted | met | `signoff sim signoff/norquad.toml ramp --corner tt` |
+| ramp_settle (8 samples) | <= 1 uA | 4.8e-7 uA | tt only (samples) | extracted | met | same |
 | ramp_gates_off (8 samples) | <= 0.2 V | 0.035 V | tt only (samples) | extracted | met | same |
 | leak_tt (3.6 V, 27 C) | <= 200 nA | 1.9 nA | tt only | extracted | met | `signoff sim signoff/norquad.toml standby --corner tt` |
 | leak_ff_hot (3.6 V, 105 C) | <= 20,000 nA | - | 841 nA (ff_hot) | extracted | met | `signoff sim signoff/norquad.toml standby --corner ff_hot` |
@@ -103,7 +101,7 @@ at tt with the earlier straps (0.75 %), and the other rows were not rerun since.
 | cross_clamp_2a (stretch, 2 A) | <= 6.0 V | 3.07 V | 3.52 V (ss_hot) | extracted | printed (stretch) | `signoff sim signoff/norquad.toml tlp2a_cross --corner tt` |
 | letgo_refires (project row) | 0 | 0 | 0 | extracted | met | `signoff sim signoff/norquad.toml letgo --corner tt` |
 | letgo_rail (project row) | <= 0 V | 0 V | 0 V | extracted | met | same |
-| latch_release (project row) | <= 5,000 ns | 1,543 ns | 1,701 ns (ss_cold) | extracted | met | `signoff sim signoff/norquad.toml latch --corner tt` |
+| latch_release (project row) | <= 5,000 ns | 1,545 ns | 1,701 ns (ss_cold) | extracted | met | `signoff sim signoff/norquad.toml latch --corner tt` |
 | latch_gates_off (project row) | <= 0.2 V | 5e-5 V | 1.2e-3 V (ff_hot) | extracted | met | same |
 
 The let-go rows hold 1 A for 100 ns and then let the current fall to zero over 1 us. Each

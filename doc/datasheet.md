@@ -419,5 +419,8 @@ let-go.
 | coupling and isolation | `signoff sim signoff/norquad.toml ac_iso --corner C` | as above |
 | standby at each temperature | `signoff sim signoff/norquad.toml standby --corner C` | as above |
 | cell areas, block rows | `signoff run signoff/norquad_CELL.toml` | drawn layout, extracted |
+| macro box, pins, buses, isolated p-well size | `make macro` (build/magic/norquad.log) | drawn layout |
+| macro's DRC, LVS, LEF and its 1 A cross stress | `signoff run signoff/norquad_macro.toml` | the macro extracted whole, drawn buses' rails at its pins |
+| the VSS1 diode's injection | `signoff sim signoff/norquad.toml rec_injector --corner C` (tt, ss_cold) | every leaf extracted, estimated rails |
 | via counts | the cells' GDS from `make layout` | drawn layout |
 | plots | `make plots` (`doc/plot_datasheet.py`, `doc/plot_layout.py`) | as the run each plot names |

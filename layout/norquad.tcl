@@ -45,11 +45,6 @@ proc holes {layer columns y1 y2} {
     }
 }
 
-proc bus {net layer width length what} {
-    puts [format "bus %-5s %-10s width %7.2f um  length %7.2f um  %6.2f sq  %s" \
-        $net $layer $width $length [expr {$length / $width}] $what]
-}
-
 # Leaves
 gds readonly true
 set leaves {norquad_bigfet norquad_gnddiode_vss1 norquad_gnddiode_vss2 norquad_driver_nmos
@@ -129,7 +124,7 @@ set nbulay {
     {139.14 228.3 278.96 260.2}
 }
 foreach r $nbulay {rect dnwell {*}$r}
-# its outline, walked round from the south-west corner of the channel
+# its outline steps down once on each side, so its edge is its bounding box's perimeter
 set nbulay_perimeter [expr {2 * (278.96 - 15.5) + 2 * (260.2 - 95.1)}]
 
 # Ring bands, 2 um of n-well. Where the band runs between two cells whose Metal1 comes
@@ -191,7 +186,7 @@ bridges [expr {$east + $fet - 88.42 + 1.0}] [expr {$east + $fet - 5.0}] 95.2 [ex
 bridges $west [expr {$west + 88.42 - 1.0}] 131.56 [expr {$north + 0.2}]
 
 # Supply sheets on TopMetal2, each over its column's drain plates and the ground bands
-# (the return 2.8 um below), with the VSS2 pin on the west edge and the VSS1 pin on the
+# (the return 3 um below), with the VSS2 pin on the west edge and the VSS1 pin on the
 # east edge cut out 5 um clear (TM2.bR).
 set split1 141.0
 set split2 146.0
@@ -352,9 +347,10 @@ foreach {name index x1 y1 x2 y2} [list \
 # Buses, for the top netlist's rails: each leg from a pin to a BigFET, with its resistance
 # at 27 C (TopMetal2 11, TopMetal1 18 mohm/sq, kit process specification) and its inductance
 # as a bar over its return, L = mu0 h l / w, h = 5.5 um from TopMetal1's middle to
-# TopMetal2's (kit technology LEF). A supply leg's return is the ground band under it and
-# counts once for the pair; a ground leg's L is that of the pair it forms with the supply
-# over it. The rails file holds each cross path's legs at its pins, for the macro's benches.
+# TopMetal2's (kit technology LEF), the ground band under a supply leg or the supply sheet
+# over a ground leg taken as its return. The rails file holds each cross path's two legs at
+# its pins, for the macro's benches; summing both counts the pair's loop twice, so the rail's
+# inductance is an upper bound.
 set h 5.5e-6
 proc leg {net layer width length what} {
     set sheet [expr {$layer eq "TopMetal2" ? 11.0 : 18.0}]

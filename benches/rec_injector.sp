@@ -18,7 +18,7 @@ rf2 vdd2 vss2 1meg
 
 .control
 set num_threads=1
-save v(vss1) v(vss2) @r.xdut.xgd.xrgs1.r1[i]
+save v(vss1) v(vss2) @r.xdut.xgd1.xrgs1.r1[i]
 * isolbox solver knees (isolbox.spice)
 foreach dut xdut
   foreach knee $isolbox_knees
@@ -28,7 +28,7 @@ end
 tran 1p 8n uic
 let rise = v(vss1) - v(vss2)
 meas tran vss1_rise_v max rise from=0 to=8n
-let inject = @r.xdut.xgd.xrgs1.r1[i]
+let inject = @r.xdut.xgd1.xrgs1.r1[i]
 meas tran inject_a max inject from=0 to=8n
 meas tran inject_late_a find inject at=4n
 print vss1_rise_v inject_a inject_late_a

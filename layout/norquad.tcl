@@ -176,6 +176,14 @@ rect m6 0.5 104.2 $west $vss2_top
 rect m6 0.5 $vss2_top [expr {$west - 1.7}] 200.0
 rect m6 [expr {$west + $fet}] $north $east $vss2_top
 rect m6 [expr {$west + $fet + 1.7}] 112.0 [expr {$east - 1.7}] $north
+# Beside each ground diode, between the rows, the band of the diode's own ground runs on
+# along its source bar and the other ground fills the rest: VSS1 and VSS2 each keep 14 um
+# or more where only a 7 um source bar carried them.
+rect m6 [expr {$west + 88.42}] $vss1_top [expr {$west + $fet}] [expr {$vss1_top + 7.0}]
+rect m6 [expr {$west + 88.42}] [expr {$vss1_top + 8.64}] [expr {$west + $fet}] $north
+rect m6 $east [expr {$north - 7.0}] [expr {$east + $fet - 88.42}] $north
+rect m6 $east $vss1_top [expr {$east + $fet - 88.42}] [expr {$north - 36.36 + 27.56}]
+rect m6 $east $vss1_top [expr {$east + $fet - 88.42 + 1.0}] [expr {$north - 36.36}]
 # Bridges across the 1.84 um between a diode and the next row, in 8 um pieces 3 um apart, so
 # that the diode's plate, the bridge and the source bar never make a plate over 30 um wide
 # (Slt.c); the east one stops 5 um short of the VSS1 block.
@@ -344,43 +352,115 @@ foreach {name index x1 y1 x2 y2} [list \
     port make $index
 }
 
-# Buses, for the top netlist's rails: each leg from a pin to a BigFET, with its resistance
-# at 27 C (TopMetal2 11, TopMetal1 18 mohm/sq, kit process specification) and its inductance
-# as a bar over its return, L = mu0 h l / w, h = 5.5 um from TopMetal1's middle to
-# TopMetal2's (kit technology LEF), the ground band under a supply leg or the supply sheet
-# over a ground leg taken as its return. The rails file holds each cross path's two legs at
-# its pins, for the macro's benches; summing both counts the pair's loop twice, so the rail's
-# inductance is an upper bound.
+# Buses, for the top netlist's rails: each leg from a pin to a BigFET, or along a ground
+# band from one BigFET to the next, as its sections {layer width length}, with its
+# resistance at 27 C (TopMetal2 11, TopMetal1 18 mohm/sq, kit process specification) and its
+# inductance.
+# - pair: the cross paths' legs, each supply leg over its path's ground band; a bar over its
+#   return, L = mu0 h l / w summed over the sections, h = 5.5 um from TopMetal1's middle to
+#   TopMetal2's (kit technology LEF). Both legs of a pair count the loop once each, so the
+#   pair's sum is an upper bound.
+# - bar: a leg with no return beside it; a straight bar's partial self-inductance,
+#   2e-7 l [ln(2 l / (w + t)) + 0.5 + 0.2235 (w + t) / l], on its whole length and the
+#   width that gives its squares (t: TopMetal2 3 um, TopMetal1 2 um). With no mutual term
+#   this overstates the loop.
+# A supply leg across a column of holes counts 3 um of it at a fifth of its width (the webs
+# between the holes). The BigFETs' Metal5 source planes beside the bands are left out.
 set h 5.5e-6
-proc leg {net layer width length what} {
-    set sheet [expr {$layer eq "TopMetal2" ? 11.0 : 18.0}]
-    set mohm [expr {$length / $width * $sheet}]
-    set ph [expr {4e-7 * acos(-1) * $::h * $length / $width * 1e12}]
-    puts [format "bus %-5s %-9s width %6.2f um  length %6.2f um  %5.2f sq  %5.1f mohm  %4.1f pH  %s" \
-        $net $layer $width $length [expr {$length / $width}] $mohm $ph $what]
-    foreach key {mohm ph} value [list $mohm $ph] {
-        set sum [expr {[dict exists $::rail $net $key] ? [dict get $::rail $net $key] : 0}]
-        dict set ::rail $net $key [expr {$sum + $value}]
+proc leg {name net kind sections what} {
+    set squares 0.0
+    set mohm 0.0
+    set length 0.0
+    foreach section $sections {
+        lassign $section layer w l
+        set sheet [expr {$layer eq "TopMetal2" ? 11.0 : 18.0}]
+        set squares [expr {$squares + $l / $w}]
+        set mohm [expr {$mohm + $l / $w * $sheet}]
+        set length [expr {$length + $l}]
     }
+    set w [expr {$length / $squares}]
+    if {$kind eq "pair"} {
+        set ph [expr {4e-7 * acos(-1) * $::h * $squares * 1e12}]
+    } else {
+        set wt [expr {$w + ($layer eq "TopMetal2" ? 3.0 : 2.0)}]
+        set ph [expr {2e-7 * $length * 1e-6 * (log(2.0 * $length / $wt) + 0.5 + 0.2235 * $wt / $length) * 1e12}]
+    }
+    puts [format "bus %-4s %-4s %-4s %-9s length %6.2f um  width %6.2f um  %5.2f sq  %5.1f mohm  %5.1f pH  %s" \
+        $name $net $kind $layer $length $w $squares $mohm $ph $what]
+    dict set ::bus $name [list $mohm $ph]
 }
-set rail {}
+set bus {}
+# where the legs end: each BigFET's drain vias, and the middle of its source bar
+set m11_mid [expr {$west + $fet / 2}]
 set m12_mid [expr {($west + 5.5 + $west + $fet - 1.0) / 2}]
 set m21_mid [expr {($east + 1.0 + $east + $fet - 1.0) / 2}]
+set m22_mid $m21_mid
+set m11_y [expr {($south + 1.0 + [aty m11 8.8] - 1.0) / 2}]
+set m22_y [expr {([aty m22 8.8] + 1.0 + $north + 94.4 - 1.0) / 2}]
+set vdd1_y 171.0
+set vdd2_y 50.0
+set riser 155.0
+set gap1 [expr {($west + $fet + $east) / 2}]
 set band [expr {7.0 + 27.56}]
+set hole1 [list TopMetal2 [expr {58.0 / 5}] 3.0]
+set hole2 [list TopMetal2 [expr {60.0 / 5}] 3.0]
+# across a supply column: the sheet less its hole columns (and the VSS2 or VSS1 pin's cut-out)
+set sheet1 [expr {141.0 - 5 * 3.0}]
+set sheet1_pin [expr {141.0 - 15.0 - 4 * 3.0}]
+set sheet2 [expr {$width - $split2 - 6 * 3.0}]
+set sheet2_pin [expr {279.0 - $split2 - 5 * 3.0 - 1.0}]
+
 # cross path VDD1 to VSS2 through M12, pins on the west edge
-leg VDD1 TopMetal2 58.0 $m12_mid "VDD1 pin to the middle of M12's drain vias, over the VSS2 band"
-leg VSS2 TopMetal1 $band $m12_mid "M12's source bar with the VSS1 diode's VSS2 plate (bridged) to the VSS2 pin"
+leg A12 VDD1 pair [list [list TopMetal2 58.0 [expr {$m12_mid - 9.0}]] $hole1 $hole1 $hole1] \
+    "VDD1 pin to M12's drain vias, over the VSS2 band, across 3 hole columns"
+leg B12 VSS2 pair [list [list TopMetal1 $band $m12_mid]] \
+    "VSS2 pin to M12's source bar with the VSS1 diode's VSS2 plate (bridged)"
 # cross path VDD2 to VSS1 through M21, pins on the east edge
-leg VDD2 TopMetal2 60.0 [expr {$width - $m21_mid}] "VDD2 pin to the middle of M21's drain vias, over the VSS1 band"
-leg VSS1 TopMetal1 $band [expr {$width - $m21_mid}] "M21's source bar with the VSS2 diode's VSS1 plate (bridged) to the VSS1 pin"
+leg A21 VDD2 pair [list [list TopMetal2 60.0 [expr {$width - $m21_mid - 9.0}]] $hole2 $hole2 $hole2] \
+    "VDD2 pin to M21's drain vias, over the VSS1 band, across 3 hole columns"
+leg B21 VSS1 pair [list [list TopMetal1 $band [expr {$width - $m21_mid}]]] \
+    "VSS1 pin to M21's source bar with the VSS2 diode's VSS1 plate (bridged)"
+# the supply sheets down and up their columns
+leg A11 VDD1 bar [list [list TopMetal2 $sheet1 [expr {$vdd1_y - 142.0}]] \
+        [list TopMetal2 $sheet1_pin 41.0] [list TopMetal2 $sheet1 [expr {101.0 - $m11_y}]]] \
+    "VDD1 pin down its sheet to M11's drain vias"
+leg AS1 VDD1 bar [list [list TopMetal2 $sheet1 [expr {354.75 - $vdd1_y}]]] \
+    "VDD1 pin up its sheet to the steering pair's TopVia2"
+leg A22 VDD2 bar [list [list TopMetal2 $sheet2 [expr {83.0 - $vdd2_y}]] \
+        [list TopMetal2 $sheet2_pin 45.0] [list TopMetal2 $sheet2 [expr {$m22_y - 128.0}]]] \
+    "VDD2 pin up its sheet to M22's drain vias"
+leg AS2 VDD2 bar [list [list TopMetal2 $sheet2 [expr {83.0 - $vdd2_y}]] \
+        [list TopMetal2 $sheet2_pin 45.0] [list TopMetal2 $sheet2 [expr {350.25 - 128.0}]]] \
+    "VDD2 pin up its sheet to the steering pair's TopVia2"
+# the ground bands from BigFET to BigFET
+set gap_w [expr {7.0 + $north - 112.0}]
+leg B2G VSS2 bar [list [list TopMetal1 $band [expr {$west + 88.42 - $m12_mid}]] \
+        [list TopMetal1 [expr {$north + 7.0 - $vss1_top - 8.64}] 20.38] [list TopMetal1 7.0 1.7] \
+        [list TopMetal1 $gap_w [expr {$riser - $west - $fet - 1.7}]]] \
+    "VSS2 band from M12 to the riser in the column gap"
+leg B22 VSS2 bar [list [list TopMetal1 $gap_w [expr {$east - 1.7 - $riser}]] [list TopMetal1 7.0 1.7] \
+        [list TopMetal1 14.0 [expr {$m22_mid - $east}]]] \
+    "VSS2 band from the riser to M22, its source bar and the VSS2 diode's bar"
+set gap1_w [expr {7.0 + 88.4 - 66.0}]
+leg B1G VSS1 bar [list [list TopMetal1 $band [expr {$m21_mid - $east - 20.38}]] \
+        [list TopMetal1 [expr {27.56 + 1.84 + 7.0}] 20.38] [list TopMetal1 7.0 1.7] \
+        [list TopMetal1 $gap1_w [expr {$east - 1.7 - $gap1}]]] \
+    "VSS1 band from M21 to the middle of the column gap"
+leg B11 VSS1 bar [list [list TopMetal1 $gap1_w [expr {$gap1 - $west - $fet - 1.7}]] [list TopMetal1 7.0 1.7] \
+        [list TopMetal1 14.0 [expr {$west + $fet - $m11_mid}]]] \
+    "VSS1 band from the column gap to M11, its source bar and the VSS1 diode's bar"
+leg B1W VSS1 bar [list [list TopMetal1 14.0 [expr {$m11_mid - 2.0}]]] \
+    "VSS1 band from M11 to the column up the west edge (drv1, the steering ring, the detector)"
+
 set file [open build/layout/norquad_pins.spice w]
 puts $file "* Generated by layout/norquad.tcl (make macro): each pin's rail, the drawn bus legs of its"
 puts $file "* cross path from the pin to the BigFET (VDD1 and VSS2 through M12, VDD2 and VSS1 through M21)."
 puts $file ".subckt norquad_pins VDD1 VSS1 VDD2 VSS2 VDD1_IN VSS1_IN VDD2_IN VSS2_IN"
-foreach net {VDD1 VSS1 VDD2 VSS2} {
-    puts $file [format "XR%s %s %s_L Rparasitic R=%.4f" $net $net $net [expr {[dict get $rail $net mohm] / 1000.0}]]
-    puts $file [format "L%s %s_L %s_IN %.3fp" $net $net $net [dict get $rail $net ph]]
-    puts [format "rail %-5s %5.1f mohm  %4.1f pH" $net [dict get $rail $net mohm] [dict get $rail $net ph]]
+foreach net {VDD1 VSS1 VDD2 VSS2} name {A12 B21 A21 B12} {
+    lassign [dict get $bus $name] mohm ph
+    puts $file [format "XR%s %s %s_L Rparasitic R=%.4f" $net $net $net [expr {$mohm / 1000.0}]]
+    puts $file [format "L%s %s_L %s_IN %.3fp" $net $net $net $ph]
+    puts [format "rail %-5s %5.1f mohm  %5.1f pH" $net $mohm $ph]
 }
 puts $file ".ends norquad_pins"
 

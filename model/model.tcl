@@ -53,18 +53,19 @@ proc ohms {name} {
     return [dict get $rail $name]
 }
 
-# path: supply stem, drain, source, ground stem, the other supply's stem
+# path: the supply's bus to the BigFET, drain, source, the ground band from the BigFET to its
+# pin, and the other supply's bus to the BigFET that shares the gate
 set path_rails {
-    11 {XRP1 XRD11 XRS11 XRG1 XRP2}
-    12 {XRP1 XRD12 XRS12 XRG2 XRP2}
-    21 {XRP2 XRD21 XRS21 XRG1 XRP1}
-    22 {XRP2 XRD22 XRS22 XRG2 XRP1}
+    11 {XRA11 XRD11 XRS11 {XRB11 XRB1G XRB21} XRA21}
+    12 {XRA12 XRD12 XRS12 XRB12 XRA22}
+    21 {XRA21 XRD21 XRS21 XRB21 XRA11}
+    22 {XRA22 XRD22 XRS22 {XRB22 XRB2G XRB12} XRA12}
 }
 
 # ---- Paths on their self-biased gates, 0.75 and 1.25 A
 set blanks {}
 dict for {path names} $path_rails {
-    lassign [lmap name $names {ohms $name}] stem drain source ground other
+    lassign [lmap legs $names {tcl::mathop::+ {*}[lmap name $legs {ohms $name}]}] stem drain source ground other
     dict set blanks @RAILS$path@ "rstem=$stem rdrain=$drain rsource=$source rgnd=$ground rostem=$other"
 }
 set names {}

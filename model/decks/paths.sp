@@ -6,7 +6,7 @@
 .option method=gear reltol=1e-4
 .param amp=40
 
-* One copy a path: the zapped supply's pad stem, steering, the detector with both resistors
+* One copy a path: the zapped supply's bus, steering, the detector with both resistors
 * on the path's ground, the driver, the path's BigFET and the one that shares its gate
 * (drain on the other supply, which floats on 1 Mohm). Rails as in the top netlist.
 .subckt selfpath z o gnd rstem=0 rdrain=0 rsource=0 rgnd=0 rostem=0

@@ -8,9 +8,9 @@
 vcl VDD1 VSS2 pwl(0 0 300p 5.0 1n 3.0 8n 3.0)
 vs1 VSS1 VSS2 pwl(0 0 250p 1.3 1n 0.5 8n 0.5)
 vd2 VDD2 VSS2 0
-xgd VSS1 VSS2 norquad_gnddiode
+xgd1 VSS1 VSS2 norquad_gnddiode_1
 xiso VSS2 VSS2 VSS2 isolbox w=10u l=10u
 .ends norquad
-.subckt norquad_gnddiode VSS1 VSS2
+.subckt norquad_gnddiode_1 VSS1 VSS2
 rleaf VSS1 VSS2 2
-.ends norquad_gnddiode
+.ends norquad_gnddiode_1

@@ -10,10 +10,10 @@ vcl VDD1 VSS2 pwl(0 0 300p 5.0 1n 3.0 8n 3.0)
 vs1 vss1b VSS2 pwl(0 0 250p 0.4 1n 0.2 4n 0.9 8n 0.9)
 rs1 VSS1 vss1b 1u
 vd2 VDD2 VSS2 0
-xgd vss1b VSS2 norquad_gnddiode
+xgd1 vss1b VSS2 norquad_gnddiode_1
 xiso VSS2 VSS2 VSS2 isolbox w=10u l=10u
 .ends norquad
-.subckt norquad_gnddiode VSS1 VSS2
+.subckt norquad_gnddiode_1 VSS1 VSS2
 XRGS1 VSS1 gs1 Rparasitic R=0.031
 rleaf gs1 VSS2 2
-.ends norquad_gnddiode
+.ends norquad_gnddiode_1

@@ -1,4 +1,4 @@
-# Norquad build and checks.
+# Norquad build and checks, on as many jobs as the machine has cores unless -j is given.
 #   make          the leaf netlists (xschem), the drawn cells (GDS and extracted netlists),
 #                 the macro (its GDS, LEF, LVS netlist and extracted netlist) and the
 #                 Verilog-A model (OpenVAF)
@@ -23,6 +23,16 @@
 #                 zap (design review DR-6), outside CI, into runs/dr6.txt (failures recorded too)
 #   make plots    the datasheet's plots (from the runs, and runs/sweep.txt) and the layout
 #                 pictures under doc/
+
+ifneq ($(firstword $(sort $(MAKE_VERSION) 4.4)),4.4)
+$(error GNU make 4.4 or later is needed (.WAIT), not $(MAKE_VERSION))
+endif
+
+# Parallel by default. Each target that runs several signoff sims runs them one after another
+# in one recipe, so its record keeps its order.
+ifeq ($(filter -j%,$(MAKEFLAGS)),)
+MAKEFLAGS += -j$(shell nproc)
+endif
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -102,7 +112,8 @@ build/fit/%/norquad_fit.spice: model/norquad.va model/model.tcl model/fit.tcl $(
 	@test -s build/fit/$*/sim/spec/model/$*/norquad_fit.spice || { cat build/fit/$*/sim.txt; exit 1; }
 	cp build/fit/$*/sim/spec/model/$*/norquad_fit.spice $@
 
-measures:
+# tests/layout/joins.tcl reads the straps that the macro's script printed
+measures: build/gds/norquad.gds
 	python3 tests/measures/run.py
 	tclsh tests/extract/run.tcl
 	tclsh tests/model/run.tcl
@@ -113,7 +124,9 @@ measures:
 tlp: netlists $(GDS) $(PEX)
 	signoff sim signoff/norquad.toml tlp_cross --corner tt
 
-test: netlists layout model measures
+# The known-answer tests start once the build is done, so their report is not broken up by
+# the build's lines.
+test: netlists layout model .WAIT measures
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@status=0; for c in $(CONFIGS); do \
 	  case $$c in *.limits.toml) continue;; esac; \

@@ -2,12 +2,17 @@
 #   make          the leaf netlists (xschem), the drawn cells (GDS and extracted netlists),
 #                 the macro (its GDS, LEF, LVS netlist and extracted netlist) and the
 #                 Verilog-A model (OpenVAF)
-#   make tlp      the main job: 1 A VDD1-to-VSS2 stress at typical, prints the clamp voltage
+#   make leaves   the seven leaves only: netlists, GDS and extracted netlists, as every bench
+#                 on signoff/norquad.toml reads them
+#   make tlp      the main job: 1 A VDD1-to-VSS2 stress at typical, prints the clamp voltage;
+#                 builds the leaves, not the macro or the model
 #   make test     what CI runs: build, the known-answer tests of the benches' measurements
 #                 (tests/measures), of the extraction's netlist step (tests/extract) and of
 #                 the model's fits (tests/model), the check of drv2's join straps against
 #                 the drawn macro (tests/layout), then
 #                 signoff run, whole, on every configuration in signoff/
+# The records below build the leaves (sweep and dr6 the model too), not the macro, and run
+# their benches one after another.
 #   make recorded the cases outside the rows (design review DR-7), the detector's on-time and
 #                 the pad stems' inductance, at tt and ff_hot, into runs/recorded.txt
 #   make crossings the stress and ramp benches at the crossings of the specification's ranges,
@@ -46,7 +51,7 @@ PEX      := $(DRAWN:%=build/pex/%.spice)
 # xschem wants a writable ~/.xschem; give it one inside the build, so that an empty HOME serves.
 XHOME    := $(CURDIR)/build/xschem-home
 
-.PHONY: all netlists layout macro model tlp test measures recorded crossings hold dstring plots clean
+.PHONY: all netlists leaves layout macro model tlp test measures recorded crossings hold dstring plots clean
 all: netlists layout model
 
 netlists: $(NETLISTS)
@@ -80,6 +85,11 @@ build/pex/%.spice: build/gds/%.gds build/netlist/%.spice layout/extract.tcl layo
 	rm -f $@
 	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl > build/magic/$*.pex.log 2>&1 < /dev/null
 	@test -s $@ || { echo "no extraction for $*"; grep -i error build/magic/$*.pex.log; exit 1; }
+
+# What signoff sim on signoff/norquad.toml reads for every leaf, whichever bench it runs:
+# the schematic netlist, the GDS and the extracted netlist. It extracts each GDS again and
+# matches it to the schematic before simulating, so none of the three can be left out.
+leaves: $(NETLISTS) $(GDS) $(PEX)
 
 # The macro: layout/norquad.tcl places the leaves' GDS and draws the isolated p-well, the
 # buses and the pins, and writes the LEF abstract; cells/connectivity.tcl writes its LVS
@@ -121,7 +131,7 @@ measures: build/gds/norquad.gds
 	tclsh tests/model/sweep.tcl
 	tclsh tests/layout/joins.tcl
 
-tlp: netlists $(GDS) $(PEX)
+tlp: leaves
 	signoff sim signoff/norquad.toml tlp_cross --corner tt
 
 # The known-answer tests start once the build is done, so their report is not broken up by
@@ -138,7 +148,7 @@ CROSSINGS := ss_bcs_cold ss_bcs_hot ff_wcs_hot ff_hot_3v0 ss_cold_3v6
 
 # Each line of the record is one bench at one corner, as signoff sim printed it; a run that
 # failed is kept with its message. The command and corner head each block.
-recorded: netlists layout
+recorded: leaves
 	@mkdir -p runs
 	@{ echo "# make recorded: every leaf extracted; signoff sim on signoff/norquad.toml"; \
 	  for c in tt ff_hot; do for b in $(RECORDED); do \
@@ -148,7 +158,7 @@ recorded: netlists layout
 	  done; done; } > runs/recorded.txt
 	@cat runs/recorded.txt
 
-crossings: netlists layout
+crossings: leaves
 	@mkdir -p runs
 	@{ echo "# make crossings: every leaf extracted; signoff sim on crossings/norquad_crossings.toml"; \
 	  for c in $(CROSSINGS); do for b in tlp_cross vftlp_cross ramp; do \
@@ -160,7 +170,7 @@ crossings: netlists layout
 # The hold's release margin (design review RV-9): hold_margin at the four corners, then
 # hold_margin and the latch check with 8 seeded mismatch samples at ff_hot, where it is
 # thinnest; failures recorded too.
-hold: netlists layout
+hold: leaves
 	@mkdir -p runs
 	@{ echo "# make hold: every leaf extracted; signoff sim on signoff/norquad.toml"; \
 	  for c in tt ss_cold ss_hot ff_hot; do \
@@ -175,7 +185,7 @@ hold: netlists layout
 
 # The diode-string trigger variant's DC trip for M = 4 to 7 at the four corners: the window
 # over which one M would both stay off on a 3.6 V supply and fire below 5.0 V.
-dstring: netlists layout
+dstring: leaves
 	@mkdir -p runs
 	@{ echo "# make dstring: kit dpantenna strings and threshold NMOS (benches/dstring.spice); signoff sim on signoff/norquad.toml"; \
 	  for c in tt ss_cold ss_hot ff_hot; do \
@@ -187,14 +197,14 @@ dstring: netlists layout
 # The driver fits each corner's card (build/fit) and runs the model decks and the transistor
 # benches; a point that failed stays in the record with its reason and fails the target.
 .PHONY: sweep
-sweep: netlists layout model
+sweep: leaves model
 	tclsh tests/model/sweep.tcl
 	tclsh model/sweep.tcl
 
 # The known-answer test first, then the record; a run that failed is written into the
 # record with its reason, and the target fails after writing it.
 .PHONY: dr6
-dr6: netlists layout build/model/norquad.osdi build/fit/ff_hot/norquad_fit.spice
+dr6: leaves build/model/norquad.osdi build/fit/ff_hot/norquad_fit.spice
 	tclsh tests/model/dr6.tcl
 	@mkdir -p runs
 	tclsh model/dr6.tcl runs/dr6.txt

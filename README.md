@@ -172,15 +172,26 @@ checks as not applicable.
 
 Tools the project needs: `signoff` (the project's sign-off: only a run whose last line is
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means everything that failed is on the pending
-list), ngspice, OpenVAF, xschem, Magic, KLayout, Tcl, GNU make, and the IHP SG13G2 kit under
-`$PDK_ROOT`. The datasheet's plots need Python with matplotlib (`pip install matplotlib`).
+list), ngspice, OpenVAF, xschem, Magic, KLayout, Tcl, GNU make 4.4 or later, and the IHP
+SG13G2 kit under `$PDK_ROOT`. The datasheet's plots need Python with matplotlib
+(`pip install matplotlib`).
 
     make tlp     # the main job: 1 A VDD1-to-VSS2 stress at typical; prints the clamp voltage
     make test    # the tests: build the netlists, layouts and model, run the known-answer
                  # tests of the benches' measurements, the extraction step and the model's
                  # fits, then `signoff run` on each configuration in signoff/
 
+Make runs as many jobs as the machine has cores unless `-j` is given. `make tlp` builds only
+the seven leaves (each one's xschem netlist, GDS and extracted netlist), not the macro or the
+model, since signoff sim reads all three for every leaf. From a fresh clone on this 8-core
+machine it takes about 54 s (`time make tlp` with an empty HOME, the median of three
+clones). About 20 s of that is the steering pair's leaf, the longest of the seven: Magic
+draws it in 4 to 6 s, KLayout adds EXTBlock in 2 s and its extraction takes 12 s. The
+remaining 30 s are signoff sim itself, which spends 24 s extracting every leaf again and
+matching it to its schematic before the 5 s simulation.
+
 Other targets: `make` (leaf netlists, GDS, extracted netlists, the macro and the model),
+`make leaves` (the leaves alone, as `make tlp` builds them),
 `make macro` (the macro's GDS, LEF, LVS netlist and extracted netlist), `make recorded`,
 `make crossings`, `make hold`, `make dstring`, `make sweep` and `make dr6` (records under
 runs/, outside CI), `make plots`

@@ -2,8 +2,8 @@
 #   make          the leaf netlists (xschem), the drawn cells (GDS and extracted netlists),
 #                 the macro (its GDS, LEF, LVS netlist and extracted netlist) and the
 #                 Verilog-A model (OpenVAF)
-#   make leaves   the seven leaves only: netlists, GDS and extracted netlists, as every bench
-#                 on signoff/norquad.toml reads them
+#   make leaves   the seven leaves only: netlists, GDS and extracted netlists, as the benches
+#                 on the top netlist read them
 #   make tlp      the main job: 1 A VDD1-to-VSS2 stress at typical, prints the clamp voltage;
 #                 builds the leaves, not the macro or the model
 #   make test     what CI runs: build, the known-answer tests of the benches' measurements
@@ -11,8 +11,8 @@
 #                 the model's fits (tests/model), the check of drv2's join straps against
 #                 the drawn macro (tests/layout), then
 #                 signoff run, whole, on every configuration in signoff/
-# The records below build the leaves (sweep and dr6 the model too), not the macro, and run
-# their benches one after another.
+# The records below build the leaves (sweep and dr6 the model too, dstring nothing), not the
+# macro, and run their benches one after another.
 #   make recorded the cases outside the rows (design review DR-7), the detector's on-time and
 #                 the pad stems' inductance, at tt and ff_hot, into runs/recorded.txt
 #   make crossings the stress and ramp benches at the crossings of the specification's ranges,
@@ -86,9 +86,9 @@ build/pex/%.spice: build/gds/%.gds build/netlist/%.spice layout/extract.tcl layo
 	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl > build/magic/$*.pex.log 2>&1 < /dev/null
 	@test -s $@ || { echo "no extraction for $*"; grep -i error build/magic/$*.pex.log; exit 1; }
 
-# What signoff sim on signoff/norquad.toml reads for every leaf, whichever bench it runs:
-# the schematic netlist, the GDS and the extracted netlist. It extracts each GDS again and
-# matches it to the schematic before simulating, so none of the three can be left out.
+# What signoff sim reads for each leaf that a deck instantiates (all seven, through the top
+# netlist): the schematic netlist, the GDS and the extracted netlist. It extracts each GDS
+# again and matches it to the schematic before simulating, so none of them can be left out.
 leaves: $(NETLISTS) $(GDS) $(PEX)
 
 # The macro: layout/norquad.tcl places the leaves' GDS and draws the isolated p-well, the
@@ -184,8 +184,9 @@ hold: leaves
 	@cat runs/hold.txt
 
 # The diode-string trigger variant's DC trip for M = 4 to 7 at the four corners: the window
-# over which one M would both stay off on a 3.6 V supply and fire below 5.0 V.
-dstring: leaves
+# over which one M would both stay off on a 3.6 V supply and fire below 5.0 V. Its deck holds
+# kit devices only, so signoff sim reads no leaf and nothing is built first.
+dstring:
 	@mkdir -p runs
 	@{ echo "# make dstring: kit dpantenna strings and threshold NMOS (benches/dstring.spice); signoff sim on signoff/norquad.toml"; \
 	  for c in tt ss_cold ss_hot ff_hot; do \

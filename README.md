@@ -183,7 +183,8 @@ SG13G2 kit under `$PDK_ROOT`. The datasheet's plots need Python with matplotlib
 
 Make runs as many jobs as the machine has cores unless `-j` is given. `make tlp` builds only
 the seven leaves (each one's xschem netlist, GDS and extracted netlist), not the macro or the
-model, since signoff sim reads all three for every leaf. From a fresh clone on this 8-core
+model. signoff sim reads all three for every leaf that a deck instantiates, and tlp_cross
+instantiates all seven through the top netlist. From a fresh clone on this 8-core
 machine it takes about 54 s (`time make tlp` with an empty HOME, the median of three
 clones). About 20 s of that is the steering pair's leaf, the longest of the seven: Magic
 draws it in 4 to 6 s, KLayout adds EXTBlock in 2 s and its extraction takes 12 s. The

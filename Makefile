@@ -13,8 +13,8 @@
 #                 signoff run, whole, on every configuration in signoff/
 # The records below build the leaves (sweep and dr6 the model too, dstring nothing), not the
 # macro, and run their benches one after another.
-#   make recorded the cases outside the rows (design review DR-7), the detector's on-time and
-#                 the pad stems' inductance, at tt and ff_hot, into runs/recorded.txt
+#   make recorded the cases outside the rows (design review DR-7), the detector's on-time, the VOR
+#                 wells' junction and the ground diode's injection, at tt and ff_hot, into runs/recorded.txt
 #   make crossings the stress and ramp benches at the crossings of the specification's ranges,
 #                 outside CI, into runs/crossings.txt (failures recorded too)
 #   make sweep    the model's stress and ramp sweeps at every corner, each beside three
@@ -130,6 +130,7 @@ measures: build/gds/norquad.gds
 	tclsh tests/model/dr6.tcl
 	tclsh tests/model/sweep.tcl
 	tclsh tests/layout/joins.tcl
+	tclsh tests/layout/rails.tcl
 
 tlp: leaves
 	signoff sim signoff/norquad.toml tlp_cross --corner tt
@@ -143,7 +144,7 @@ test: netlists layout model .WAIT measures
 	  echo "== signoff run $$c"; signoff run $$c || status=1; \
 	done; exit $$status
 
-RECORDED  := det_ontime rec_powerdown rec_preset rec_neighbour rec_stem_l rec_vor_well rec_injector
+RECORDED  := det_ontime rec_powerdown rec_preset rec_neighbour rec_vor_well rec_injector
 CROSSINGS := ss_bcs_cold ss_bcs_hot ff_wcs_hot ff_hot_3v0 ss_cold_3v6
 
 # Each line of the record is one bench at one corner, as signoff sim printed it; a run that

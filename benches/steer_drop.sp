@@ -35,12 +35,12 @@ xm12  vdd1 g2 0 norquad_bigfet
 xm21  vdd2 g1 vss1 norquad_bigfet
 xm22  vdd2 g2 0 norquad_bigfet
 
-* ground diodes and their straps, as norquad_gnddiode in cells/norquad.spice
-XRGS1 vss1 gs1 Rparasitic R=0.031
-XRGD1 gd1 0 Rparasitic R=0.011
+* ground diodes and their straps, as norquad_gnddiode_1 and _2 in cells/norquad.spice
+XRGS1 vss1 gs1 Rparasitic R=0.025
+XRGD1 gd1 0 Rparasitic R=0.0063
 xgd1  gs1 gd1 norquad_gnddiode_vss1
-XRGD2 vss1 gd2 Rparasitic R=0.011
-XRGS2 gs2 0 Rparasitic R=0.031
+XRGD2 vss1 gd2 Rparasitic R=0.0063
+XRGS2 gs2 0 Rparasitic R=0.025
 xgd2  gd2 gs2 norquad_gnddiode_vss2
 
 * 1 A: 50 ohm x 1 A + the 6.0 V cdm_peak limit = 56 V open circuit, into VDD1 (as vftlp_cross)

@@ -3,13 +3,15 @@ Norquad design review
 
 Every finding of the plan's design review (DR-1 to DR-9), of the second review of the plan
 (cases 1 and 2), of the review of the first landing (RV-1 to RV-6), of the review of the drawn
-core (RV-7 to RV-11), of the review of the drawn leaves (RV-12 to RV-16) and of the plan
+core (RV-7 to RV-11), of the review of the drawn leaves (RV-12 to RV-16), of the drawn
+macro's buses (RV-17, RV-18) and of the plan
 review of the work beyond the specification (PR-1 to PR-5), with its severity, the fix or the
 reason for none, and the test or run that covers it with its result here. High blocks a row
 or a release, medium is a real weakness outside the rows, and low is housekeeping.
 
 Figures come from the whole clamp with every leaf extracted from its layout (capacitance
-only, ``layout/extract.tcl``) and the top netlist's estimated rails, unless a row says
+only, ``layout/extract.tcl``) and the top netlist's rails of the time (estimated pad stems
+and buses up to PR-4's fix, the drawn buses in PR-4 and RV-17), unless a row says
 otherwise. "Four corners" means tt, ss_cold, ss_hot and
 ff_hot from ``signoff run signoff/norquad.toml``; "the crossings" means ``make crossings``
 (``runs/crossings.txt``).
@@ -154,7 +156,9 @@ ff_hot from ``signoff run signoff/norquad.toml``; "the crossings" means ``make c
      - vftlp_cross: worst 4.53 V at ss_hot, 4.66 V at the ss/bcs crossing (met); 4.57 V at
        ss_hot with the steering pair's straps as the macro draws them (RV-14). Pad
        stems at 27 pH each (TopMetal2, 60 x 20 um): 4.09 V at the pads at tt and 4.18 V
-       at ff_hot against 4.01 and 4.09 V without (``rec_stem_l`` in ``make recorded``).
+       at ff_hot against 4.01 and 4.09 V without (``rec_stem_l``, since retired). With
+       the drawn buses in the top netlist (PR-4): 4.54 V at ss_hot, 4.65 V at the ss/bcs
+       crossing.
    * - RV-4
      - review table kept as docs/review.md with no severity
      - low
@@ -325,6 +329,31 @@ ff_hot from ``signoff run signoff/norquad.toml``; "the crossings" means ``make c
        on the old load). The planted detector fault (R1 and R2 at half length) reads
        366-464 ns, inside the old 200-1,000 ns and under the new 500 ns floor at all four
        corners, so it is caught and the configuration ends SIGNOFF PASS.
+   * - RV-17
+     - with the buses drawn, each ground band narrowed to a 7 um source bar over the 20 um
+       between a ground diode's end and its BigFET's edge, where no cell lay: 52 mohm a
+       bottleneck, two on each same-domain path, which put those paths' rails near 0.3 ohm
+       against the 0.23 ohm budget
+     - medium
+     - the band of the diode's own ground runs on along its bar beside each diode, and the
+       other ground fills the rest of the gap (TopMetal1, 1.64 um apart): each band keeps
+       14 um or more. The leg of each path and its sum are printed by the top script
+     - ``make macro`` and the macro's DRC (one notch of 1 um between the new piece and the
+       first bridge, TM1.b, filled). Rails at 27 C, pins to pins: VDD1-VSS2 75.6 mohm and
+       26.2 pH, VDD2-VSS1 80.8 mohm and 28.4 pH, VDD1-VSS1 204.7 mohm and 127.5 pH,
+       VDD2-VSS2 200.0 mohm and 127.0 pH, all under 0.23 ohm
+   * - RV-18
+     - at 2 A into VDD2 the clamp rings: the steering pair's cross-coupled PMOS is a negative
+       resistance between its supply nodes, fed through the sheets' legs up to it (125.7 pH
+       from VDD2), and VDD2, VOR and TRIG swing by about 1 V through the pulse
+     - medium
+     - not fixed; no row stresses VDD2 at 2 A and every row holds steady. The legs are bars
+       alone, which overstates them. A damping resistor or a local capacitor at the pair's
+       supply nodes, or a shorter feed from the VDD2 pin, would remove it at a cost in
+       steer_drop or area; listed (``steer_ringing``)
+     - ``make sweep`` (runs/sweep.txt): VDD2-VSS2 at 2 A 3.73 V (tt), 3.44 V (ss_cold),
+       VDD2-VSS1 3.38 V (tt), against 3.13 V for VDD1-VSS1; the sweep's deck at tt with that
+       one leg's inductance at zero holds VDD2-VSS2 at 3.125 V without ringing
    * - PR-1
      - the diode-string detector of the reference's section V has no window over the
        specification's range: the trip is M VD + VTH, and VD and VTH spread more over the
@@ -353,16 +382,21 @@ ff_hot from ``signoff run signoff/norquad.toml``; "the crossings" means ``make c
        0.9 V on a 4.5 A/ns edge)
      - high
      - each supply is a TopMetal2 sheet over its column, run over the TopMetal1 ground bands
-       in the channel and over its cross path's ground band at its pin; the top script
-       prints each bus leg's resistance and its inductance as a bar over its return plane.
-       Putting those figures into the top netlist, cdm_peak at 5.0 V on the drawn macro and
-       the macro's vf-TLP row are the next piece of work (``drawn_buses_rows``)
-     - ``make macro`` (build/magic/norquad.log): each cross path's two legs at its pins
-       sum to 21.9 pH (VDD1-VSS2) and 24.3 pH (VDD2-VSS1), 49 and 54 mohm at 27 C. Row
-       macro_cross_clamp_1a on the macro extracted whole, with those rails at its pins:
-       2.13 V (tt), 2.14 V (ss_cold), 2.45 V (ss_hot), 2.17 V (ff_hot), limit 5.0 V
-       (``signoff run signoff/norquad_macro.toml``). The leaves' rows still run on the
-       estimated pad stems: cdm_peak 4.04-4.57 V
+       in the channel and over its cross path's ground band at its pin. The top script
+       prints every bus leg (13 in all) with its resistance and inductance: a cross path's
+       two legs as a bar over its return, every other leg as a bar alone (partial
+       self-inductance, which overstates its loop). The top netlist carries each leg as a
+       resistor and an inductor in series in place of the estimated pad stems and buses, and
+       ``tests/layout/rails.tcl`` holds it to the printout. cdm_peak is also held to 5.0 V on
+       them (row cdm_peak_drawn), and the macro's configuration runs the vf-TLP at its pins
+       (row macro_cdm_peak, 5.0 V)
+     - ``signoff run signoff/norquad.toml``, four corners, every leaf extracted, drawn buses:
+       cdm_peak 4.10 V (tt), 4.13 V (ss_cold), 4.54 V (ss_hot), 4.16 V (ff_hot), under 5.0 V
+       at every corner; with every bus leg set to zero, 4.49 V at ss_hot (``signoff sim``,
+       vftlp_cross), so the buses cost 0.06 V there. ``signoff run
+       signoff/norquad_macro.toml`` (SIGNOFF PASS), the macro extracted whole with its cross
+       legs at the pins: macro_cross_clamp_1a 2.14-2.45 V, macro_cdm_peak 4.00 V (tt), 4.03 V
+       (ss_cold), 4.52 V (ss_hot), 4.09 V (ff_hot). Each cross path's legs sum to 26-28 pH
    * - PR-5
      - the area budget (0.10 mm2) is under the cells alone; each BigFET's size is set by its
        11 pF MIM

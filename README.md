@@ -10,16 +10,19 @@ SG13G2 and ngspice have no snapback or SCR model, so each of the reference's SCR
 sg13_hv NMOS BigFET here; a MOSFET conducts as soon as its gate is up, which suits fast
 (CDM-like) edges. Its main figure: VDD1-to-VSS2 clamp voltage under 1 A, 100 ns, 10 ns rise.
 
-Status: the macro is drawn. Its top cell, `norquad` (299.0 x 412.5 um, 0.1233 mm2), places
-the seven drawn leaves and holds the VSS2 isolated p-well, the buses and four pins; it passes
-the kit's DRC and LVS as one GDS, has a LEF abstract, and meets its own 1 A cross-stress row
-on the macro extracted whole (`signoff run signoff/norquad_macro.toml`). Every locked row
-runs on the extracted leaves under the top netlist `cells/norquad.spice`, whose pad stems and
-buses are still estimates (the drawn buses' figures are printed by the top script and go into
-the rows next), and every locked row and the model's agreement are met at all four signed-off
-corners. Two plan figures are missed and listed: the steering pair's own row, steer_drop, on
-the 200 ps edge at ss_cold by 1.6 mV after four recorded attempts, so its configuration ends
-SIGNOFF OPEN; and the area budget of 0.12 mm2, by 2.8 %. The integrator's datasheet is
+Status: the macro is drawn and every row runs with its drawn buses. Its top cell, `norquad`
+(299.0 x 412.5 um, 0.1233 mm2), places the seven drawn leaves and holds the VSS2 isolated
+p-well, the buses and four pins; it passes the kit's DRC and LVS as one GDS, has a LEF
+abstract, and meets its two rows on the macro extracted whole, the 1 A cross stress and the
+200 ps cross stress at its pins (`signoff run signoff/norquad_macro.toml`). Every locked row
+runs on the extracted leaves under the top netlist `cells/norquad.spice`, which carries each
+bus leg that the top script prints as a resistor and an inductor, and every locked row, the
+model's agreement and cdm_peak's 5.0 V target are met at all four signed-off corners. Two
+plan figures are missed and listed: the steering pair's own row, steer_drop, on the 200 ps
+edge at ss_cold by 1.6 mV after four recorded attempts, so its configuration ends SIGNOFF
+OPEN; and the area budget of 0.12 mm2, by 2.8 %. Outside the rows, at 2 A into VDD2 the
+steering pair rings against the bus legs that feed it (listed, `steer_ringing`). The
+integrator's datasheet is
 `doc/datasheet.md`. Open items: `signoff/pending`.
 
 ![the drawn macro](doc/layout_norquad.png)
@@ -78,30 +81,30 @@ nBuLay.
 ## Results
 
 The figures below come from `signoff run signoff/norquad.toml` (whole, all four corners),
-with every leaf extracted from its layout (capacitance only) and the top netlist's estimated
-rails; "extracted" in the table means that view. "tt" is 3.3 V and 27 C; powered rows run at
+with every leaf extracted from its layout (capacitance only) and the drawn macro's buses in
+the top netlist; "extracted" in the table means that view. "tt" is 3.3 V and 27 C; powered rows run at
 3.6 V as the specification asks. The command in the last column gives the row at tt alone.
-Every figure is from `.ci/run` on a clean clone of this tree (the top netlist with the
-steering pair's straps as the macro draws them and drv2's spaced join).
+Every figure is from `.ci/run` on a clean clone of this tree.
 
 | row | limit | tt | worst of tt, ss_cold, ss_hot, ff_hot | view | status | command at tt |
 |---|---|---|---|---|---|---|
-| cross_clamp_1a (1 A, VDD1-VSS2, 20-100 ns) | <= 5.0 V | 2.17 V | 2.49 V (ss_hot) | extracted | met | `make tlp` |
-| same_clamp_1a (1 A, VDD1-VSS1) | <= 4.5 V | 2.16 V | 2.48 V (ss_hot) | extracted | met | `signoff sim signoff/norquad.toml tlp_same --corner tt` |
-| receiver_vgs (VDD2-domain receiver) | <= 5.0 V | 2.17 V | 2.49 V (ss_hot) | extracted | met | `make tlp` |
-| cdm_peak (1 A, 5 ns, 200 ps rise) | <= 6.0 V | 4.04 V | 4.57 V (ss_hot) | extracted | met, 1.43 V margin | `signoff sim signoff/norquad.toml vftlp_cross --corner tt` |
-| fires_all_four (four zap directions) | >= 1.0 V | 1.52 V | tt only | extracted | met | `signoff sim signoff/norquad.toml fire --corner tt` |
-| fires_cross (1 A cross) | >= 1.0 V | 1.52 V | 1.49 V (ff_hot) | extracted | met | `make tlp` |
+| cross_clamp_1a (1 A, VDD1-VSS2, 20-100 ns) | <= 5.0 V | 2.16 V | 2.47 V (ss_hot) | extracted | met | `make tlp` |
+| same_clamp_1a (1 A, VDD1-VSS1) | <= 4.5 V | 2.20 V | 2.53 V (ss_hot) | extracted | met | `signoff sim signoff/norquad.toml tlp_same --corner tt` |
+| receiver_vgs (VDD2-domain receiver) | <= 5.0 V | 2.16 V | 2.47 V (ss_hot) | extracted | met | `make tlp` |
+| cdm_peak (1 A, 5 ns, 200 ps rise) | <= 6.0 V | 4.10 V | 4.54 V (ss_hot) | extracted | met, 1.46 V margin | `signoff sim signoff/norquad.toml vftlp_cross --corner tt` |
+| cdm_peak_drawn (the same figure against the plan's target on the drawn buses, project row) | <= 5.0 V | 4.10 V | 4.54 V (ss_hot) | extracted | met, 0.46 V margin | same |
+| fires_all_four (four zap directions) | >= 1.0 V | 1.50 V | tt only | extracted | met | `signoff sim signoff/norquad.toml fire --corner tt` |
+| fires_cross (1 A cross) | >= 1.0 V | 1.50 V | 1.46 V (ff_hot) | extracted | met | `make tlp` |
 | ramp_peak (10 us ramp, 8 samples) | <= 5 mA | 0.032 mA | tt only (samples) | extracted | met | `signoff sim signoff/norquad.toml ramp --corner tt` |
-| ramp_settle (8 samples) | <= 1 uA | 4.8e-7 uA | tt only (samples) | extracted | met | same |
+| ramp_settle (8 samples) | <= 1 uA | 6.4e-7 uA | tt only (samples) | extracted | met | same |
 | ramp_gates_off (8 samples) | <= 0.2 V | 0.035 V | tt only (samples) | extracted | met | same |
 | leak_tt (3.6 V, 27 C) | <= 200 nA | 1.9 nA | tt only | extracted | met | `signoff sim signoff/norquad.toml standby --corner tt` |
 | leak_ff_hot (3.6 V, 105 C) | <= 20,000 nA | - | 841 nA (ff_hot) | extracted | met | `signoff sim signoff/norquad.toml standby --corner ff_hot` |
-| model_agreement (model against transistors, 1 A cross) | <= 10 % | 0.75 % | 1.07 % (ff_hot) | model; extracted | met | `signoff sim signoff/norquad.toml model --corner tt` |
-| cross_clamp_2a (stretch, 2 A) | <= 6.0 V | 3.07 V | 3.52 V (ss_hot) | extracted | printed (stretch) | `signoff sim signoff/norquad.toml tlp2a_cross --corner tt` |
+| model_agreement (model against transistors, 1 A cross) | <= 10 % | 1.02 % | 1.57 % (ff_hot) | model; extracted | met | `signoff sim signoff/norquad.toml model --corner tt` |
+| cross_clamp_2a (stretch, 2 A) | <= 6.0 V | 3.04 V | 3.48 V (ss_hot) | extracted | printed (stretch) | `signoff sim signoff/norquad.toml tlp2a_cross --corner tt` |
 | letgo_refires (project row) | 0 | 0 | 0 | extracted | met | `signoff sim signoff/norquad.toml letgo --corner tt` |
 | letgo_rail (project row) | <= 0 V | 0 V | 0 V | extracted | met | same |
-| latch_release (project row) | <= 5,000 ns | 1,545 ns | 1,701 ns (ss_cold) | extracted | met | `signoff sim signoff/norquad.toml latch --corner tt` |
+| latch_release (project row) | <= 5,000 ns | 1,562 ns | 1,715 ns (ss_cold) | extracted | met | `signoff sim signoff/norquad.toml latch --corner tt` |
 | latch_gates_off (project row) | <= 0.2 V | 5e-5 V | 1.2e-3 V (ff_hot) | extracted | met | same |
 
 The let-go rows hold 1 A for 100 ns and then let the current fall to zero over 1 us. Each
@@ -109,7 +112,7 @@ driver's 400 kohm hold from its output back to TRIG keeps TRIG falling towards 0
 the gates are up, and inverter 2's weak NMOS lets the gates down slowly, so the clamp holds
 for 969-1,033 ns and lets go without a step. The latch rows zap the unpowered VDD1 and then
 power both domains: the clamp must still let go. It does so because the holds' floor stays
-below the drivers' release, by 0.12 V at the thinnest (ff_hot), 0.118-0.130 V over 8 seeded
+below the drivers' release, by 0.12 V at the thinnest (ff_hot), 0.117-0.129 V over 8 seeded
 mismatch samples there (`make hold`, runs/hold.txt). Three attempts at the let-go are recorded
 in `doc/design-notes.md`.
 
@@ -120,7 +123,8 @@ as noted above; steer_drop at one corner is `signoff sim signoff/norquad_steer.t
 
 | configuration | row | limit | tt | worst corner |
 |---|---|---|---|---|
-| norquad_macro | macro_cross_clamp_1a: VDD1-to-VSS2 voltage at the pins, 1 A, 100 ns, 10 ns rise, on the macro extracted whole from its GDS, each pin through its drawn bus's resistance and inductance | <= 5.0 V | 2.13 V | 2.45 V (ss_hot) |
+| norquad_macro | macro_cross_clamp_1a: VDD1-to-VSS2 voltage at the pins, 1 A, 100 ns, 10 ns rise, on the macro extracted whole from its GDS, each pin through its drawn bus's resistance and inductance | <= 5.0 V | 2.14 V | 2.45 V (ss_hot) |
+| norquad_macro | macro_cdm_peak: the same at 1 A, 5 ns, 200 ps rise (the plan's target on the drawn macro) | <= 5.0 V | 4.00 V | 4.52 V (ss_hot) |
 | norquad_steer | steer_drop: VOR's drop below VDD1 on the 1 A, 200 ps edge, from VDD1 = 0.65 V to the pulse's end, VSS2 grounded and VSS1 floating on the ground-diode leaves, loaded by the detector, both drivers and four BigFET gates, through the pair's straps, with the isolated p-well's junctions (isolbox) | <= 0.5 V | 0.463 V | 0.502 V (ss_cold), missed; 0.470 V (ss_hot), 0.417 V (ff_hot) |
 | norquad_detector | det_tau: TRIG's decay time constant after a 0.5 V step of VOR from the supply, both grounds at 0 V, TRIG loaded by both drawn drivers (each on two BigFET gates), idle | 500-1,000 ns | 642 ns | 622 ns (ff_hot), 766 ns (ss_hot) |
 | norquad_driver (both halves) | drv_edge: output to 2 V into two BigFET gates, 250 ps edge, fed through the steering pair | <= 500 ps | 239 ps | 256 ps (ss_hot) |
@@ -128,24 +132,18 @@ as noted above; steer_drop at one corner is `signoff sim signoff/norquad_steer.t
 | norquad_bigfet | bigfet_path: D-S voltage at 1 A, gate from the drain through a 2,000 um PMOS | <= 3.5 V | 2.51 V | 2.88 V (ss_hot) |
 | norquad_gnddiode (both leaves) | gnddiode_vss1, gnddiode_vss2: each leaf alone at 1 A, 20-100 ns | <= 5.0 V | 2.51 V | 2.88 V (ss_hot) |
 
-Fast edges: vftlp_cross peaks at 4.57 V (ss_hot) at the four corners with the steering pair's
-straps as the macro draws them (4.53 V without), and at 4.66 V (ss with bcs passives, 105 C,
-without the straps) over the crossings (`make crossings`, runs/crossings.txt). Every other
-path peaks lower under the same stress: 4.49 V for VDD1-VSS1, 4.16 V for the VDD2 paths and
-1.94 V between the grounds, all at ss_hot (`signoff sim signoff/norquad.toml vftlp_paths
---corner C`, without the straps). The drawn steering pair carries about 2.3 pF of strap
-from each supply to VOR, which lifts VOR with the edge: with the steering pair and the ground diodes as schematics
-cdm_peak was 4.64 V at tt and VOR fell about 1.0 V behind VDD1 on the 200 ps edge; with them
-drawn it is 4.01 V and 0.41-0.50 V (`doc/design-notes.md`), and with the pair's straps in the
-top netlist as the macro draws them 4.04 V and 0.42-0.50 V (0.501 V at ss_cold). The top
-netlist's pad stems and buses are still estimates; with 27 pH in each stem (argued in
-`benches/rec_stem_l.sp`) the peak seen at the pads is 4.09 V at tt and 4.18 V at ff_hot
-(`make recorded`, runs/recorded.txt), against the plan's 5.0 V target for the drawn macro.
-The drawn buses print 13-14 mohm and 8-9 pH from each supply pin to its cross BigFET and
-36-40 mohm and 14-15 pH back to the ground pin (datasheet, "The drawn macro").
+Fast edges: vftlp_cross peaks at 4.54 V (ss_hot) with the drawn buses in the top netlist
+and at 4.65 V (ss with bcs passives, 105 C) over the crossings (`make crossings`,
+runs/crossings.txt); the macro extracted whole peaks at 4.52 V (ss_hot) at its pins. The
+same-domain paths, whose rails run from one edge of the macro to the other, peak higher:
+4.75 V for VDD1-VSS1 and 4.48 V for VDD2-VSS2 at ss_hot, against 4.05 V for VDD2-VSS1 and
+2.18 V between the grounds (`signoff sim signoff/norquad.toml vftlp_paths --corner C`). Each
+cross path's rails are 76-81 mohm and 26-28 pH pin to pin, each same-domain path's 200-205
+mohm and 127-128 pH (datasheet, "The drawn macro"); with every bus leg set to zero cdm_peak
+reads 4.49 V at ss_hot, so the buses cost it 0.06 V (`doc/design-notes.md`).
 
 Recorded outside the rows (`make recorded`, runs/recorded.txt): a zap 10 us after a 1 us
-power-down clamps at 2.17 V (tt); a zap with the neighbour domain powered, or with VOR
+power-down clamps at 2.16 V (tt); a zap with the neighbour domain powered, or with VOR
 preset to 3.6 V, does not fire before VDD1 passes BVDSS (design review DR-7); an estimate of
 the VOR n-wells' junction to the substrate, which no model here carries, moves cdm_peak by
 under 0.01 V. The reference's diode-string trigger has no window over this range (`make
@@ -204,7 +202,8 @@ runs/, outside CI), `make plots`
 - `cells/`: the seven leaf cells as xschem schematics (norquad_steer, norquad_detector,
   norquad_driver_nmos, norquad_driver_pmos, norquad_bigfet, norquad_gnddiode_vss1,
   norquad_gnddiode_vss2), netlisted by xschem into build/netlist; `cells/norquad.spice`, the
-  hand-written top level with the rail resistors (each with its layer, size and squares), the
+  hand-written top level with the bus legs (each a resistor and an inductor, as the top
+  script prints them) and the cells' own straps (each with its layer, size and squares), the
   isolbox, the driver (drv1 abutted, drv2 spaced across the isolation ring) and the ground
   diodes joined from their leaves; `cells/connectivity.tcl` writes the macro's LVS netlist
   from it (rails joined, no isolbox).
@@ -225,7 +224,7 @@ runs/, outside CI), `make plots`
   whole clamp), `norquad_steer.toml`, `norquad_detector.toml`, `norquad_driver.toml` (both
   halves), `norquad_bigfet.toml`, `norquad_gnddiode.toml` (both leaves), one per drawn block,
   and `norquad_macro.toml` (the macro: DRC, LVS, extraction and LEF of the top cell, and its
-  1 A cross stress), kind analog, sharing the corners in `common/drawn_cell.toml`, and
+  1 A cross stresses at 100 ns and with a 200 ps rise), kind analog, sharing the corners in `common/drawn_cell.toml`, and
   `pending` (open items).
 - `crossings/`: the configuration for the crossing corners run outside CI.
 - `model/`: the Verilog-A model (`norquad.va`), its fits (`fit.tcl`), the model bench
@@ -240,7 +239,8 @@ runs/, outside CI), `make plots`
 - `tests/measures/run.py`, `tests/extract/run.tcl`, `tests/model/` and `tests/cases/`:
   known-answer tests of the benches' measurements (stand-ins for the clamp or its cells made
   of ideal sources), of the extraction's netlist step and of the model's fits and records;
-  `tests/layout/joins.tcl` holds drv2's join straps in the top netlist to the drawn ones.
+  `tests/layout/joins.tcl` holds drv2's join straps in the top netlist to the drawn ones, and
+  `tests/layout/rails.tcl` every bus leg's resistor and inductor to what the top script prints.
   Known misses are listed in `tests/measures/misses.txt`.
 - `doc/`: `datasheet.md`, `design_review.rst` (the review table), `design-notes.md` (design
   failures met and fixed), `plot_datasheet.py` and `plot_layout.py` with the pictures they

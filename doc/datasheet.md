@@ -57,19 +57,30 @@ the path from 20 to 100 ns. The on-resistance is the slope between 1 A and 2 A.
 
 | path | at 1 A: tt | at 1 A: worst | at 2 A: tt | at 2 A: worst | on-resistance, tt (worst) | limit at 1 A |
 |---|---|---|---|---|---|---|
-| VDD1-VSS2 (cross) | 2.17 V | 2.49 V (ss_hot) | 3.06 V | 3.50 V (ss_hot) | 0.90 ohm (1.03 ohm, ss_hot) | 5.0 V; 6.0 V at 2 A (stretch) |
-| VDD1-VSS1 (same domain) | 2.17 V | 2.49 V (ss_hot) | 3.06 V | 3.50 V (ss_hot) | 0.90 ohm (1.03 ohm, ss_hot) | 4.5 V |
-| VDD2-VSS2 (same domain) | 2.17 V | 2.49 V (ss_hot) | 3.06 V | 3.50 V (ss_hot) | 0.90 ohm (1.03 ohm, ss_hot) | none (mirror of VDD1-VSS1) |
-| VDD2-VSS1 (cross) | 2.17 V | 2.49 V (ss_hot) | 3.06 V | 3.50 V (ss_hot) | 0.90 ohm (1.03 ohm, ss_hot) | none (mirror of VDD1-VSS2) |
-| VSS1-VSS2 (ground diodes) | 1.84 V | 1.90 V (ss_hot) | 2.49 V | 2.61 V (ss_hot) | 0.66 ohm (0.71 ohm, ss_hot) | none |
+| VDD1-VSS2 (cross) | 2.16 V | 2.47 V (ss_hot) | 3.03 V | 3.46 V (ss_hot) | 0.89 ohm (1.01 ohm, ss_hot) | 5.0 V; 6.0 V at 2 A (stretch) |
+| VDD1-VSS1 (same domain) | 2.21 V | 2.54 V (ss_hot) | 3.13 V | 3.60 V (ss_hot) | 0.94 ohm (1.09 ohm, ss_hot) | 4.5 V |
+| VDD2-VSS2 (same domain) | 2.20 V | 2.54 V (ss_hot) | 3.73 V, ringing | 3.73 V (tt), ringing | see below | none (mirror of VDD1-VSS1) |
+| VDD2-VSS1 (cross) | 2.16 V | 2.47 V (ss_hot) | 3.38 V, ringing | 3.47 V (ss_hot) | see below | none (mirror of VDD1-VSS2) |
+| VSS1-VSS2 (ground diodes) | 1.92 V | 2.00 V (ss_hot) | 2.64 V | 2.78 V (ss_hot) | 0.74 ohm (0.80 ohm, ss_hot) | none |
 
 `make sweep` (runs/sweep.txt), transistor points from `signoff sim signoff/norquad.toml paths
---corner C`, every leaf extracted. The currents actually carried are 1.05-1.06 A and
-2.03-2.05 A (the source's open circuit is 50 ohm x I + 5 V, behind 50 ohm). At 0.25 A
-(0.32 A carried) every supply path clamps at 1.37-1.55 V and the ground-to-ground path at
-1.14-1.28 V. The four supply paths are the same cells and
-rails, and their figures agree within 0.2 mV; the specification's rows on the first two
-(`signoff run`, with the rows' own source amplitudes) agree within 10 mV.
+--corner C`, every leaf extracted, the drawn buses in the top netlist. The currents actually
+carried are 1.05-1.06 A and 2.03-2.05 A (the source's open circuit is 50 ohm x I + 5 V,
+behind 50 ohm). At 0.25 A (0.32 A carried) every supply path clamps at 1.36-1.57 V and the
+ground-to-ground path at 1.17-1.29 V. The cross paths, whose pins sit together, clamp lowest;
+the same-domain paths carry about 0.12 ohm more of bus from one edge of the macro to the
+other (see "The drawn macro"). The specification's rows on the first two (`signoff run`,
+with the rows' own source amplitudes) agree within 11 mV.
+
+At 2 A into VDD2 the clamp rings at tt and ss_cold (and, less, at ff_hot): VDD2, VOR and
+TRIG swing by about 1 V through the pulse, and the highest voltage comes late (87 ns at tt
+on VDD2-VSS2). The steering pair's cross-coupled PMOS is a negative resistance between its
+two supply nodes, and the top netlist feeds those nodes through the sheets' legs up to the
+pair (126 pH from the VDD2 pin, 63 pH from VDD1), which with the supplies' capacitance make
+a resonator. With the VDD2 leg's inductance set to zero the same run holds VDD2-VSS2 at
+3.12 V without ringing. The legs are bars alone, which overstates their inductance, and no
+specification row stresses VDD2 at 2 A, but the ringing is listed as open
+(`steer_ringing`; design notes, "Ringing at 2 A into VDD2").
 
 VDD1-VSS2 and VDD1-VSS1 are the specification's rows (cross_clamp_1a, same_clamp_1a); the
 2 A cross-domain figure is its stretch row. VDD2-VSS2 and VDD2-VSS1 mirror them and carry no
@@ -116,28 +127,31 @@ stress:
 
 | path | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| VDD1-VSS2 (cross, row cdm_peak) | 4.01 V | 4.03 V | 4.53 V | 4.09 V |
-| VDD1-VSS1 (same domain) | 3.98 V | 4.02 V | 4.49 V | 4.04 V |
-| VDD2-VSS2 (same domain) | 3.75 V | 3.77 V | 4.16 V | 3.82 V |
-| VDD2-VSS1 (cross) | 3.57 V | 3.60 V | 3.97 V | 3.61 V |
-| VSS1-VSS2 (ground diodes) | 1.86 V | 1.90 V | 1.94 V | 1.83 V |
+| VDD1-VSS2 (cross, row cdm_peak) | 4.10 V | 4.13 V | 4.54 V | 4.16 V |
+| VDD1-VSS1 (same domain) | 4.41 V | 4.36 V | 4.75 V | 4.50 V |
+| VDD2-VSS2 (same domain) | 4.11 V | 4.14 V | 4.48 V | 4.16 V |
+| VDD2-VSS1 (cross) | 3.70 V | 3.73 V | 4.05 V | 3.74 V |
+| VSS1-VSS2 (ground diodes) | 2.14 V | 2.14 V | 2.18 V | 2.12 V |
 
 `signoff sim signoff/norquad.toml vftlp_paths --corner C` (the cross path is also
-`signoff run`'s cdm_peak, with the same figures), every leaf extracted, at the macro's pins.
+`signoff run`'s cdm_peak, with the same figures), every leaf extracted, the drawn buses in the
+top netlist, at the macro's pins. The same-domain paths peak higher than the cross paths
+because their rails run from one edge of the macro to the other (about 0.2 ohm and 0.13 nH,
+against 0.08 ohm and 27 pH; see "The drawn macro"); the specification bounds only the cross
+path on this edge, and VDD1-VSS1 stays 0.55 V under BVDSS at ss_hot.
 The VDD2 paths peak lower because the isolated p-well's ring and nBuLay sit on VDD2, and their
 junctions (about 30 pF in all, see the coupling table) hold VDD2 down on the edge. Over the
-crossings the cross path peaks at most at 4.66 V (ss with bcs passives, 105 C; `make
+crossings the cross path peaks at most at 4.65 V (ss with bcs passives, 105 C; `make
 crossings`, runs/crossings.txt).
 
-Two effects are outside the netlist and were run as records (`make recorded`,
-runs/recorded.txt). The pad stems are not part of the macro: with an estimated 27 pH in each
-stem the cross path's peak at the pads is 4.09 V at tt and 4.18 V at ff_hot. The VOR
-n-wells' junction to the substrate is in neither the kit's PMOS model nor the extraction: with
-the kit's isolbox n-well diode standing in for the steering pair's and the drivers' wells the
-peak is 4.00 V (tt) and 4.09 V (ff_hot), and VOR falls 0.48 V and 0.43 V behind VDD1. BVDSS
-of the sg13_hv NMOS is 5.3 V at least, and no model here carries breakdown or snapback, so
-every figure must stay below it: the drawn buses of the top level must leave the cross path
-under 5.0 V at every corner, and 0.5 V is left for them at ss_hot.
+One effect is outside the netlist and was run as a record (`make recorded`,
+runs/recorded.txt). The VOR n-wells' junction to the substrate is in neither the kit's PMOS
+model nor the extraction: with the kit's isolbox n-well diode standing in for the steering
+pair's and the drivers' wells, the peak moves by under 0.01 V. BVDSS of the sg13_hv NMOS is
+5.3 V at least, and no model here carries breakdown or snapback, so every figure must stay
+below it: with the drawn buses the cross path stays under 5.0 V at every corner (row
+cdm_peak_drawn, 4.10-4.54 V), and so does the macro extracted whole (macro_cdm_peak,
+4.00-4.52 V).
 
 ![vf-TLP waveform](vftlp.png)
 
@@ -191,7 +205,7 @@ rows letgo_refires and letgo_rail) the direct path's gate stays above 1 V for 1,
 1,033 ns (ss_cold), 1,029 ns (ss_hot) and 969 ns (ff_hot), so the clamp holds until the
 current has nearly gone. The rail never rises above its 1 A clamp voltage after the hold, and
 the gate does not fire again. Under 1 A held for 2 us (`det_ontime`, runs/recorded.txt) TRIG
-reaches the trip after 1,169 ns at tt and 976 ns at ff_hot; the gates then fall over about
+reaches the trip after 1,165 ns at tt and 969 ns at ff_hot; the gates then fall over about
 1 us, and the rail climbs smoothly while the current is still held.
 
 A clamp fired while its supply is powered must let go. The latch check (project rows
@@ -199,7 +213,7 @@ latch_release and latch_gates_off) zaps VDD1 with the 1 A source while both supp
 still off (each is 2 ohm to ground then, so the clamp itself carries about 0.4 A, enough to
 fire it), then powers both supplies to the corner's level from 100 ns on; an unzapped copy
 powered the same way sits beside it. The 10 ns power-up fires that copy too. Every gate is
-below 1 V after 1.54 us (tt), 1.70 us (ss_cold), 1.61 us (ss_hot) and 1.42 us (ff_hot), and
+below 1 V after 1.56 us (tt), 1.71 us (ss_cold), 1.63 us (ss_hot) and 1.44 us (ff_hot), and
 over the last 2 us of the 20 us run every gate is below 1.2 mV with no current above standby.
 While fired on a powered supply the clamp draws up to 1.5-2.1 A from it (behind 2 ohm) for
 that time, which the supply and its package must carry.
@@ -218,16 +232,16 @@ of VOR:
 | ff_hot (3.6 V) | 1.83 V | 1.56 V | 1.44 V | 0.12 V |
 
 `make hold` (runs/hold.txt, `hold_margin` bench, every leaf extracted, DC with VOR at the
-corner's supply). The thinnest margin, at ff_hot, is 0.118-0.130 V over 8 seeded mismatch
+corner's supply). The thinnest margin, at ff_hot, is 0.117-0.129 V over 8 seeded mismatch
 samples (sigma 5 mV), and the latch check with the same 8 samples at ff_hot lets go after
-1.44-1.49 us in every sample.
+1.42-1.47 us in every sample.
 
 ## Conditions outside the specification
 
 The specification's stresses start with every pin at 0 V. Two conditions that a chip can
 meet were measured outside the rows (`make recorded`, runs/recorded.txt):
 - A zap shortly after power-down: 10 us after a 1 us power-down VOR has bled to 0.21 V (tt)
-  and the clamp fires normally, at 2.17 V for 1 A.
+  and the clamp fires normally, at 2.16 V for 1 A.
 - A zap on one domain while the other is powered, or with VOR still charged to 3.6 V: VOR
   starts at the neighbour's supply, so the C couples only the part of the rail's rise above it,
   and the gates come only partly up (about 0.6 V when VDD1 passes BVDSS, 2.6 ns into the edge,
@@ -286,7 +300,8 @@ straps). If the grounds are joined only through package inductance, the 12-14 pF
 capacitance carries the ground bounce of one domain into the other: at 100 MHz 13 pF is about
 120 ohm, which the integrator should weigh against the package's ground impedance. These
 figures come from the top netlist on the extracted leaves; the drawn macro's buses lie over
-one another and add their own capacitance, which this bench does not carry yet.
+one another and add their own capacitance, which this bench does not carry (the macro's
+extracted netlist has it).
 
 ## The drawn macro
 
@@ -317,63 +332,57 @@ the east edge, and each supply pin lies over its cross path's ground band. The n
 (VSS2, 31 um) carries 32 mA/um at 1 A and 65 mA/um at 2 A, against the kit's DC rating of
 16 mA/um for TopMetal2 (kit technology LEF); the kit gives no pulse rating.
 
-The top script prints each bus from a pin to its BigFET, with its resistance at 27 C and its
-inductance as a bar over its return plane (5.5 um from TopMetal1 to TopMetal2):
+Beside each ground diode, where the diode is shorter than its BigFET, the band of the
+diode's own ground runs on along its bar and the other ground fills the rest, so that every
+band is at least 14 um wide along its length.
 
-| bus | metal | width x length | resistance | inductance |
-|---|---|---|---|---|
-| VDD1 pin to M12's drain | TopMetal2 | 58.0 x 68.7 um | 13.0 mohm | 8.2 pH |
-| M12's source to the VSS2 pin | TopMetal1 | 34.6 x 68.7 um | 35.8 mohm | 13.7 pH |
-| VDD2 pin to M21's drain | TopMetal2 | 60.0 x 76.9 um | 14.1 mohm | 8.9 pH |
-| M21's source to the VSS1 pin | TopMetal1 | 34.6 x 76.9 um | 40.1 mohm | 15.4 pH |
+The top script prints every bus leg with its resistance at 27 C and its inductance
+(build/magic/norquad.log). A cross path's two legs lie one over the other and are taken as a
+bar over its return plane, 5.5 um from TopMetal1 to TopMetal2 (mu0 h l / w). Every other
+leg has no return beside it and is taken as a bar alone (its partial self-inductance), which
+overstates its loop. A leg across a column of the sheet's holes counts 3 um of it at a fifth
+of its width. The top netlist (`cells/norquad.spice`) carries each leg as a resistor and an
+inductor in series, and `tests/layout/rails.tcl` holds the two to each other.
 
-So each cross path's loop at its pins is at most 22-24 pH (the two legs summed), against the
-plan's 0.1 nH. The macro's own row runs the 1 A cross stress on the macro extracted whole,
-with these rails at its pins: 2.13 V (tt), 2.14 V (ss_cold), 2.45 V (ss_hot), 2.17 V (ff_hot)
-against 5.0 V (`signoff sim signoff/norquad_macro.toml tlp_macro --corner C`, extracted
-layout). The rows of the clamp itself still run on the top netlist's estimated pad stems and
-buses (`cells/norquad.spice`).
+| leg | metal | length | squares | resistance | inductance |
+|---|---|---|---|---|---|
+| VDD1 pin to M12 (cross, over VSS2) | TopMetal2 | 68.7 um | 1.80 | 19.8 mohm | 12.5 pH |
+| VSS2 pin to M12 (cross) | TopMetal1 | 68.7 um | 1.99 | 35.8 mohm | 13.7 pH |
+| VDD2 pin to M21 (cross, over VSS1) | TopMetal2 | 76.9 um | 1.88 | 20.7 mohm | 13.0 pH |
+| VSS1 pin to M21 (cross) | TopMetal1 | 76.9 um | 2.23 | 40.1 mohm | 15.4 pH |
+| VDD1 pin down to M11 | TopMetal2 | 127.2 um | 1.04 | 11.5 mohm | 36.4 pH |
+| VDD2 pin up to M22 | TopMetal2 | 135.2 um | 1.05 | 11.6 mohm | 38.9 pH |
+| VDD1 pin up to the steering pair | TopMetal2 | 183.8 um | 1.46 | 16.0 mohm | 62.6 pH |
+| VDD2 pin up to the steering pair | TopMetal2 | 300.3 um | 2.28 | 25.0 mohm | 125.7 pH |
+| VSS2 band, M12 to the column gap | TopMetal1 | 86.4 um | 2.86 | 51.4 mohm | 39.1 pH |
+| VSS2 band, column gap to M22 | TopMetal1 | 67.1 um | 4.51 | 81.2 mohm | 35.3 pH |
+| VSS1 band, M21 to the column gap | TopMetal1 | 77.8 um | 2.53 | 45.5 mohm | 33.5 pH |
+| VSS1 band, column gap to M11 | TopMetal1 | 77.8 um | 4.87 | 87.6 mohm | 42.2 pH |
+| VSS1 band, M11 to the west edge (drv1, steering ring, detector) | TopMetal1 | 64.4 um | 4.60 | 82.8 mohm | 34.0 pH |
 
-### Substrate regions and latch-up
+Each clamp path's rails, pin to pin at 27 C, with the BigFET's own drain (7.5 mohm) and
+source (12.5 mohm) straps:
 
-VSS1 taps the common p-substrate through the p+ rings of M11, M21, the VSS1 ground diode,
-drv1's NMOS half, the detector and the steering pair. M12, M22, the VSS2 ground diode and
-drv2's NMOS half sit in one isolated p-well over nBuLay (36,076 um2, modelled as the kit's
-isolbox of 313.5 x 115.1 um), ringed by a 2 um n-well with an n+ tap, both on VDD2. drv2's
-PMOS half is lifted 3.52 um off its NMOS half so that the ring passes between them; IN, N1,
-OUT and VOR cross the gap on straps of 10-119 mohm. The VOR n-wells (the steering pair and
-both PMOS halves) keep at least 2.8 um from the ring and 3.3 um from the nBuLay (the kit asks
-1.8 um and 2.2 um), and every p+ tap keeps 1 um from the ring.
+| path | rails | inductance |
+|---|---|---|
+| VDD1-VSS2 (cross, through M12) | 75.6 mohm | 26.2 pH |
+| VDD2-VSS1 (cross, through M21) | 80.8 mohm | 28.4 pH |
+| VDD1-VSS1 (through M11) | 204.7 mohm | 127.5 pH |
+| VDD2-VSS2 (through M22) | 200.0 mohm | 127.0 pH |
 
-The VSS1 ground diode's drain is VSS2 n+ in the VSS1 substrate. While VSS1 rides above
-VSS2, as it does on a zap into VDD1 with VSS2 grounded, that junction injects electrons into
-the substrate: about 0.21 A for a few hundred picoseconds on the 1 A, 200 ps cross zap, and
-under a microampere once the clamp holds (`signoff sim signoff/norquad.toml rec_injector
---corner C`, tt and ss_cold, extracted leaves). The nearest n-well is the isolation ring on
-VDD2, 1 um beyond the diode's own p+ ring, which collects them to VDD2; the nearest VOR well
-(drv1's PMOS half) is 130 um away, behind the isolation ring, M12 and the drivers' p+ rings.
-We assume that this keeps the injected charge away from the steering pair's and the drivers'
-PNPN structures. Latch-up is not simulated, because no model here carries the parasitic
-PNPN; the kit's DRC deck, which the macro passes, checks only the distance from each
-NMOS's n+ to a p-well tie (LU.b).
+All four stay under the plan's 0.23 ohm. The cross paths, whose pins sit together, are the
+short ones; a same-domain path runs from one edge to the other along its ground band. Every
+row of the clamp runs on these rails (`signoff run signoff/norquad.toml`). Set to zero in a
+scratch copy, the buses give back 0.06 V of cdm_peak and 0.07 V of cross_clamp_1a at ss_hot
+(design notes, "Drawn buses: what they cost on the rows").
 
-The leaves' own sizes:
+The macro's own rows run on the macro extracted whole, with each pin through its cross
+path's leg (`signoff run signoff/norquad_macro.toml`, extracted layout):
 
-| cell | used | size | area |
-|---|---|---|---|
-| norquad_bigfet | x4 | 108.8 x 94.4 um | 10,271 um2 each |
-| norquad_steer | x1 | 184.6 x 112.4 um | 20,754 um2 |
-| norquad_detector | x1 | 106.7 x 106.6 um | 11,377 um2 |
-| norquad_driver_nmos | x2 | 129.8 x 32.4 um | 4,204 um2 each |
-| norquad_driver_pmos | x2 | 116.4 x 22.7 um | 2,644 um2 each |
-| norquad_gnddiode_vss1, _vss2 | x1 each | 88.4 x 36.4 um | 3,215 um2 each |
-| leaves in all | | | 0.093 mm2 |
-| macro, as drawn | | 299.0 x 412.5 um | 0.1233 mm2 |
-
-The macro is about sixteen times the reference's 100 x 75 um for its device with diode strings
-("Quad-SCR Device for Cross-Domain ESD Protection", section IV-A): an SCR carries amperes in a
-small area because it regenerates, where a BigFET needs 3,000 um of channel, and the 200 ps
-edge needs the 11 pF MIM in each BigFET and an 8,000 um steering pair.
+| row | tt | ss_cold | ss_hot | ff_hot | limit |
+|---|---|---|---|---|---|
+| macro_cross_clamp_1a (1 A, 100 ns, 10 ns rise) | 2.14 V | 2.14 V | 2.45 V | 2.18 V | 5.0 V |
+| macro_cdm_peak (1 A, 5 ns, 200 ps rise) | 4.00 V | 4.03 V | 4.52 V | 4.09 V | 5.0 V |
 
 ## The model
 
@@ -386,18 +395,21 @@ cross-domain stress beside the whole clamp:
 
 | corner | model | transistors | error | tau (fired) | path Ron, V0 |
 |---|---|---|---|---|---|
-| tt | 2.185 V | 2.168 V | 0.75 % | 594 ns | 1.40 ohm, 1.13 V |
-| ss_cold | 2.179 V | 2.167 V | 0.55 % | 519 ns | 1.47 ohm, 1.11 V |
-| ss_hot | 2.508 V | 2.489 V | 0.76 % | 598 ns | 1.67 ohm, 1.26 V |
-| ff_hot | 2.241 V | 2.217 V | 1.07 % | 522 ns | 1.40 ohm, 1.16 V |
+| tt | 2.178 V | 2.156 V | 1.02 % | 594 ns | 1.38 ohm, 1.13 V |
+| ss_cold | 2.175 V | 2.161 V | 0.66 % | 519 ns | 1.46 ohm, 1.11 V |
+| ss_hot | 2.504 V | 2.468 V | 1.47 % | 598 ns | 1.64 ohm, 1.26 V |
+| ff_hot | 2.232 V | 2.198 V | 1.57 % | 522 ns | 1.38 ohm, 1.16 V |
 
 `signoff run signoff/norquad.toml` (row model_agreement, at most 10 %), transistors with every
-leaf extracted. Ron and V0 are the self-biased path's own, rails included; in the whole clamp
+leaf extracted, drawn buses. Ron and V0 are the self-biased path's own, rails included (each
+path's bus legs from the top netlist, summed from pin to pin); in the whole clamp
 the second path through the other ground lowers the voltage at 1 A. Over the sweep
-(runs/sweep.txt) the model stays within 1.1 % at 1 A and 3 % at 2 A on the supply paths; its
-straight-line path reads 5-13 % high at 0.25 A, and on the ground-to-ground path, which no
-block run covers whole (the fit takes the ground diodes, the body diodes and the return from
-separate runs), it is off by up to 5.8 % (ss_cold, 2 A). On slow supply ramps the model's peak current is about twice the transistors' and its
+(runs/sweep.txt) the model stays within 1.6 % at 1 A on every supply path and within 3.6 % at
+2 A on the VDD1 paths; on the VDD2 paths at 2 A the transistors ring (see "Clamp paths") and
+the model, which has no steering pair to ring, reads up to 18 % low (tt). Its straight-line
+path reads 5-13 % high at 0.25 A, and on the ground-to-ground path, which no block run covers
+whole (the fit takes the ground diodes, the body diodes and the return from separate runs),
+it is off by up to 10 % (ss_cold, 2 A). On slow supply ramps the model's peak current is about twice the transistors' and its
 standby current leaves out the BigFETs' off current (runs/dr6.txt). The model's gates follow
 TRIG at once: it does not carry the drivers' slow gate release, so it is no guide to the
 let-go.
@@ -408,11 +420,11 @@ let-go.
 
 | figures | run | view |
 |---|---|---|
-| rows, path voltages at 1 A, vf-TLP, ramp rows, model agreement, let-go, latch | `signoff run signoff/norquad.toml`, all four corners | every leaf extracted, estimated rails |
+| rows, path voltages at 1 A, vf-TLP, ramp rows, model agreement, let-go, latch | `signoff run signoff/norquad.toml`, all four corners | every leaf extracted, the drawn buses in the top netlist |
 | every path under the 200 ps edge | `signoff sim signoff/norquad.toml vftlp_paths --corner C` | as above |
 | paths at 0.25, 1 and 2 A; model sweeps | `make sweep` (runs/sweep.txt) | model, and as above for the transistor points |
 | crossings | `make crossings` (runs/crossings.txt) | as above |
-| recorded cases, on-time, pad stems, VOR wells | `make recorded` (runs/recorded.txt) | as above |
+| recorded cases, on-time, VOR wells, the VSS1 diode's injection | `make recorded` (runs/recorded.txt) | as above |
 | hold margin, latch under mismatch | `make hold` (runs/hold.txt) | as above |
 | diode-string window | `make dstring` (runs/dstring.txt) | kit devices |
 | model against transistors on a ramp and a preset-VOR zap | `make dr6` (runs/dr6.txt) | model and as above |
@@ -420,7 +432,6 @@ let-go.
 | standby at each temperature | `signoff sim signoff/norquad.toml standby --corner C` | as above |
 | cell areas, block rows | `signoff run signoff/norquad_CELL.toml` | drawn layout, extracted |
 | macro box, pins, buses, isolated p-well size | `make macro` (build/magic/norquad.log) | drawn layout |
-| macro's DRC, LVS, LEF and its 1 A cross stress | `signoff run signoff/norquad_macro.toml` | the macro extracted whole, drawn buses' rails at its pins |
-| the VSS1 diode's injection | `signoff sim signoff/norquad.toml rec_injector --corner C` (tt, ss_cold) | every leaf extracted, estimated rails |
+| macro's DRC, LVS, LEF and its 1 A cross stresses (100 ns and 200 ps rise) | `signoff run signoff/norquad_macro.toml` | the macro extracted whole, drawn buses' rails at its pins |
 | via counts | the cells' GDS from `make layout` | drawn layout |
 | plots | `make plots` (`doc/plot_datasheet.py`, `doc/plot_layout.py`) | as the run each plot names |

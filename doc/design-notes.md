@@ -571,3 +571,46 @@ passes when the gates come off and the supply current falls back to standby.
 - Cause: the generated rails subcircuit had ports VDD1 ... and vdd1 ...: ngspice folds case,
   so each rail's two ends were one node and the macro's inner rails hung on nothing.
 - Fix: the inner ports are VDD1_IN and so on. The run then gives 2.13 V at tt.
+
+## Drawn buses: the ground bands narrowed to a source bar beside each diode
+- Symptom: with every bus leg of the macro in the top netlist, the VSS1 band from M21 to M11
+  read 7.0 sq and the VSS2 band from M12 to M22 7.4 sq, which put the same-domain paths
+  (VDD1-VSS1, VDD2-VSS2) near 0.3 ohm of rails at 27 C against the plan's 0.23 ohm.
+- Cause: a ground diode is 88.4 um wide and its BigFET 108.8 um, so over the 20.4 um between
+  the diode's end and the BigFET's edge each band was only the BigFET's 7 um source bar, 52
+  mohm each, two of them on each same-domain path. The space between the rows there held no
+  cell.
+- Fix: beside each diode, the band of its own ground runs on along the diode's bar, and the
+  other ground fills the rest, 1.64 um apart (TM1.b); the first DRC found a 1 um notch
+  between the new VSS1 piece and the first bridge, which is filled. Every band keeps 14 um
+  or more. The same-domain paths' rails are now 200-205 mohm and 127-128 pH (`make macro`,
+  build/magic/norquad.log), the cross paths' 76-81 mohm and 26-28 pH.
+
+## Drawn buses: what they cost on the rows
+- Symptom: none; a check of the margin. The plan asks that the buses cost at most 0.5 V of
+  cdm_peak at ss_hot.
+- Run: vftlp_cross and tlp_cross at ss_hot (`signoff sim signoff/norquad.toml BENCH --corner
+  ss_hot`, every leaf extracted) with every bus leg of the top netlist set to 1 uohm and
+  0.001 pH, in a scratch copy: cdm_peak 4.49 V and cross_clamp_1a 2.39 V, against 4.54 V and
+  2.47 V with the drawn buses. The buses cost 0.06 V and 0.07 V.
+- The DR-3 budget for VOR's drop behind VDD1 moved the other way: 0.514 V at ss_cold in
+  vftlp_cross with the drawn buses, against 0.501 V with the estimates, so it stays listed
+  (`vor_drop_budget`). At ss_hot it reads 0.498 V with the drawn buses and 0.470 V with
+  them set to zero.
+
+## Ringing at 2 A into VDD2
+- Symptom: `make sweep` with the drawn buses gave VDD2-VSS2 at 2 A 3.73 V at tt (3.13 V for
+  VDD1-VSS1), its highest point at 87 ns, and VDD2-VSS1 3.38 V; the model read 18 % low
+  there. A hand run of that copy alone (the sweep's deck, `paths` at tt, 2 A) showed VDD2,
+  VOR and TRIG swinging by about 1 V through the pulse (VDD2-VSS2 2.66-3.73 V sampled over
+  15-99 ns, VOR above VDD2 at times).
+- Cause: the steering pair's cross-coupled PMOS is a negative resistance between its two
+  supply nodes, and the top netlist now feeds them through the sheets' legs from the pins up
+  to the pair (125.7 pH from VDD2, 62.6 pH from VDD1), which with the supplies' and VOR's
+  capacitance form a resonator. The same run with only that VDD2 leg's inductance set to
+  0.001 pH holds VDD2-VSS2 at 3.125 V from 15 to 99 ns, without ringing.
+- Not fixed. The legs are taken as bars alone, which overstates their loop (the VOR route
+  back down to the drivers runs under the same sheet); no row stresses VDD2 at 2 A, and at
+  1 A and in every row the clamp holds steady. The ways out are a damping resistor or a
+  local capacitor at the pair's supply nodes, or a shorter feed from the VDD2 pin, each of
+  which costs steer_drop or area; listed as `steer_ringing`.

@@ -96,7 +96,7 @@ Every figure is from `.ci/run` on a clean clone of this tree.
 | fires_all_four (four zap directions) | >= 1.0 V | 1.50 V | tt only | extracted | met | `signoff sim signoff/norquad.toml fire --corner tt` |
 | fires_cross (1 A cross) | >= 1.0 V | 1.50 V | 1.46 V (ff_hot) | extracted | met | `make tlp` |
 | ramp_peak (10 us ramp, 8 samples) | <= 5 mA | 0.032 mA | tt only (samples) | extracted | met | `signoff sim signoff/norquad.toml ramp --corner tt` |
-| ramp_settle (8 samples) | <= 1 uA | 6.4e-7 uA | tt only (samples) | extracted | met | same |
+| ramp_settle (8 samples) | <= 1 uA | 5.1e-7 uA | tt only (samples) | extracted | met | same |
 | ramp_gates_off (8 samples) | <= 0.2 V | 0.035 V | tt only (samples) | extracted | met | same |
 | leak_tt (3.6 V, 27 C) | <= 200 nA | 1.9 nA | tt only | extracted | met | `signoff sim signoff/norquad.toml standby --corner tt` |
 | leak_ff_hot (3.6 V, 105 C) | <= 20,000 nA | - | 841 nA (ff_hot) | extracted | met | `signoff sim signoff/norquad.toml standby --corner ff_hot` |
@@ -104,7 +104,7 @@ Every figure is from `.ci/run` on a clean clone of this tree.
 | cross_clamp_2a (stretch, 2 A) | <= 6.0 V | 3.04 V | 3.48 V (ss_hot) | extracted | printed (stretch) | `signoff sim signoff/norquad.toml tlp2a_cross --corner tt` |
 | letgo_refires (project row) | 0 | 0 | 0 | extracted | met | `signoff sim signoff/norquad.toml letgo --corner tt` |
 | letgo_rail (project row) | <= 0 V | 0 V | 0 V | extracted | met | same |
-| latch_release (project row) | <= 5,000 ns | 1,562 ns | 1,715 ns (ss_cold) | extracted | met | `signoff sim signoff/norquad.toml latch --corner tt` |
+| latch_release (project row) | <= 5,000 ns | 1,561 ns | 1,714 ns (ss_cold) | extracted | met | `signoff sim signoff/norquad.toml latch --corner tt` |
 | latch_gates_off (project row) | <= 0.2 V | 5e-5 V | 1.2e-3 V (ff_hot) | extracted | met | same |
 
 The let-go rows hold 1 A for 100 ns and then let the current fall to zero over 1 us. Each

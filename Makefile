@@ -8,8 +8,8 @@
 #                 builds the leaves, not the macro or the model
 #   make test     what CI runs: build, the known-answer tests of the benches' measurements
 #                 (tests/measures), of the extraction's netlist step (tests/extract) and of
-#                 the model's fits (tests/model), the check of drv2's join straps against
-#                 the drawn macro (tests/layout), then
+#                 the model's fits (tests/model), the checks of drv2's join straps and the
+#                 bus legs against the drawn macro (tests/layout), then
 #                 signoff run, whole, on every configuration in signoff/
 # The records below build the leaves (sweep and dr6 the model too, dstring nothing), not the
 # macro, and run their benches one after another.
@@ -122,7 +122,7 @@ build/fit/%/norquad_fit.spice: model/norquad.va model/model.tcl model/fit.tcl $(
 	@test -s build/fit/$*/sim/spec/model/$*/norquad_fit.spice || { cat build/fit/$*/sim.txt; exit 1; }
 	cp build/fit/$*/sim/spec/model/$*/norquad_fit.spice $@
 
-# tests/layout/joins.tcl reads the straps that the macro's script printed
+# tests/layout reads the straps and bus legs that the macro's script printed
 measures: build/gds/norquad.gds
 	python3 tests/measures/run.py
 	tclsh tests/extract/run.tcl

@@ -328,6 +328,7 @@ via via5 [expr {$vx1 + 0.4}] [expr {$vy1 + 0.4}] [expr {$vx2 - 0.4}] [expr {$vy2
 # Steering pair's supply columns up to the sheets: TopVia1 along each whole column, so that
 # the column carries no current lengthwise, and TopVia2 beside it over the cross pair, on a
 # TopMetal1 plate 24 um wide (Slt.c).
+set steer_feed {}
 foreach {lx1 lx2 plate1 plate2 top via1 via2} {
     -8.27 -0.45 0.5 24.5 410.0 17.6 24.0
     168.49 176.31 165.0 189.08 401.0 165.5 177.0
@@ -337,6 +338,7 @@ foreach {lx1 lx2 plate1 plate2 top via1 via2} {
     rect m6 $plate1 299.0 $plate2 $top
     via via5 [expr {$x1 + 0.4}] 299.5 [expr {$x2 - 0.4}] [expr {$top - 0.5}]
     via via6 $via1 300.0 $via2 [expr {$top - 0.5}]
+    lappend steer_feed [expr {(300.0 + $top - 0.5) / 2}]
 }
 
 file mkdir build/layout
@@ -424,13 +426,13 @@ leg B21 VSS1 pair [list [list TopMetal1 $band [expr {$width - $m21_mid}]]] \
 leg A11 VDD1 bar [list [list TopMetal2 $sheet1 [expr {$vdd1_y - 142.0}]] \
         [list TopMetal2 $sheet1_pin 41.0] [list TopMetal2 $sheet1 [expr {101.0 - $m11_y}]]] \
     "VDD1 pin down its sheet to M11's drain vias"
-leg AS1 VDD1 bar [list [list TopMetal2 $sheet1 [expr {354.75 - $vdd1_y}]]] \
+leg AS1 VDD1 bar [list [list TopMetal2 $sheet1 [expr {[lindex $steer_feed 0] - $vdd1_y}]]] \
     "VDD1 pin up its sheet to the steering pair's TopVia2"
 leg A22 VDD2 bar [list [list TopMetal2 $sheet2 [expr {83.0 - $vdd2_y}]] \
         [list TopMetal2 $sheet2_pin 45.0] [list TopMetal2 $sheet2 [expr {$m22_y - 128.0}]]] \
     "VDD2 pin up its sheet to M22's drain vias"
 leg AS2 VDD2 bar [list [list TopMetal2 $sheet2 [expr {83.0 - $vdd2_y}]] \
-        [list TopMetal2 $sheet2_pin 45.0] [list TopMetal2 $sheet2 [expr {350.25 - 128.0}]]] \
+        [list TopMetal2 $sheet2_pin 45.0] [list TopMetal2 $sheet2 [expr {[lindex $steer_feed 1] - 128.0}]]] \
     "VDD2 pin up its sheet to the steering pair's TopVia2"
 # the ground bands from BigFET to BigFET
 set gap_w [expr {7.0 + $north - 112.0}]

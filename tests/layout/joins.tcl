@@ -2,13 +2,7 @@
 # (build/magic/norquad.log, written by `make macro`): a redrawn join must not leave a stale
 # resistor behind. Run from the project root: tclsh tests/layout/joins.tcl
 
-proc read_text {path} {
-    if {![file readable $path]} {error "no $path: run make macro first"}
-    set file [open $path]
-    set text [read $file]
-    close $file
-    return $text
-}
+source [file join [file dirname [info script]] common.tcl]
 
 # printed straps: net -> list of mohm, parallel straps of one net joined
 set drawn {}

@@ -3,13 +3,7 @@
 # inductor L<leg> in cells/norquad.spice, and no leg in the netlist that the macro does not
 # draw. Run from the project root: tclsh tests/layout/rails.tcl [LOG] [NETLIST]
 
-proc read_text {path} {
-    if {![file readable $path]} {error "no $path: run make macro first"}
-    set file [open $path]
-    set text [read $file]
-    close $file
-    return $text
-}
+source [file join [file dirname [info script]] common.tcl]
 
 lassign [list build/magic/norquad.log cells/norquad.spice] log netlist
 if {[llength $argv] == 2} {lassign $argv log netlist}

@@ -50,3 +50,42 @@ C {lab_pin.sym} 620 -30 0 1 {name=l13 lab=VDD2}
 C {lab_pin.sym} 580 0 0 0 {name=l14 lab=VOR}
 C {lab_pin.sym} 620 30 0 1 {name=l15 lab=VOR}
 C {lab_pin.sym} 620 0 0 1 {name=l16 lab=VOR}
+T {Off-rail bleeders, one a domain: with the other supply
+up and this one off, the cross PMOS on this side leaks
+VOR into the dead rail at Vgs = 0 (0.43 uA at ff_hot,
+enough to float an open rail to 0.32 V through 1 Mohm).
+MNx/MPx invert the rail on VOR and MBx holds it down.
+MPx is long and weak, so the trip sits near MNx's
+threshold and MBx lets go early in the rail's own ramp
+(30 uA at most at ff_hot). MBx is long, so a bleeder
+fired on a powered supply costs little.} 800 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=MP1 l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -30 0 1 {name=lMP1s lab=VOR}
+C {lab_pin.sym} 780 0 0 0 {name=lMP1g lab=VDD1}
+C {lab_pin.sym} 820 30 0 1 {name=lMP1d lab=BG1}
+C {lab_pin.sym} 820 0 0 1 {name=lMP1b lab=VOR}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 0 0 0 {name=MN1 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 -30 0 1 {name=lMN1d lab=BG1}
+C {lab_pin.sym} 940 0 0 0 {name=lMN1g lab=VDD1}
+C {lab_pin.sym} 980 30 0 1 {name=lMN1s lab=VSS1}
+C {lab_pin.sym} 980 0 0 1 {name=lMN1b lab=VSS1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1120 0 0 0 {name=MB1 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1140 -30 0 1 {name=lMB1d lab=VDD1}
+C {lab_pin.sym} 1100 0 0 0 {name=lMB1g lab=BG1}
+C {lab_pin.sym} 1140 30 0 1 {name=lMB1s lab=VSS1}
+C {lab_pin.sym} 1140 0 0 1 {name=lMB1b lab=VSS1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1280 0 0 0 {name=MP2 l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1300 -30 0 1 {name=lMP2s lab=VOR}
+C {lab_pin.sym} 1260 0 0 0 {name=lMP2g lab=VDD2}
+C {lab_pin.sym} 1300 30 0 1 {name=lMP2d lab=BG2}
+C {lab_pin.sym} 1300 0 0 1 {name=lMP2b lab=VOR}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 0 0 0 {name=MN2 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 -30 0 1 {name=lMN2d lab=BG2}
+C {lab_pin.sym} 1420 0 0 0 {name=lMN2g lab=VDD2}
+C {lab_pin.sym} 1460 30 0 1 {name=lMN2s lab=VSS1}
+C {lab_pin.sym} 1460 0 0 1 {name=lMN2b lab=VSS1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 0 0 0 {name=MB2 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 -30 0 1 {name=lMB2d lab=VDD2}
+C {lab_pin.sym} 1580 0 0 0 {name=lMB2g lab=BG2}
+C {lab_pin.sym} 1620 30 0 1 {name=lMB2s lab=VSS1}
+C {lab_pin.sym} 1620 0 0 1 {name=lMB2b lab=VSS1}

@@ -234,6 +234,76 @@ foreach strap [list $vss_w $vss_e] {
     cut_rows via1 {*}$strap
 }
 
+# Off-rail bleeders: each an inverter of its own supply on VOR (MPx, MNx) and a bleeder MBx
+# from that supply to VSS1, in the empty corner beside the diode pair, MPx in the VOR n-well
+# and the NMOS in a notch cut out of it. Every device has its own guard ring; an NMOS's source
+# and ring go down to the p+ ring on Metal1, MPx's source to its n+ ring and on Metal3 to the
+# diode pair's VOR band. Rings stand at y = 1.5; BG runs on Metal2 beneath them, the supply on
+# a Metal2 bus under the VDDx band, with Via2 up to it.
+set small {guard 1 doports 0}
+proc bleeder {tag mp mn mb notch vor_x} {
+    set oy 1.5
+    lassign $notch nx1 nx2
+    box values ${nx1}um [expr {-$::well}]um ${nx2}um 7.5um
+    erase nwell
+    place mp$tag sg13_hv_pmos [dict merge $::small {w 1 l 10}] $mp $oy
+    place mn$tag sg13_hv_nmos [dict merge $::small {w 1 l 1}] $mn $oy
+    place mb$tag sg13_hv_nmos [dict merge $::small {w 1 l 4}] $mb $oy
+
+    # sources to their rings
+    foreach x [list $mp $mn $mb] {
+        rect m1 [expr {$x - 0.08}] [expr {$oy + 0.7}] [expr {$x + 0.5}] [expr {$oy + 1.5}]
+    }
+    # MPx's ring to VOR: Metal3 from the diode pair's VOR band
+    set x1 [expr {$mp - 2.0}]
+    set x2 [expr {$mp - 0.4}]
+    set y1 [expr {$oy - 0.3}]
+    set y2 [expr {$oy + 1.4}]
+    rect m1 $x1 $y1 [expr {$mp + 0.08}] $y2
+    rect m2 $x1 $y1 $x2 $y2
+    cut_rows {via1 via2} $x1 $y1 $x2 $y2
+    rect m3 $x1 $y1 $x2 4.5
+    rect m3 [expr {min($x1, $vor_x)}] 3.75 [expr {max($x2, $vor_x)}] 4.5
+
+    # NMOS rings to the p+ ring
+    foreach x [list $mn $mb] {
+        rect m1 [expr {$x + 0.5}] -2.5 [expr {$x + 1.3}] [expr {$oy + 0.05}]
+    }
+
+    # drains out east of each device, between its gate pads
+    set drain {}
+    foreach {x l} [list $mp 10 $mn 1 $mb 4] {
+        set x1 [expr {$x + $l + 0.79}]
+        set x2 [expr {$x + $l + 2.9}]
+        rect m2 $x1 [expr {$oy + 0.8}] $x2 [expr {$oy + 1.4}]
+        lappend drain [expr {$x2 - 0.6}] $x2
+    }
+    lassign $drain p1 p2 n1 n2 b1 b2
+
+    # BG: MPx and MNx drains, MBx gate
+    set g1 [expr {$mb + 2.0}]
+    set g2 [expr {$mb + 2.6}]
+    rect m2 $p1 0.3 $p2 [expr {$oy + 1.4}]
+    rect m2 $n1 0.3 $n2 [expr {$oy + 1.4}]
+    rect m2 $g1 0.3 $g2 [expr {$oy + 0.515}]
+    set xs [lsort -real [list $p1 $p2 $n1 $n2 $g1 $g2]]
+    rect m2 [lindex $xs 0] 0.3 [lindex $xs end] 0.8
+
+    # VDDx: MPx and MNx gates, MBx drain, up to the band
+    set v1 [expr {$mp + 5.0}]
+    set v2 [expr {$mn + 0.9}]
+    rect m2 $v1 [expr {$oy + 1.665}] [expr {$v1 + 0.6}] 7.1
+    rect m2 $v2 [expr {$oy + 1.665}] [expr {$v2 + 0.6}] 7.1
+    rect m2 $b1 [expr {$oy + 0.8}] $b2 7.1
+    set xs [lsort -real [list $v1 [expr {$v1 + 0.6}] $v2 [expr {$v2 + 0.6}] $b1 $b2]]
+    rect m2 [lindex $xs 0] 6.1 [lindex $xs end] 7.1
+    cut_rows via2 [lindex $xs 0] 6.1 [lindex $xs end] 7.1
+}
+set b0_x1 [expr {$xb - $dw + $strip0 - 0.3}]
+set b0_x2 [expr {$xc + $dw - $strip0 + 0.3}]
+bleeder 1 30.0 3.0 10.0 [list [expr {$xa - $well}] 24.0] [expr {$b0_x1 + 1.0}]
+bleeder 2 124.0 150.0 156.0 [list 144.0 [expr {$xd + $well}]] [expr {$b0_x2 - 1.0}]
+
 # Flat cell, ports
 flatten norquad_steer
 load norquad_steer

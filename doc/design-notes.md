@@ -614,3 +614,33 @@ passes when the gates come off and the supply current falls back to standby.
   1 A and in every row the clamp holds steady. The ways out are a damping resistor or a
   local capacitor at the pair's supply nodes, or a shorter feed from the VDD2 pin, each of
   which costs steer_drop or area; listed as `steer_ringing`.
+
+## Power-down isolation: an open rail floated to 0.32 V when hot
+- Symptom: the first `iso_off` run (one domain at 3.6 V, the other off, `signoff sim
+  signoff/norquad.toml iso_off --corner C`, every leaf extracted) gave 1.6 nA into the off
+  domain at tt and 430 nA at ff_hot, both within their rows, but the off rail open through
+  1 Mohm sat at 0.316 V (VDD2 open) and 0.319 V (VDD1 open) at ff_hot, over the 0.3 V of
+  iso_open_rail; 0.04 V at ss_hot.
+- Cause: the off side's cross PMOS (MX2 with VDD2 off) has its gate on the live supply and
+  its source on VOR, which sits on that same supply, so it leaks at Vgs = 0 across 8,000 um.
+  The leak barely depends on its drain, so the open rail climbs until the 1 Mohm and the
+  BigFETs' own leakage take it all. On the kit's ff models at 105 C, MX2 alone (schematic
+  device, drain at 0 V) draws 497 nA, of which 165 nA stays with its gate 0.3 V past zero
+  (junction and gate-induced drain leakage, set by width); the rest is channel.
+- Attempt 1, the pair's length: at L = 0.45 um MX2 draws 383 nA (0.5 um: 322 nA), enough
+  for the row, but the pair's on-resistance rises by an eighth and steer_drop already misses
+  by 1.6 mV at ss_cold. Widening it to hold the on-resistance (9,000 um at 0.45 um) brings
+  the leak back to 430 nA. Not taken.
+- Attempt 2, a gate past zero: the off device's gate is the live supply and its source is
+  VOR, which follows that supply with no standing current through MX1, so nothing inside the
+  pair can put the gate above VOR short of a charge pump, and a series drop in VOR costs the
+  drop budget directly. Not taken.
+- Attempt 3, built: an off-rail bleeder for each domain in the steering pair's cell. An
+  inverter of the rail on VOR (MPx, 1/10 um, and MNx, 1/1 um) drives MBx (1/4 um) from the
+  rail to VSS1, so a dead rail is held at ground while the other is up, and the bleeder is
+  off whenever its own supply is above about 0.76 V. The leak now returns to the live
+  domain's ground. It sits in the cell's empty corners beside the diode pair; the cell's
+  outline is unchanged. At ff_hot the open rail reads 6.6 mV and the current into a rail at
+  0 V is unchanged (430 nA); a domain that ramps while the other is up draws at most 32 uA
+  through its bleeder before it lets go (schematic devices, ff, 105 C); steer_drop at ss_cold
+  reads 0.5017 V against 0.5016 V before.

@@ -24,6 +24,9 @@
 #                 into runs/hold.txt
 #   make dstring  the diode-string trigger variant's DC trip at the four corners (design
 #                 review PR-1), outside CI, into runs/dstring.txt
+#   make bump     the smallest bump on a powered supply that fires the clamp, and whether it
+#                 lets go, at the four corners (design review PR-9), outside CI, into
+#                 runs/bump.txt (failures recorded too)
 #   make dr6      the model beside the transistors at ff_hot on a 10 us ramp and a preset-VOR
 #                 zap (design review DR-6), outside CI, into runs/dr6.txt (failures recorded too)
 #   make plots    the datasheet's plots (from the runs, and runs/sweep.txt) and the layout
@@ -51,7 +54,7 @@ PEX      := $(DRAWN:%=build/pex/%.spice)
 # xschem wants a writable ~/.xschem; give it one inside the build, so that an empty HOME serves.
 XHOME    := $(CURDIR)/build/xschem-home
 
-.PHONY: all netlists leaves layout macro model tlp test measures recorded crossings hold dstring plots clean
+.PHONY: all netlists leaves layout macro model tlp test measures recorded crossings hold dstring bump plots clean
 all: netlists layout model
 
 netlists: $(NETLISTS)
@@ -195,6 +198,18 @@ dstring:
 	    signoff sim signoff/norquad.toml rec_dstring --corner $$c --out build/dstring 2>&1 | grep -v '^Not a sign-off'; \
 	  done; } > runs/dstring.txt
 	@cat runs/dstring.txt
+
+# The powered bump (design review PR-9), a stated limit: both domains at 3.6 V, a bump on
+# each supply with 1, 5 and 10 ns edges, bisected to the first fire, then a 10 us run at it
+# for the let-go. A corner that failed is kept with its message.
+bump: leaves
+	@mkdir -p runs
+	@{ echo "# make bump: every leaf extracted; signoff sim on signoff/norquad.toml"; \
+	  for c in tt ss_cold ss_hot ff_hot; do \
+	    echo "## signoff sim signoff/norquad.toml bump --corner $$c"; \
+	    signoff sim signoff/norquad.toml bump --corner $$c --out build/bump 2>&1 | grep -v '^Not a sign-off'; \
+	  done; } > runs/bump.txt
+	@cat runs/bump.txt
 
 # The driver fits each corner's card (build/fit) and runs the model decks and the transistor
 # benches; a point that failed stays in the record with its reason and fails the target.

@@ -6,8 +6,9 @@ set stress_currents {0.25 0.5 0.75 1.0 1.25 1.5 1.75 2.0}
 set stress_paths {p11 p12 p22 p21 pgg}
 set xtor_currents {0.25 1.0 2.0}
 set ramp_times {100e-9 300e-9 1e-6 3e-6 10e-6 30e-6 100e-6}
-set xtor_ramps {100e-9 10e-6 100e-6}
-set domains {vdd1 vdd2}
+set xtor_ramps {100e-9 1e-6 3e-6 10e-6 100e-6}
+set hotplug_ramps {1e-6 3e-6}
+set domains {vdd1 vdd2 both}
 set deck_seconds 120
 
 # ---- Arithmetic and parsing
@@ -118,6 +119,21 @@ proc ramp_tag {seconds} {
         }
     }
     error "ramp tag: $seconds s is under 1 ns"
+}
+
+# names of the ramp figures, each domain's peak, settle and gate, with the ramp's tag after the
+# domain where tags are given (benches/ramp_time.sp) and none for one run a ramp (the model deck)
+proc ramp_names {domains {tags {{}}}} {
+    set names {}
+    foreach tag $tags {
+        foreach domain $domains {
+            set stem [expr {$tag eq "" ? $domain : "${domain}_$tag"}]
+            foreach figure {peak_ma settle_ua gate_v} {
+                lappend names ${stem}_$figure
+            }
+        }
+    }
+    return $names
 }
 
 # blocks of one kind in a TOML file ([[corner]], [[spec]]), each a dict of its keys, with
@@ -293,7 +309,7 @@ proc fmt {value} {
 # ---- The sweep
 
 proc main {argv} {
-    global root work stress_currents stress_paths xtor_currents ramp_times xtor_ramps domains
+    global root work stress_currents stress_paths xtor_currents ramp_times xtor_ramps hotplug_ramps domains
     set root [pwd]
     # transistor points on the configuration given, else on the project's
     set config [expr {[llength $argv] > 0 ? [lindex $argv 0] : "signoff/norquad.toml"}]
@@ -306,11 +322,11 @@ proc main {argv} {
     set record {}
     set summary {}
 
-    lappend record "# make sweep: the model's stress and ramp sweeps at every corner, each beside three transistor points"
+    lappend record "# make sweep: the model's stress and ramp sweeps at every corner, each beside transistor points"
     lappend record "# model: model/norquad.va (build/model/norquad.osdi) with the card that the model bench fitted at the corner, plain ngspice"
     lappend record "# transistors: every leaf extracted, through signoff sim on $config"
     lappend record "# stress: 100 ns, 10 ns rise, open circuit 50 ohm x I + 5 V, ties as benches/paths.sp; vclamp_v is the highest path voltage and idut_a the lowest current from 20 to 100 ns"
-    lappend record "# ramp: 0 to 3.6 V from 1 us behind 2 ohm, the other domain held at 0 V; peak_ma over the ramp and 10 us after, settle_ua the highest current 10 to 20 us after the ramp (standby included)"
+    lappend record "# ramp: 0 to 3.6 V from 1 us behind 2 ohm, one domain with the other held at 0 V (vdd1, vdd2) or both together, each supply behind its own 2 ohm (both: the total drawn from the two supplies); peak_ma over the ramp and 10 us after, settle_ua the highest current 10 to 20 us after the ramp (standby included)"
     lappend record "# gates: off at or below $off_max V (ramp_gates_off), fired at or above $fired_min V (fires_cross), partly on between; err_pct is (model - transistors) / transistors"
 
     foreach corner $corners {
@@ -424,10 +440,7 @@ proc main {argv} {
         set model_ramp {}
         foreach seconds $ramp_times {
             set tag [ramp_tag $seconds]
-            set names {}
-            foreach domain $domains {
-                lappend names ${domain}_peak_ma ${domain}_settle_ua ${domain}_gate_v
-            }
+            set names [ramp_names $domains]
             if {$fit_failure ne ""} {
                 set status 1
                 set run "no card ($fit_failure)"
@@ -454,19 +467,16 @@ proc main {argv} {
             }
         }
 
-        # ramps on transistors, three ramp times
+        # ramps on transistors
         lappend record "" "## $corner, transistors: signoff sim $config ramp_time --corner $corner"
         lappend record [format "%-8s%-8s%-11s%-11s%-10s%-11s%-11s%-10s%-10s%-11s%s" ramp domain \
             peak_ma model_ma err_pct settle_ua model_ua gate_v model_v gates model]
-        set names {}
-        foreach seconds $xtor_ramps {
-            set tag [ramp_tag $seconds]
-            foreach domain $domains {
-                lappend names ${domain}_${tag}_peak_ma ${domain}_${tag}_settle_ua ${domain}_${tag}_gate_v
-            }
-        }
+        set names [ramp_names $domains [lmap seconds $xtor_ramps {ramp_tag $seconds}]]
+        set hotplug_tags [lmap seconds $hotplug_ramps {ramp_tag $seconds}]
         set ramp_errors {}
         set states {}
+        set hotplug_errors {}
+        set hotplug_states {}
         if {[catch {xtor_figures $config ramp_time $corner $names} result]} {
             foreach seconds $xtor_ramps {
                 lappend record "[format %-8s [ramp_tag $seconds]]failed: $result"
@@ -487,6 +497,10 @@ proc main {argv} {
                         set mstate [gate_state $mgate $off_max $fired_min]
                         lappend ramp_errors [list "$domain $tag" $perr]
                         lappend states [list $state $mstate]
+                        if {$tag in $hotplug_tags} {
+                            lappend hotplug_errors [list "$domain $tag" $perr]
+                            lappend hotplug_states [list $state $mstate]
+                        }
                         set row [list [fmt $mpeak] [format %+.1f $perr] [fmt $settle] [fmt $msettle] [fmt $gate] [fmt $mgate] $state $mstate]
                     } else {
                         set row [list failed - [fmt $settle] failed [fmt $gate] failed $state failed]
@@ -509,6 +523,12 @@ proc main {argv} {
             lappend summary "$corner: gate states differ at [disagreements $states] of [llength $states] ramp points"
         } else {
             lappend summary "$corner: no ramp point compared"
+        }
+        if {[llength $hotplug_errors] > 0} {
+            lassign [worst $hotplug_errors] label err
+            lappend summary "$corner: at [join $hotplug_tags { and }], worst ramp peak error [format %+.1f $err] % ($label) over [llength $hotplug_errors] points, gate states differ at [disagreements $hotplug_states]"
+        } else {
+            lappend summary "$corner: no ramp point compared at [join $hotplug_tags { and }]"
         }
         set clamps {}
         foreach current $stress_currents {

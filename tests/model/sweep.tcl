@@ -62,6 +62,58 @@ refuses "ramp tag, no whole number" {ramp_tag 1.5e-6} "*no whole number*"
 refuses "ramp tag, under 1 ns" {ramp_tag 1e-10} "*under 1 ns*"
 refuses "ramp tag, missing" {ramp_tag ""} "*not a time*"
 
+# ramp figures: the names the sweep asks for
+same "ramp names, model" [ramp_names {vdd1 both}] \
+    {vdd1_peak_ma vdd1_settle_ua vdd1_gate_v both_peak_ma both_settle_ua both_gate_v}
+same "ramp names, transistors" [ramp_names {vdd2 both} {1us 3us}] \
+    [concat {vdd2_1us_peak_ma vdd2_1us_settle_ua vdd2_1us_gate_v both_1us_peak_ma both_1us_settle_ua both_1us_gate_v} \
+        {vdd2_3us_peak_ma vdd2_3us_settle_ua vdd2_3us_gate_v both_3us_peak_ma both_3us_settle_ua both_3us_gate_v}]
+same "ramp names, none" [ramp_names {} {1us}] {}
+same "sweep domains" $domains {vdd1 vdd2 both}
+same "sweep transistor ramps" [lmap seconds $xtor_ramps {ramp_tag $seconds}] {100ns 1us 3us 10us 100us}
+same "sweep hot-plug ramps" [lmap seconds $hotplug_ramps {ramp_tag $seconds}] {1us 3us}
+
+# the decks print what the sweep asks for
+set handle [open benches/ramp_time.sp]
+set deck [read $handle]
+close $handle
+regexp {set tags = \(([^)]*)\)} $deck -> tags
+same "ramp_time tags" [string map {\" ""} [string trim $tags]] [lmap seconds $xtor_ramps {ramp_tag $seconds}]
+foreach domain $domains {
+    same "ramp_time prints $domain" [regexp -line "^\\s*print ${domain}_\\{\\\$tag\\}_peak_ma ${domain}_\\{\\\$tag\\}_settle_ua ${domain}_\\{\\\$tag\\}_gate_v\$" $deck] 1
+}
+set handle [open model/decks/sweep_ramp.sp]
+set deck [read $handle]
+close $handle
+foreach domain $domains {
+    same "sweep_ramp prints $domain" [regexp -line "^print ${domain}_peak_ma ${domain}_settle_ua ${domain}_gate_v\$" $deck] 1
+}
+
+# figures of one ramp point from the transistors' log (benches/ramp_time.sp at tt)
+set log "both_100ns_gate_v = 1.6307250000e+00
+vdd1_1us_peak_ma = 9.1641060000e+02
+vdd1_1us_settle_ua = 2.9460780000e-03
+vdd1_1us_gate_v = 1.9707990000e+00
+vdd2_1us_peak_ma = 9.1638010000e+02
+vdd2_1us_settle_ua = 2.9831220000e-03
+vdd2_1us_gate_v = 1.8673640000e+00
+both_1us_peak_ma = 1.4268320000e+03
+both_1us_settle_ua = 4.2273820000e-02
+both_1us_gate_v = 1.6307260000e+00
+"
+set got [figures $log [ramp_names $domains 1us]]
+same "ramp figures, count" [dict size $got] 9
+close_to "ramp figures, both peak" [dict get $got both_1us_peak_ma] 1426.832
+close_to "ramp figures, vdd2 settle" [dict get $got vdd2_1us_settle_ua] 2.983122e-3
+close_to "ramp figures, both gate" [dict get $got both_1us_gate_v] 1.630726
+refuses "ramp figures, missing" {figures [string map {"both_1us_gate_v" "both_gate_v"} $log] [ramp_names $domains 1us]} \
+    "*no figure both_1us_gate_v*"
+refuses "ramp figures, point missing" {figures $log [ramp_names $domains 3us]} "*no figure vdd1_3us_peak_ma*"
+refuses "ramp figures, garbled" {figures [string map {"1.4268320000e+03" "1.42683e+0x3"} $log] [ramp_names $domains 1us]} \
+    "*both_1us_peak_ma is not a number*"
+refuses "ramp figures, nan" {figures [string map {"2.9831220000e-03" "nan"} $log] [ramp_names $domains 1us]} \
+    "*vdd2_1us_settle_ua is not a number*"
+
 # limits: corners and rows
 set limits {
 kind = "models"

@@ -26,6 +26,10 @@
 #                 review PR-1), outside CI, into runs/dstring.txt
 #   make dr6      the model beside the transistors at ff_hot on a 10 us ramp and a preset-VOR
 #                 zap (design review DR-6), outside CI, into runs/dr6.txt (failures recorded too)
+#   make shutoff  the timed shut-off on the model: its on-time beside the transistors, and a grid
+#                 of the trigger's and the timer's time constants at every corner against the hot
+#                 plug, the on-time and the rows the model can judge (design review PR-7),
+#                 outside CI, into runs/shutoff.txt (failures recorded too)
 #   make plots    the datasheet's plots (from the runs, and runs/sweep.txt) and the layout
 #                 pictures under doc/
 
@@ -122,13 +126,15 @@ build/fit/%/norquad_fit.spice: model/norquad.va model/model.tcl model/fit.tcl $(
 	@test -s build/fit/$*/sim/spec/model/$*/norquad_fit.spice || { cat build/fit/$*/sim.txt; exit 1; }
 	cp build/fit/$*/sim/spec/model/$*/norquad_fit.spice $@
 
-# tests/layout reads the straps and bus legs that the macro's script printed
-measures: build/gds/norquad.gds
+# tests/layout reads the straps and bus legs that the macro's script printed, and
+# tests/model/shutoff.tcl runs the compiled model
+measures: build/gds/norquad.gds build/model/norquad.osdi
 	python3 tests/measures/run.py
 	tclsh tests/extract/run.tcl
 	tclsh tests/model/run.tcl
 	tclsh tests/model/dr6.tcl
 	tclsh tests/model/sweep.tcl
+	tclsh tests/model/shutoff.tcl
 	tclsh tests/layout/joins.tcl
 	tclsh tests/layout/rails.tcl
 
@@ -210,6 +216,14 @@ dr6: leaves build/model/norquad.osdi build/fit/ff_hot/norquad_fit.spice
 	tclsh tests/model/dr6.tcl
 	@mkdir -p runs
 	tclsh model/dr6.tcl runs/dr6.txt
+
+# The known-answer test first, then the record: each corner's card is fitted (build/fit), the
+# model decks run on it and on the grid's cards, and det_ontime on the transistors; a run that
+# failed is written into the record with its reason, and the target fails after writing it.
+.PHONY: shutoff
+shutoff: leaves build/model/norquad.osdi
+	tclsh tests/model/shutoff.tcl
+	tclsh model/shutoff.tcl
 
 plots: layout model
 	$${PYTHON_EXE:?set PYTHON_EXE to a Python with the klayout module} doc/plot_layout.py

@@ -11,7 +11,7 @@
 module norquad(vdd1, vss1, vdd2, vss2);
     inout vdd1, vss1, vdd2, vss2;
     electrical vdd1, vss1, vdd2, vss2;
-    electrical vor, trig;
+    electrical vor, trig, timing1, timing2, firing;
 
     // supply-OR: each cross PMOS joins its supply to VOR while the other supply sits a threshold
     // below the higher of the two, in the linear region: I = gsteer (Vov) (Vds)
@@ -58,10 +58,22 @@ module norquad(vdd1, vss1, vdd2, vss2);
     parameter real cw_vss2 = 0 from [0:inf);
     parameter real cw_vss1 = 0 from [0:inf);
 
+    // timed shut-off, off by default: a timer capacitor charged from VOR through rtimer while
+    // the clamp is fired, reset through rreset once it has let go, and a device with its gate
+    // on the timer that pulls TRIG down through roff from vtimer up, so a hold ends
+    // rtimer ctimer ln(1 / (1 - vtimer / VOR)) after the fire
+    parameter integer shutoff = 0 from [0:1];
+    parameter real rtimer = 1e6 from (0:inf);
+    parameter real ctimer = 1e-12 from (0:inf);
+    parameter real vtimer = 1.0 from (0:inf);
+    parameter real vrelease = 0.5 from (0:inf);
+    parameter real rreset = 50e3 from (0:inf);
+    parameter real roff = 2e3 from (0:inf);
+
     // smoothing width of every knee
     parameter real vw = 0.025 from (0:inf);
 
-    real on1, on2, vg1, vg2;
+    real on1, on2, vg1, vg2, threshold, off1, off2;
 
     // one BigFET: drain d, source s, absolute gate voltage vg, saturated current (vgs - v0) / ron
     analog function real bigfet;
@@ -95,6 +107,33 @@ module norquad(vdd1, vss1, vdd2, vss2);
         I(vor, trig) <+ (on1 + on2) * V(vor, trig) / rfb;
         I(trig, vss1) <+ (1.0 - on1) * V(trig, vss1) / rfb;
         I(trig, vss2) <+ (1.0 - on2) * V(trig, vss2) / rfb;
+
+        // Timed shut-off: a timer and a shut-off device a driver, on that driver's ground.
+        // FIRING sits 1 V over VSS1 while either gate is up; half the capacitor charges from
+        // VOR through 2 rtimer while it does, and discharges through 2 rtimer and, through a
+        // diode, 2 rreset once both gates are down. Each device turns on at vtimer and, once
+        // the gates are down, off only below vrelease, so it holds TRIG down while the rail
+        // recovers from the clamp's release.
+        // FIRING is a node rather than a variable: as a variable it moved the option-off
+        // figures in their fourth digit (solver rounding); collapsed, it leaves them as before.
+        if (shutoff) begin
+            V(firing, vss1) <+ on1 + on2 - on1 * on2;
+            threshold = vrelease + (vtimer - vrelease) * V(firing, vss1);
+            I(vor, timing1) <+ V(firing, vss1) * V(vor, timing1) / (2.0 * rtimer);
+            I(timing1, vss1) <+ 0.5 * ctimer * ddt(V(timing1, vss1))
+                + (1.0 - V(firing, vss1)) * (V(timing1, vss1) / (2.0 * rtimer) + `SOFTPLUS(V(timing1, vss1), vw) / (2.0 * rreset));
+            I(vor, timing2) <+ V(firing, vss1) * V(vor, timing2) / (2.0 * rtimer);
+            I(timing2, vss2) <+ 0.5 * ctimer * ddt(V(timing2, vss2))
+                + (1.0 - V(firing, vss1)) * (V(timing2, vss2) / (2.0 * rtimer) + `SOFTPLUS(V(timing2, vss2), vw) / (2.0 * rreset));
+            off1 = `STEP((V(timing1, vss1) - threshold) / vs);
+            off2 = `STEP((V(timing2, vss2) - threshold) / vs);
+            I(trig, vss1) <+ off1 * V(trig, vss1) / (2.0 * roff);
+            I(trig, vss2) <+ off2 * V(trig, vss2) / (2.0 * roff);
+        end else begin
+            V(timing1, vss1) <+ 0.0;
+            V(timing2, vss2) <+ 0.0;
+            V(firing, vss1) <+ 0.0;
+        end
 
         // four paths
         I(vdd1, vss1) <+ bigfet(V(vdd1), V(vss1), vg1, v0_11, ron_11, vdsat, vw) + cd * ddt(V(vdd1, vss1));

@@ -614,3 +614,70 @@ passes when the gates come off and the supply current falls back to standby.
   1 A and in every row the clamp holds steady. The ways out are a damping resistor or a
   local capacitor at the pair's supply nodes, or a shorter feed from the VDD2 pin, each of
   which costs steer_drop or area; listed as `steer_ringing`.
+
+## Hot plug against on-time: a timed shut-off on the model
+- Symptom: a 1 us ramp to 3.6 V behind 2 ohm fires the clamp (0.69-1.43 A, design review
+  PR-6), and a trigger fast enough not to fire lets its hold decay in about 0.35 us, short
+  of the 450 ns on-time (design review PR-7).
+- Cause: TRIG's time constant on a ramp and the hold's decay after a fire come from the same
+  R1, R2, holds and C.
+- Study: the model carries a timed shut-off as an option (`shutoff=1` on the card, off by
+  default). A timer capacitor charges from VOR through rtimer while either gate is up, and a
+  device with its gate on the timer pulls TRIG down through roff once the timer passes
+  vtimer, so a hold ends rtimer ctimer ln(1 / (1 - vtimer / VOR)) after the fire. Once both
+  gates are down the timer discharges through a diode and rreset, and the device lets go of
+  TRIG only below vrelease, so it holds TRIG down while the rail recovers from the release.
+  With the option off every model deck gives the figures of the model before it, digit for
+  digit (tests/model/shutoff.tcl).
+- With the timer the hold is made a latch: R1, R2 and the holds put TRIG's floor at 0.6 VOR,
+  above the trip (k = 0.468-0.479), so only the timer ends a hold. A timer can only shorten
+  a hold that decays by itself, and at a time constant that passes the ramp such a hold is
+  already too short. The study then scales R1, R2 and the holds together, by 1.0 down to
+  0.15 of their latch values, which keeps the floor and the step that C couples onto TRIG in
+  a zap, and moves TRIG's time constant on a ramp from 347-399 ns down to 52-60 ns. The
+  timer's RC runs from 0.5 to 3.2 us (ctimer 2 pF, vtimer 1.0 V, vrelease 0.5 V, rreset a
+  twentieth of rtimer, roff 1 kohm).
+- Result: a window on the model. Every judged row is met at every corner for the scales 0.25
+  to 0.6 (TRIG's ramp time constant 87-240 ns) with the timer's RC at 2.0 and 3.2 us, which
+  gives an on-time of 1.02-1.98 us under 1 A. Its edges:
+
+| edge | set by | figure past the edge |
+|---|---|---|
+| ramp time constant at most 240 ns (scale 0.6) | hot plug | 570-906 mA at scale 1.0 (347-399 ns), against 0.49-0.74 mA at 0.6 |
+| ramp time constant at least 87 ns (scale 0.25) | letgo_rail, ss_cold | the rail 0.58-0.59 V over its 1 A clamp voltage at scale 0.15 |
+| timer RC at least 2.0 us | letgo_rail, ss_hot | 2.35-3.31 V over at 1.3 us; the other corners pass at 1.3 us |
+| timer RC at most | none in the grid | latch_release at most 2.8 us over the grid, limit 5 us |
+
+  The let-go row, not the 450 ns on-time, sets the timer: its current falls to zero over
+  1 us, and a hold that ends before the current has gone lets the rail climb to the source.
+  The on-time row alone would take 0.8 us (1.3 us at ss_hot).
+- Run: `make shutoff` (runs/shutoff.txt), tt, ss_cold, ss_hot and ff_hot, model with each
+  corner's card from the model bench; a 5 x 5 grid a corner, so each edge lies between two
+  grid points. The model judges the hot plug on one domain, the on-time, the stress rows at
+  1 A and 2 A, fires_cross, fires_all_four (tt), the 10 us ramp rows, letgo_refires,
+  letgo_rail, latch_release and latch_gates_off.
+- Not judged on the model: both domains ramped together (the model has no diode-connected
+  steering pair, so its VOR stays at 0 V and it reads no fire), cdm_peak and cdm_peak_drawn
+  (its gates follow TRIG at once, with no driver delay), receiver_vgs, the leakage rows and
+  the mismatch samples. Its latch_release reads early: with both supplies up the cross pair
+  is off, and without the diode pair VOR sags under the drivers until the trip's floor (vtn)
+  releases the latch. On the transistors the diode pair keeps VOR near the supply, and with
+  VOR at 2 V or more the timer ends the hold within rc ln 2 (2.2 us at 3.2 us), under 5 us.
+- The model's on-time beside the transistors, with the option off (det_ontime's stress and
+  figure, TRIG at half VOR; model/decks/det_ontime.sp on each corner's card, and
+  `signoff sim signoff/norquad.toml det_ontime --corner C`, every leaf extracted):
+
+| corner | model | transistors | error |
+|---|---|---|---|
+| tt | 1,124 ns | 1,165 ns | -3.6 % |
+| ss_cold | 1,056 ns | 1,397 ns | -24.5 % |
+| ss_hot | 1,150 ns | 1,388 ns | -17.2 % |
+| ff_hot | 952 ns | 970 ns | -1.8 % |
+
+  At the ss corners the model's TRIG falls faster while fired (apparent decay 1,055 ns
+  against 1,302 ns at ss_cold), and an on-time that creeps up on the hold's floor magnifies
+  that; the cause is not found. With a latch and a timer the on-time no longer depends on that
+  decay. Against the model's own trip (k VOR, model/decks/ontime.sp) the present hold lasts
+  1,524-1,741 ns.
+- Next: the model's ramp against the transistors at 1 and 3 us (design review PR-6) must
+  confirm the hot-plug edge before the shut-off is drawn as a variant with its own rows.

@@ -41,6 +41,20 @@ proc figures {text names} {
     return $result
 }
 
+# the diode pair's width over the cross pair's, from the steering cell's netlist (MD1, MX1)
+proc diode_share {netlist} {
+    foreach device {XMD1 XMX1} {
+        if {![regexp -line "^$device \\S+ \\S+ \\S+ \\S+ sg13_hv_pmos .*\\mw=(\\S+)u\\M" $netlist -> width]} {
+            error "no $device with a width in um in the steering cell's netlist"
+        }
+        if {![string is double -strict $width] || $width <= 0} {
+            error "$device: width $width is not a positive number"
+        }
+        set w($device) $width
+    }
+    return [expr {double($w(XMD1)) / $w(XMX1)}]
+}
+
 # straight line V = V0 + I Ron through two (I, V) points, in either order
 proc line_fit {p q} {
     lassign $p i1 v1

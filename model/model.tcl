@@ -105,6 +105,7 @@ dict set params rd21 $rd21
 dict set params vf21 $vf21
 dict set params gsteer $gsteer
 dict set params vtp $vtp
+dict set params wdiode [diode_share [read_file [file join $root build netlist norquad_steer.spice]]]
 dict set params r1 [expr {1e3 * [dict get $run r1_kohm]}]
 dict set params r2 [expr {1e3 * [dict get $run r2_kohm]}]
 if {[dict get $run rfb_kohm] <= 0} {

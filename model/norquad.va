@@ -18,6 +18,9 @@ module norquad(vdd1, vss1, vdd2, vss2);
     parameter real gsteer = 0.5 from (0:inf);
     parameter real vtp = 0.7 from [0:inf);
     parameter real cvor = 5e-12 from [0:inf);
+    // diode pair: each diode-connected PMOS feeds VOR from its supply, saturated, so VOR
+    // follows two equal supplies a threshold behind; wdiode is its width over the cross pair's
+    parameter real wdiode = 0 from [0:inf);
     // well leakage: keeps VOR defined when both cross devices are off (supplies equal)
     parameter real rwell = 1e9 from (0:inf);
 
@@ -90,6 +93,8 @@ module norquad(vdd1, vss1, vdd2, vss2);
         // supply-OR
         I(vdd1, vor) <+ gsteer * `SOFTPLUS(`SMAX(V(vdd1), V(vor), vw) - V(vdd2) - vtp, vw) * V(vdd1, vor);
         I(vdd2, vor) <+ gsteer * `SOFTPLUS(`SMAX(V(vdd2), V(vor), vw) - V(vdd1) - vtp, vw) * V(vdd2, vor);
+        I(vdd1, vor) <+ 0.5 * wdiode * gsteer * pow(`SOFTPLUS(V(vdd1, vor) - vtp, vw), 2);
+        I(vdd2, vor) <+ 0.5 * wdiode * gsteer * pow(`SOFTPLUS(V(vdd2, vor) - vtp, vw), 2);
         I(vor, vss1) <+ cvor * ddt(V(vor, vss1)) + V(vor, vss1) / rwell;
 
         // detector: C from VOR to TRIG, R1 and R2 to the grounds, the drivers' inputs on TRIG

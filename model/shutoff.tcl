@@ -500,7 +500,7 @@ proc percent {model xtor} {
 
 # rows the model judges, each with the figure that judges it
 set judged {
-    hotplug_1us     {hotplug, 1 us ramp, highest one-domain peak (mA)}
+    hotplug_1us     {hotplug, 1 us ramp, highest peak of one domain or both together (mA)}
     ontime          {ontime, TRIG above the model's trip under 1 A held (ns)}
     cross_clamp_1a  {stress_gates 1 A, VDD1-VSS2 (V)}
     same_clamp_1a   {stress_gates 1 A, VDD1-VSS1 (V)}
@@ -533,7 +533,7 @@ proc point_rows {folder osdi card params corner supplies limits} {
     set la [deck_run $folder latch latch [dict merge $blanks [dict create @VDD@ $vdd @VDD2@ $vdd2]] [dict get $figure_names latch]]
 
     set values [dict create \
-        hotplug_1us [highest_of $hot {vdd1_peak_ma vdd2_peak_ma}] \
+        hotplug_1us [highest_of $hot {vdd1_peak_ma vdd2_peak_ma both_peak_ma}] \
         ontime [dict get $on ontime_ns] \
         cross_clamp_1a [dict get $s1 vclamp_p12_v] \
         same_clamp_1a [dict get $s1 vclamp_p11_v] \
@@ -556,7 +556,7 @@ proc point_rows {folder osdi card params corner supplies limits} {
         }
         dict set rows $row [list $value [meets $value [lrange $limit 0 1]]]
     }
-    # recorded beside the rows, not judged: the model has no diode-connected steering pair
+    # recorded beside the rows: both domains together, also inside hotplug_1us
     set extra [dict create both_1us_ma [dict get $hot both_peak_ma] ontime_held [dict get $on ontime_held]]
     return [list $rows $extra]
 }
@@ -607,7 +607,7 @@ proc main {argv} {
     dict for {row figure} $judged {
         lappend record "#   $row: $figure"
     }
-    lappend record "# not judged: both domains ramped together (the model has no diode-connected steering pair, so its VOR stays at 0 V), cdm_peak and cdm_peak_drawn (the model's gates follow TRIG at once, with no driver delay), receiver_vgs (no receiver), the leakage rows (the model leaves out the BigFETs' off current), model_agreement (transistors)"
+    lappend record "# not judged: cdm_peak and cdm_peak_drawn (the model's gates follow TRIG at once, with no driver delay), receiver_vgs (no receiver), the leakage rows (the model leaves out the BigFETs' off current), model_agreement (transistors)"
 
     # ---- on-time, model beside transistors
     lappend record "" "## On-time: det_ontime on the model (model/decks/det_ontime.sp, option off, fitted card) beside signoff sim det_ontime; ontime.sp reads TRIG against the model's own trip"

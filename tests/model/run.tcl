@@ -101,4 +101,12 @@ if {[dict size $got] != 2} {
 }
 refuses "rails, garbled" {rails "XRP1 VDD1 vdd1b Rparasitic R=0.0x3\n"} "*not a number*"
 
+# diode pair's share: 200 um over 8,000 um, and either order of the lines
+set steer "XMX1 VOR VDD2 VDD1 VOR sg13_hv_pmos w=8000u l=0.4u ng=400 m=1\nXMD1 VOR VOR VDD1 VOR sg13_hv_pmos w=200u l=0.4u ng=20 m=1\n"
+close_to "diode share" [diode_share $steer] 0.025
+set swapped "XMD1 VOR VOR VDD1 VOR sg13_hv_pmos w=400u l=0.4u ng=20 m=1\nXMX1 VOR VDD2 VDD1 VOR sg13_hv_pmos w=8000u l=0.4u ng=400 m=1\n"
+close_to "diode share, swapped lines" [diode_share $swapped] 0.05
+refuses "diode share, no diode" {diode_share "XMX1 VOR VDD2 VDD1 VOR sg13_hv_pmos w=8000u l=0.4u\n"} "*no XMD1*"
+refuses "diode share, garbled width" {diode_share "XMX1 VOR VDD2 VDD1 VOR sg13_hv_pmos w=80x0u l=0.4u\nXMD1 VOR VOR VDD1 VOR sg13_hv_pmos w=200u l=0.4u\n"} "*not a positive number*"
+
 report "model fits"

@@ -11,14 +11,16 @@
 #                 the model's fits (tests/model), the checks of drv2's join straps and the
 #                 bus legs against the drawn macro (tests/layout), then
 #                 signoff run, whole, on every configuration in signoff/
-# The records below build the leaves (sweep and dr6 the model too, dstring nothing), not the
+# The records below build the leaves (sweep, dr6 and shutoff the model too, dstring nothing), not the
 # macro, and run their benches one after another.
 #   make recorded the cases outside the rows (design review DR-7), the detector's on-time, the VOR
 #                 wells' junction and the ground diode's injection, at tt and ff_hot, into runs/recorded.txt
 #   make crossings the stress and ramp benches at the crossings of the specification's ranges,
 #                 outside CI, into runs/crossings.txt (failures recorded too)
-#   make sweep    the model's stress and ramp sweeps at every corner, each beside three
-#                 transistor points, outside CI, into runs/sweep.txt (failures recorded too)
+#   make sweep    the model's stress and ramp sweeps at every corner, beside transistor
+#                 points (three stress currents; ramps of 100 ns, 1, 3, 10 and 100 us on
+#                 either domain and on both together), outside CI, into runs/sweep.txt
+#                 (failures recorded too)
 #   make hold     the hold's release margin at the four corners, and it and the latch check
 #                 with 8 seeded mismatch samples at ff_hot (design review RV-9), outside CI,
 #                 into runs/hold.txt

@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {norquad_steer: supply-OR for the detector and drivers. VOR follows the higher of VDD1, VDD2.
+Two off-rail bleeders hold a dead supply at ground while the other is up.
 All four PMOS share one n-well on VOR, ringed by p+ on VSS1 (the cell's one substrate tie)
 and an outer n-well ring on VOR (DR-8).} -260 -320 0 0 0.25 0.25 {}
 C {iopin.sym} -240 -220 0 0 {name=p1 lab=VDD1}

@@ -4,8 +4,9 @@ Norquad design review
 Every finding of the plan's design review (DR-1 to DR-9), of the second review of the plan
 (cases 1 and 2), of the review of the first landing (RV-1 to RV-6), of the review of the drawn
 core (RV-7 to RV-11), of the review of the drawn leaves (RV-12 to RV-16), of the drawn
-macro's buses (RV-17, RV-18) and of the plan
-review of the work beyond the specification (PR-1 to PR-5), with its severity, the fix or the
+macro's buses (RV-17, RV-18), of the power-down isolation (RV-19), of the plan
+review of the work beyond the specification (PR-1 to PR-5) and of the plan review of the
+power-up and power-down modes (PR-6 to PR-10), with its severity, the fix or the
 reason for none, and the test or run that covers it with its result here. High blocks a row
 or a release, medium is a real weakness outside the rows, and low is housekeeping.
 
@@ -354,6 +355,17 @@ ff_hot from ``signoff run signoff/norquad.toml``; "the crossings" means ``make c
      - ``make sweep`` (runs/sweep.txt): VDD2-VSS2 at 2 A 3.73 V (tt), 3.44 V (ss_cold),
        VDD2-VSS1 3.38 V (tt), against 3.13 V for VDD1-VSS1; the sweep's deck at tt with that
        one leg's inductance at zero holds VDD2-VSS2 at 3.125 V without ringing
+   * - RV-19
+     - one domain at 3.6 V and the other off: the off side's cross PMOS leaks VOR into the
+       dead rail at Vgs = 0 (430 nA at ff_hot), and an open rail floats to 0.32 V through
+       1 Mohm
+     - medium
+     - an off-rail bleeder for each supply in the steering cell (an inverter of the rail on VOR
+       driving a 1/4 um NMOS to VSS1); a longer pair was rejected for steer_drop, and a gate
+       past zero cannot be made inside the pair (design notes, "Power-down isolation")
+     - rows iso_off_current, iso_off_current_tt and iso_open_rail (``iso_off``), four corners:
+       at most 430 nA into the off domain (ff_hot), 1.6 nA at tt, the open rail at most 6.6 mV;
+       steer_drop moves by 0.1 mV
    * - PR-1
      - the diode-string detector of the reference's section V has no window over the
        specification's range: the trip is M VD + VTH, and VD and VTH spread more over the
@@ -408,3 +420,56 @@ ff_hot from ``signoff run signoff/norquad.toml``; "the crossings" means ``make c
        and the drivers, is named and not drawn
      - drawn box 299.0 x 412.5 um = 0.1233 mm2 (``make macro``), 2.8 % over the budget,
        listed (``macro_area``); the leaves alone are 0.093 mm2
+   * - PR-6
+     - the ramp bound used the zap's time constant; on a ramp the holds go to ground and TRIG's
+       time constant is about 0.5 us, so a 1 us ramp to 3.6 V behind 2 ohm fires the clamp
+     - high
+     - none in the drawn clamp: the same time constant sets the on-time (PR-7). The ramp is
+       measured on the transistors at 1 and 3 us, on one domain and on both together, and the
+       datasheet asks for supply ramps of 3 us or slower
+     - ``make sweep`` (runs/sweep.txt), four corners, every leaf extracted: a 1 us ramp fires,
+       833-916 mA on one domain and 1,299-1,431 mA on both; a 3 us ramp does not (gates under
+       0.1 V) and draws 1.06-2.24 mA on one domain and 0.37-1.13 mA on both, under the ramp
+       row's 5 mA. Beside it the model reads within 2 % at 1 us on one domain, within 8 % on
+       both, and 68-93 % low at 3 us, where the transistors' first inverter conducts through
+       with TRIG at 0.66 V (tt) and the model has no such current
+   * - PR-7
+     - the hold decays with the trigger's time constant, so a trigger that passes a 1 us ramp
+       gives an on-time of about 0.35 us, under 450 ns
+     - high
+     - a timed shut-off studied on the model: the hold made a latch and a second RC, started
+       when the clamp fires, ends it (model option shutoff, off by default). Not drawn: the
+       transistors' hot-plug current at the window's edge is not yet known (PR-6's 3 us gap)
+     - ``make shutoff`` (runs/shutoff.txt), model at four corners: a window with TRIG's ramp
+       time constant at 87-240 ns and the timer at 2.0-3.2 us, hot plug under 0.73 mA on one
+       domain or both, on-time 1.02-1.98 us, every row the model judges met; the let-go row
+       sets the timer. tests/model/shutoff.tcl: a known on-time, and the option off
+       reproducing the model before it figure for figure (117 figures)
+   * - PR-8
+     - the 600 ns on-time came from 8 kV HBM, which the macro cannot clamp under BVDSS
+     - medium
+     - on-time taken from the 2 A stretch: at least 450 ns (under 0.1 A after 150 ns x ln 20);
+       today's detector already holds it
+     - det_ontime at the four corners (``make shutoff``, transistors): 1,165 / 1,397 / 1,388 /
+       970 ns at tt / ss_cold / ss_hot / ff_hot
+   * - PR-9
+     - the powered-zap reasoning predicted a 5.2 V bump where the review measured +3.0 V, and
+       a run past breakdown reads a voltage that no model here can give
+     - medium
+     - a stated limit in the datasheet ("On a live chip"): on a powered chip the macro does not
+       clamp below drain breakdown, with the bump sweep beside BVDSS and 5.0 V and the
+       powered-on ESD analysis of Mertens et al. cited by title
+     - ``make bump`` (runs/bump.txt), four corners, both supplies at 3.6 V behind 2 ohm and
+       1 nH, 1, 5 and 10 ns edges: the first firing bump is +2.82 V (ss_hot) to +3.45 V, the pin
+       then at 6.17-6.63 V; the clamp lets go with the supplies on in every case
+   * - PR-10
+     - the plan's model had no hold or TRIG load, so its ramp time constant and on-time would
+       be off by about 2.5 x
+     - low
+     - the model carries the holds and TRIG's own capacitance; the ramp comparison found one
+       more gap, no diode-connected steering pair, so with both supplies ramped together the
+       model's VOR stayed at 0 V and it read no fire where the transistors fire at 1.30-1.43 A.
+       The model now carries the pair (wdiode, 0.025, read from the steering cell's netlist)
+     - ``make sweep`` at 1 and 3 us (PR-6 above); on-time, model against transistors, -1.8 to
+       -24.5 % (``make shutoff``; the ss corners read low and the cause is not found);
+       tests/model/run.tcl holds the width ratio's reader

@@ -602,7 +602,7 @@ proc main {argv} {
     lappend record "# transistors: every leaf extracted, signoff sim signoff/norquad.toml det_ontime --corner CORNER"
     lappend record "# hold made a latch: R1, R2 and the holds put TRIG's floor at $latch_floor VOR, then scale together by $trigger_scales"
     lappend record "# timer: rtimer x ctimer = $timer_rcs s, ctimer [expr {1e12 * $timer_cap}] pF, on at $timer_threshold V, off below $release_threshold V once the gates are down, rreset = rtimer / $reset_ratio, roff = [fmt $shutoff_ohms] ohm"
-    lappend record "# judged: the hot plug (1 us ramp to 3.6 V behind 2 ohm, one domain, at most $hotplug_max_ma mA), the on-time (at least $ontime_min_ns ns), and the rows the model can judge, at their limits in signoff/"
+    lappend record "# judged: the hot plug (1 us ramp to 3.6 V behind 2 ohm, one domain and both together, at most $hotplug_max_ma mA), the on-time (at least $ontime_min_ns ns), and the rows the model can judge, at their limits in signoff/"
     lappend record "# rows and the figures that judge them:"
     dict for {row figure} $judged {
         lappend record "#   $row: $figure"

@@ -45,6 +45,9 @@ In a cross-domain zap (VDD1 to VSS2) the current takes M12 directly and also M11
 returning to VSS2 through M21 and M22 in series (M21 reversed) and, above about 0.8 V, the
 ground diodes. At 1 A the direct path carries about 0.73 A.
 
+With one domain off, a bleeder for each supply in the steering cell holds the dead rail at
+ground (see "On a live chip").
+
 A slow supply ramp lifts TRIG only by tau dV/dt, well below the trip; a weak pull-up on the
 first inverter's output and a pull-down on each gate hold the gates low while VOR is still
 too low for the inverters to work.
@@ -159,25 +162,36 @@ cdm_peak_drawn, 4.10-4.54 V), and so does the macro extracted whole (macro_cdm_p
 
 A 10 us ramp to 3.6 V on either domain, the other at 0 V, draws 0.031 mA at its peak and
 leaves the gates below 0.04 V (rows ramp_peak and ramp_gates_off, 8 seeded samples at tt).
-The ramp-time sweep shows where a faster ramp fires the clamp:
+The ramp-time sweep shows where a faster ramp fires the clamp. Each ramp goes to 3.6 V behind
+2 ohm, on one domain with the other at 0 V, or on both together; the current is the peak drawn
+from the ramped supplies over the ramp and 10 us after it.
 
-| ramp, 0 to 3.6 V | model (every corner) | transistors |
-|---|---|---|
-| 100 ns | fires: 0.82-0.91 A through the 2 ohm source | fires: 0.83-0.92 A |
-| 300 ns, 1 us | fires | not run |
-| 3 us, 30 us | off | not run |
-| 10 us | off, 0.04-0.07 mA | off, 0.018-0.033 mA, gates under 0.05 V |
-| 100 us | off | off, under 0.004 mA |
+| ramp, 0 to 3.6 V | transistors, one domain | transistors, both together | model, one domain | model, both together |
+|---|---|---|---|---|
+| 100 ns | fires: 833-917 mA | fires: 1,375-1,559 mA | fires: 817-906 mA | fires: 1,393-1,546 mA |
+| 300 ns | not run | not run | fires | fires |
+| 1 us | fires: 833-916 mA | fires: 1,299-1,431 mA | fires: 817-906 mA | fires: 1,393-1,546 mA |
+| 3 us | off: 1.06-2.24 mA, gates under 0.09 V | off: 0.37-1.13 mA, gates under 0.1 V | off: 0.14-0.24 mA | off: 0.11-0.12 mA |
+| 10 us | off: 0.018-0.034 mA, gates under 0.05 V | off: 0.032-0.035 mA | off: 0.04-0.07 mA | off: 0.032-0.036 mA |
+| 30 us | not run | not run | off | off |
+| 100 us | off: under 0.004 mA | off: under 0.004 mA | off | off |
 
-`make sweep` (runs/sweep.txt): the model at every corner, with transistor points at 100 ns,
-10 us and 100 us (`benches/ramp_time.sp`), either domain ramped behind 2 ohm with the other at
-0 V. A fired clamp lets go once TRIG has decayed, in the model as on the transistors, and the
-current 10-20 us after the ramp is back at standby. A supply that can rise from 0 to 3.6 V in
-1 us or less therefore fires the clamp, which then draws close to an ampere for about 1-2 us;
-power sequencing should keep the ramps slower than a few microseconds.
+`make sweep` (runs/sweep.txt): the model at every corner on that corner's fitted card, with
+transistor points at 100 ns, 1, 3, 10 and 100 us (`benches/ramp_time.sp`, every leaf
+extracted), the ranges over tt, ss_cold, ss_hot and ff_hot. A fired clamp lets go once TRIG
+has decayed, in the model as on the transistors, and the current 10-20 us after the ramp is
+back at standby. A supply that rises from 0 to 3.6 V in 1 us therefore fires the clamp, which
+then draws close to an ampere from one supply, or 1.3-1.4 A from two rising together, for
+about 1-2 us; a 3 us ramp does not fire it. Power sequencing should keep the ramps at 3 us or
+slower.
 
-The model has no subthreshold steering, so its peak current on a slow ramp reads about twice the
-transistors' (runs/dr6.txt); both are far below the 5 mA of the ramp row.
+At 3 us the transistors draw 1.1-2.2 mA on one domain, against 0.14-0.24 mA on the model,
+with the gates under 0.09 V. At tt, 1.03 of the 1.06 mA enters VOR through the steering
+pair's feed at the ramp's end, where TRIG rides at 0.66 V, between the first inverter's NMOS
+threshold and its trip, so that inverter conducts through (a hand run of the sweep's tt deck;
+the path inside the drivers was not traced further). The model has no such current. Both
+figures are under the 5 mA of the ramp row. On slow ramps the model has no subthreshold
+steering, so its peak current reads about twice the transistors' at 10 us (runs/dr6.txt).
 
 ![ramp current](ramp.png)
 
@@ -270,6 +284,83 @@ window between the 3.6 V supply and the 5.0 V rows at these corners:
 1.4 V it would have to fit. M = 5 comes closest: hot, it trips below a 3.6 V supply (3.35 V
 at ff and 3.51 V at ss, 105 C), so it would fire in standby. The kit's diode model is fitted in reverse bias, so these forward drops are the
 model's. The variant is not built.
+
+## On a live chip
+
+The specification's rows start unpowered or ramp one domain at 10 us. On a live chip the
+clamp also meets a domain that is switched off while the other runs, a bump on a powered
+supply, and a supply that comes up fast.
+
+**Power-down isolation.** With one domain at 3.6 V and the other off, VOR sits on the live
+supply, and the off side's cross PMOS, whose gate is also on the live supply, leaks VOR into
+the dead rail at Vgs = 0. An off-rail bleeder for each domain in the steering cell (an
+inverter of that rail on VOR driving a 1/4 um NMOS from the rail to VSS1) holds a dead rail
+at ground while the other is up, and returns the leak to the live domain's ground. It lets go
+once its own supply passes about 0.76 V, so a domain that powers up while the other is up
+draws at most about 30 uA through it (schematic devices, ff, 105 C).
+
+| corner | into the off domain, its rail at 0 V | the off rail, open through 1 Mohm |
+|---|---|---|
+| tt | 1.6 nA | 0.02 mV |
+| ss_cold | 0.001 nA | under 0.001 mV |
+| ss_hot | 46 nA | 0.9 mV |
+| ff_hot | 430 nA | 6.6 mV |
+| limit | 100 nA at tt (iso_off_current_tt), 2 uA at every corner (iso_off_current) | 0.3 V (iso_open_rail) |
+
+`signoff sim signoff/norquad.toml iso_off --corner C` (rows in `signoff run`), every leaf
+extracted, the worse of the two ways round, read 3-4 ms into a settled transient. Without the
+bleeders the open rail sat at 0.32 V at ff_hot (`doc/design-notes.md`).
+
+**Powered bump.** On a powered chip the macro does not clamp below drain breakdown. TRIG
+receives only the part of VOR's rise above its powered level, while the first inverter's trip
+rises with VOR, so with both domains at 3.6 V (each behind 2 ohm and 1 nH) the smallest bump
+that fires the clamp is about 3 V:
+
+| corner | bump on VDD1, 1 / 5 / 10 ns edge | bump on VDD2, 1 / 5 / 10 ns edge | highest pin voltage |
+|---|---|---|---|
+| tt | +3.38 / +3.38 / +3.42 V | +3.42 / +3.42 / +3.45 V | 6.37-6.63 V |
+| ss_cold | +3.21 / +3.21 / +3.24 V | +3.24 / +3.24 / +3.24 V | 6.33-6.58 V |
+| ss_hot | +2.82 / +2.82 / +2.82 V | +2.82 / +2.82 / +2.86 V | 6.17-6.38 V |
+| ff_hot | +3.14 / +3.17 / +3.17 V | +3.17 / +3.17 / +3.21 V | 6.22-6.44 V |
+
+`make bump` (runs/bump.txt, `benches/bump.sp`, every leaf extracted): a trapezoid bump with
+100 ns flat top in series with one supply, bisected to 35 mV; fired means a BigFET's
+gate-source voltage passes 1 V. The pin then stands well past BVDSS (5.3 V) and the receivers'
+5.0 V, past about 6 V, where the kit's hv transistors carry no breakdown or snapback model, so
+these pin voltages are not what silicon would show. At the first firing bump the gates pass
+1 V only briefly (below it again 25-68 ns after the bump's start), and in every case the clamp
+lets go with the supplies on. A trip low enough to fire by 5.0 V would sit near the hold's
+floor and fire on supply noise; "Analysis of active-clamp response to power-on ESD: power
+supply integrity and performance tradeoffs" (Mertens et al., IEEE Transactions on Device
+and Materials Reliability, 2015) analyses what such a clamp costs a powered supply.
+
+**Fast power-up and the on-time.** A 1 us ramp fires the clamp and a 3 us ramp does not
+("Power-up and standby"). The trigger's time constant sets both the ramp a supply may have
+and the on-time, which has to reach 450 ns, the time after which the largest rated stress
+(2 A, with its 150 ns decay) is below 0.1 A. Today's on-time, the time TRIG stays above half
+of VOR under 1 A held (det_ontime), is 970-1,397 ns:
+
+| corner | transistors | model | error |
+|---|---|---|---|
+| tt | 1,165 ns | 1,124 ns | -3.6 % |
+| ss_cold | 1,397 ns | 1,056 ns | -24.5 % |
+| ss_hot | 1,388 ns | 1,150 ns | -17.2 % |
+| ff_hot | 970 ns | 952 ns | -1.8 % |
+
+Transistors: `signoff sim signoff/norquad.toml det_ontime --corner C`, every leaf extracted;
+model: `model/decks/det_ontime.sp` on each corner's fitted card, option off (both in `make
+shutoff`). At the ss corners the model's TRIG falls faster while fired; the cause is not found.
+
+A trigger fast enough to pass a 1 us ramp would let its hold decay in about 0.35 us, so the
+present detector cannot serve both. The model carries a timed shut-off as an option (off by
+default): the hold becomes a latch and a second RC, started when the clamp fires, ends it.
+On the model a window exists at every corner: with TRIG's ramp time constant at 87-240 ns and
+the timer's RC at 2.0-3.2 us, the 1 us ramp on one domain or both stays under 0.73 mA, the
+on-time is 1.02-1.98 us, and every row the model can judge is met. The let-go row, whose
+current falls over 1 us, sets the timer, not the 450 ns on-time. The transistors draw 5 to 15
+times the model's current on a 3 us ramp today, so the hot-plug edge must be confirmed on a
+drawn variant; the shut-off is not drawn (`make shutoff`, runs/shutoff.txt, model on each
+corner's fitted card; `doc/design-notes.md`, "Hot plug against on-time").
 
 ## Coupling and isolation between the domains
 
@@ -409,8 +500,14 @@ the second path through the other ground lowers the voltage at 1 A. Over the swe
 the model, which has no steering pair to ring, reads up to 18 % low (tt). Its straight-line
 path reads 5-13 % high at 0.25 A, and on the ground-to-ground path, which no block run covers
 whole (the fit takes the ground diodes, the body diodes and the return from separate runs),
-it is off by up to 10 % (ss_cold, 2 A). On slow supply ramps the model's peak current is about twice the transistors' and its
-standby current leaves out the BigFETs' off current (runs/dr6.txt). The model's gates follow
+it is off by up to 10 % (ss_cold, 2 A). On ramps that fire the clamp (100 ns to 1 us) the
+model's peak current is within 2.1 % of the transistors' on one domain and within 8 % on both
+together; at 3 us it reads 68-93 % low, since it has no shoot-through in the first inverter,
+and at 10 us about twice the transistors', since it has no subthreshold steering (runs/sweep.txt,
+runs/dr6.txt). Its standby current leaves out the BigFETs' off current. Its diode pair
+(parameter wdiode, 0.025, the diode pair's width over the cross pair's) lets VOR follow two
+supplies that ramp together. The timed shut-off (parameter shutoff, off by default) leaves
+every other equation as it is ("On a live chip"). The model's gates follow
 TRIG at once: it does not carry the drivers' slow gate release, so it is no guide to the
 let-go.
 
@@ -422,13 +519,16 @@ let-go.
 |---|---|---|
 | rows, path voltages at 1 A, vf-TLP, ramp rows, model agreement, let-go, latch | `signoff run signoff/norquad.toml`, all four corners | every leaf extracted, the drawn buses in the top netlist |
 | every path under the 200 ps edge | `signoff sim signoff/norquad.toml vftlp_paths --corner C` | as above |
-| paths at 0.25, 1 and 2 A; model sweeps | `make sweep` (runs/sweep.txt) | model, and as above for the transistor points |
+| paths at 0.25, 1 and 2 A; ramps at 100 ns to 100 us; model sweeps | `make sweep` (runs/sweep.txt) | model, and as above for the transistor points |
 | crossings | `make crossings` (runs/crossings.txt) | as above |
 | recorded cases, on-time, VOR wells, the VSS1 diode's injection | `make recorded` (runs/recorded.txt) | as above |
 | hold margin, latch under mismatch | `make hold` (runs/hold.txt) | as above |
 | diode-string window | `make dstring` (runs/dstring.txt) | kit devices |
 | model against transistors on a ramp and a preset-VOR zap | `make dr6` (runs/dr6.txt) | model and as above |
 | coupling and isolation | `signoff sim signoff/norquad.toml ac_iso --corner C` | as above |
+| power-down isolation | `signoff run signoff/norquad.toml` (rows iso_off_current, iso_off_current_tt, iso_open_rail) | as above |
+| powered bump | `make bump` (runs/bump.txt) | as above |
+| on-time beside the model, timed shut-off study | `make shutoff` (runs/shutoff.txt) | model, and as above for det_ontime |
 | standby at each temperature | `signoff sim signoff/norquad.toml standby --corner C` | as above |
 | cell areas, block rows | `signoff run signoff/norquad_CELL.toml` | drawn layout, extracted |
 | macro box, pins, buses, isolated p-well size | `make macro` (build/magic/norquad.log) | drawn layout |

@@ -672,26 +672,33 @@ passes when the gates come off and the supply current falls back to standby.
 
 | edge | set by | figure past the edge |
 |---|---|---|
-| ramp time constant at most 240 ns (scale 0.6) | hot plug | 570-906 mA at scale 1.0 (347-399 ns), against 0.49-0.74 mA at 0.6 |
+| ramp time constant at most 240 ns (scale 0.6) | hot plug | 1,130-2,076 mA at scale 1.0 (347-399 ns), against 0.49-0.73 mA at 0.6 |
 | ramp time constant at least 87 ns (scale 0.25) | letgo_rail, ss_cold | the rail 0.58-0.59 V over its 1 A clamp voltage at scale 0.15 |
 | timer RC at least 2.0 us | letgo_rail, ss_hot | 2.35-3.31 V over at 1.3 us; the other corners pass at 1.3 us |
-| timer RC at most | none in the grid | latch_release at most 2.8 us over the grid, limit 5 us |
+| timer RC at most | none in the grid | latch_release at most 3.8 us over the grid (ss_cold, 3.2 us), limit 5 us |
 
   The let-go row, not the 450 ns on-time, sets the timer: its current falls to zero over
   1 us, and a hold that ends before the current has gone lets the rail climb to the source.
   The on-time row alone would take 0.8 us (1.3 us at ss_hot).
 - Run: `make shutoff` (runs/shutoff.txt), tt, ss_cold, ss_hot and ff_hot, model with each
   corner's card from the model bench; a 5 x 5 grid a corner, so each edge lies between two
-  grid points. The model judges the hot plug on one domain, the on-time, the stress rows at
+  grid points. The model judges the hot plug on one domain and on both together, the on-time, the stress rows at
   1 A and 2 A, fires_cross, fires_all_four (tt), the 10 us ramp rows, letgo_refires,
   letgo_rail, latch_release and latch_gates_off.
-- Not judged on the model: both domains ramped together (the model has no diode-connected
-  steering pair, so its VOR stays at 0 V and it reads no fire), cdm_peak and cdm_peak_drawn
-  (its gates follow TRIG at once, with no driver delay), receiver_vgs, the leakage rows and
-  the mismatch samples. Its latch_release reads early: with both supplies up the cross pair
-  is off, and without the diode pair VOR sags under the drivers until the trip's floor (vtn)
-  releases the latch. On the transistors the diode pair keeps VOR near the supply, and with
-  VOR at 2 V or more the timer ends the hold within rc ln 2 (2.2 us at 3.2 us), under 5 us.
+- The hot plug is judged on one domain and on both together. The model first had no
+  diode-connected steering pair, so with both supplies ramped together its VOR stayed at
+  0 V and it read no fire where the transistors fire at 1.30-1.43 A (make sweep). The model
+  now carries the pair (wdiode, the diode pair's width over the cross pair's, 0.025 from the
+  steering cell's netlist), reads 1.39-1.55 A there, and the grid above comes from that
+  model. Not judged on the model: cdm_peak and cdm_peak_drawn (its gates follow TRIG at
+  once, with no driver delay), receiver_vgs, the leakage rows and the mismatch samples.
+- What the model leaves out at the hot-plug edge: on a 3 us ramp today's transistors draw
+  1.1-2.2 mA where the model reads 0.14-0.24 mA, because TRIG rides between the first
+  inverter's NMOS threshold and its trip and that inverter conducts through. A trigger at
+  the window's 240 ns edge puts TRIG at about the same level on a 1 us ramp. At 3 us today
+  the transistors read 5 to 15 times the model, and that ratio on the model's 0.49-0.73 mA
+  would give 2.5-11 mA, so on transistors the hot-plug edge may lie at a shorter time
+  constant than the model's 240 ns.
 - The model's on-time beside the transistors, with the option off (det_ontime's stress and
   figure, TRIG at half VOR; model/decks/det_ontime.sp on each corner's card, and
   `signoff sim signoff/norquad.toml det_ontime --corner C`, every leaf extracted):
@@ -708,5 +715,5 @@ passes when the gates come off and the supply current falls back to standby.
   that; the cause is not found. With a latch and a timer the on-time no longer depends on that
   decay. Against the model's own trip (k VOR, model/decks/ontime.sp) the present hold lasts
   1,524-1,741 ns.
-- Next: the model's ramp against the transistors at 1 and 3 us (design review PR-6) must
-  confirm the hot-plug edge before the shut-off is drawn as a variant with its own rows.
+- Next: the shut-off drawn as a variant with its own rows, with the hot plug judged on its
+  transistors; the model's window is not enough on its own, for the reason above.

@@ -21,8 +21,16 @@ model's agreement and cdm_peak's 5.0 V target are met at all four signed-off cor
 plan figures are missed and listed: the steering pair's own row, steer_drop, on the 200 ps
 edge at ss_cold by 1.6 mV after four recorded attempts, so its configuration ends SIGNOFF
 OPEN; and the area budget of 0.12 mm2, by 2.8 %. Outside the rows, at 2 A into VDD2 the
-steering pair rings against the bus legs that feed it (listed, `steer_ringing`). The
-integrator's datasheet is
+steering pair rings against the bus legs that feed it (listed, `steer_ringing`).
+
+On a live chip: with one domain at 3.6 V and the other off, at most 430 nA (ff_hot) flows
+into the off domain and an off rail left open through 1 Mohm stays under 7 mV, held down by
+an off-rail bleeder for each supply in the steering cell (project rows iso_off_current,
+iso_off_current_tt and iso_open_rail). On a powered chip the macro does not clamp below drain
+breakdown: the smallest bump on a 3.6 V supply that fires it is +2.8 to +3.45 V (`make
+bump`). A supply ramp of 1 us fires the clamp and one of 3 us does not (`make sweep`). A
+timed shut-off that would let a faster trigger keep its on-time has a window on the model
+(`make shutoff`) and is not drawn. The integrator's datasheet is
 `doc/datasheet.md`. Open items: `signoff/pending`.
 
 ![the drawn macro](doc/layout_norquad.png)
@@ -45,7 +53,8 @@ pins of each cross path sit together on one edge.
 
 ```
  VDD1 --+-- norquad_steer: diode pair + cross-coupled PMOS pair --+-- VOR
-        |   (one n-well on VOR, p+ ring on VSS1, outer ring)     |
+        |   (one n-well on VOR, p+ ring on VSS1, outer ring),    |
+        |   off-rail bleeders VDD1->VSS1, VDD2->VSS1             |
  VDD2 --+--------------------------------------------------------+
                                                                  |
         VOR --- C 5 pF (cap_cmim) --- TRIG --+-- R1 266 k (rppd) --- VSS1     norquad_detector
@@ -64,7 +73,7 @@ pins of each cross path sit together on one edge.
 
 | cell | content | size (um) |
 |---|---|---|
-| norquad_steer | cross pair 8,000 um each, diode pair 200 um each (sg13_hv PMOS), one n-well on VOR in a p+ ring on VSS1 and an outer n-well ring on VOR | 184.6 x 112.4 |
+| norquad_steer | cross pair 8,000 um each, diode pair 200 um each (sg13_hv PMOS), one n-well on VOR in a p+ ring on VSS1 and an outer n-well ring on VOR; an off-rail bleeder for each supply (inverter of 1/10 and 1/1 um, bleeder of 1/4 um, sg13_hv) in the corners beside the diode pair | 184.6 x 112.4 |
 | norquad_detector | 4 x 1.27 pF cap_cmim; R1, R2 (266 kohm) as 12 rppd segments each, interdigitated with end dummies | 106.7 x 106.6 |
 | norquad_driver_nmos | inverter 1's NMOS (200 um), inverter 2's NMOS (2/10 um), 26 kohm pull-up, 30 kohm pull-down, 400 kohm hold from OUT to IN; p+ rings on VSS | 129.8 x 32.4 |
 | norquad_driver_pmos | inverter 1's PMOS (600 um), inverter 2's PMOS (2,000/0.4 um), one n-well on VOR; no ground net | 116.4 x 22.7 |
@@ -100,6 +109,9 @@ Every figure is from `.ci/run` on a clean clone of this tree.
 | ramp_gates_off (8 samples) | <= 0.2 V | 0.035 V | tt only (samples) | extracted | met | same |
 | leak_tt (3.6 V, 27 C) | <= 200 nA | 1.9 nA | tt only | extracted | met | `signoff sim signoff/norquad.toml standby --corner tt` |
 | leak_ff_hot (3.6 V, 105 C) | <= 20,000 nA | - | 841 nA (ff_hot) | extracted | met | `signoff sim signoff/norquad.toml standby --corner ff_hot` |
+| iso_off_current (one domain at 3.6 V, into the other, off at 0 V; project row) | <= 2,000 nA | 1.6 nA | 430 nA (ff_hot) | extracted | met | `signoff sim signoff/norquad.toml iso_off --corner tt` |
+| iso_off_current_tt (the same at typical; project row) | <= 100 nA | 1.6 nA | tt only | extracted | met | same |
+| iso_open_rail (the off rail open through 1 Mohm; project row) | <= 0.3 V | 0.02 mV | 6.6 mV (ff_hot) | extracted | met | same |
 | model_agreement (model against transistors, 1 A cross) | <= 10 % | 1.02 % | 1.57 % (ff_hot) | model; extracted | met | `signoff sim signoff/norquad.toml model --corner tt` |
 | cross_clamp_2a (stretch, 2 A) | <= 6.0 V | 3.04 V | 3.48 V (ss_hot) | extracted | printed (stretch) | `signoff sim signoff/norquad.toml tlp2a_cross --corner tt` |
 | letgo_refires (project row) | 0 | 0 | 0 | extracted | met | `signoff sim signoff/norquad.toml letgo --corner tt` |
@@ -155,9 +167,11 @@ dstring`, runs/dstring.txt) and is not built. The review table is `doc/design_re
 bench `model` (`model/model.tcl`) from runs of the blocks themselves, and then set against
 the whole clamp on the 1 A cross-domain stress (row model_agreement, above). `make sweep`
 runs the model over 0.25-2 A in the four supply-to-ground directions and between the grounds,
-and over supply ramps of 100 ns to 100 us, at every corner, each beside three transistor
-points (runs/sweep.txt). `make dr6` records the model beside the transistors on a 10 us ramp
-and a preset-VOR zap (runs/dr6.txt).
+and over supply ramps of 100 ns to 100 us on either domain and on both together, at every
+corner, beside transistor points (three stress currents; ramps of 100 ns, 1, 3, 10 and
+100 us; runs/sweep.txt). `make dr6` records the model beside the transistors on a 10 us ramp
+and a preset-VOR zap (runs/dr6.txt). `make shutoff` sets the model's on-time beside the
+transistors and studies a timed shut-off on the model (runs/shutoff.txt).
 
 ### Not applicable
 
@@ -192,7 +206,8 @@ matching it to its schematic before the 5 s simulation.
 Other targets: `make` (leaf netlists, GDS, extracted netlists, the macro and the model),
 `make leaves` (the leaves alone, as `make tlp` builds them),
 `make macro` (the macro's GDS, LEF, LVS netlist and extracted netlist), `make recorded`,
-`make crossings`, `make hold`, `make dstring`, `make sweep` and `make dr6` (records under
+`make crossings`, `make hold`, `make dstring`, `make bump`, `make sweep`, `make dr6` and
+`make shutoff` (records under
 runs/, outside CI), `make plots`
 (the datasheet's plots and the layout pictures under doc/; the layout pictures need
 `$PYTHON_EXE`, a Python that has KLayout's module).
@@ -228,9 +243,10 @@ runs/, outside CI), `make plots`
   `pending` (open items).
 - `crossings/`: the configuration for the crossing corners run outside CI.
 - `model/`: the Verilog-A model (`norquad.va`), its fits (`fit.tcl`), the model bench
-  (`model.tcl`) with its block decks (`decks/`), and the drivers of `make sweep` and `make dr6`.
+  (`model.tcl`) with its block decks (`decks/`), and the drivers of `make sweep`, `make dr6`
+  and `make shutoff`.
 - `runs/`: records made outside CI (recorded cases, crossings, hold margin, diode-string
-  window, sweeps, DR-6), failures kept.
+  window, powered bump, sweeps, DR-6, timed shut-off), failures kept.
 - `tests/faults/`: planted faults, each a patch that signoff applies to a copy: the driver
   with inverter 2 on IN (both halves, schematic and layout alike, caught by cdm_peak), the detector with
   every resistor segment at half length (caught by det_tau, a figure the model takes from

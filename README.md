@@ -105,7 +105,7 @@ Every figure is from `.ci/run` on a clean clone of this tree.
 | fires_all_four (four zap directions) | >= 1.0 V | 1.50 V | tt only | extracted | met | `signoff sim signoff/norquad.toml fire --corner tt` |
 | fires_cross (1 A cross) | >= 1.0 V | 1.50 V | 1.46 V (ff_hot) | extracted | met | `make tlp` |
 | ramp_peak (10 us ramp, 8 samples) | <= 5 mA | 0.032 mA | tt only (samples) | extracted | met | `signoff sim signoff/norquad.toml ramp --corner tt` |
-| ramp_settle (8 samples) | <= 1 uA | 5.1e-7 uA | tt only (samples) | extracted | met | same |
+| ramp_settle (8 samples) | <= 1 uA | 4.4e-7 uA | tt only (samples) | extracted | met | same |
 | ramp_gates_off (8 samples) | <= 0.2 V | 0.035 V | tt only (samples) | extracted | met | same |
 | leak_tt (3.6 V, 27 C) | <= 200 nA | 1.9 nA | tt only | extracted | met | `signoff sim signoff/norquad.toml standby --corner tt` |
 | leak_ff_hot (3.6 V, 105 C) | <= 20,000 nA | - | 841 nA (ff_hot) | extracted | met | `signoff sim signoff/norquad.toml standby --corner ff_hot` |

@@ -57,7 +57,7 @@ ff_hot from ``signoff run signoff/norquad.toml``; "the crossings" means ``make c
        corners with the straps (0.41-0.50 V without, 0.97-1.06 V before the pair was drawn);
        0.501 V at ss with bcs passives, -40 C, without the straps (``make crossings``).
        Block row steer_drop, on the 200 ps edge with the cross zap's grounds, the macro's
-       straps and the isolated p-well: 0.417-0.502 V, missed at ss_cold by 1.6 mV (RV-12). The kit's PMOS model and the extraction carry no
+       straps and the isolated p-well: 0.417-0.502 V, missed at ss_cold by 1.7 mV (RV-12). The kit's PMOS model and the extraction carry no
        n-well junction to the substrate: ``rec_vor_well`` (``make recorded``) stands the
        isolbox's n-well diode in for the VOR wells and gives 0.48 V (tt) and 0.43 V (ff_hot)
        against 0.45 and 0.41 V without.
@@ -246,7 +246,7 @@ ff_hot from ``signoff run signoff/norquad.toml``; "the crossings" means ``make c
        leaves (with their straps) and 1 Mohm, drv1, M11, M21 and R1 on VSS1, and the
        clamp's isolated p-well (the kit's isolbox between VSS2, VDD2 and VSS1, 313.5 x
        115.1 um), which holds VDD2 down while VSS1 rises. It misses 0.5 V at ss_cold by
-       1.6 mV, on the early peak where MX1 is just switching on. A wider cross pair (30, 40
+       1.7 mV (1.6 mV before the off-rail bleeders of RV-19), on the early peak where MX1 is just switching on. A wider cross pair (30, 40
        and 50 um fingers) was drawn and not kept: without the isolbox it brought ss_hot under
        the limit but not ss_cold (design notes). After four recorded attempts the row is
        listed in signoff/pending with its figure

@@ -19,7 +19,7 @@ runs on the extracted leaves under the top netlist `cells/norquad.spice`, which 
 bus leg that the top script prints as a resistor and an inductor, and every locked row, the
 model's agreement and cdm_peak's 5.0 V target are met at all four signed-off corners. Two
 plan figures are missed and listed: the steering pair's own row, steer_drop, on the 200 ps
-edge at ss_cold by 1.6 mV after four recorded attempts, so its configuration ends SIGNOFF
+edge at ss_cold by 1.7 mV after four recorded attempts, so its configuration ends SIGNOFF
 OPEN; and the area budget of 0.12 mm2, by 2.8 %. Outside the rows, at 2 A into VDD2 the
 steering pair rings against the bus legs that feed it (listed, `steer_ringing`).
 

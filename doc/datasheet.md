@@ -248,7 +248,7 @@ of VOR:
 `make hold` (runs/hold.txt, `hold_margin` bench, every leaf extracted, DC with VOR at the
 corner's supply). The thinnest margin, at ff_hot, is 0.117-0.129 V over 8 seeded mismatch
 samples (sigma 5 mV), and the latch check with the same 8 samples at ff_hot lets go after
-1.42-1.47 us in every sample.
+1.41-1.47 us in every sample.
 
 ## Conditions outside the specification
 

@@ -1,5 +1,5 @@
 # Fits of the model's parameters to block runs: the arithmetic, kept apart from the runs,
-# and the readers that the model bench, the sweep and the DR-6 record share
+# and the readers that the model bench, the sweep, the DR-6 record and the shut-off study share
 
 # whole files
 proc read_file {path} {
@@ -176,4 +176,104 @@ proc rails {text} {
         }
     }
     return $result
+}
+
+# parameters of ".model norquad_fit norquad name=value ..." (continuation lines too), in order
+proc card_read {text} {
+    set card ""
+    set inside 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.model\s+norquad_fit\s+norquad\M(.*)$} $line -> rest]} {
+            set card $rest
+            set inside 1
+        } elseif {$inside && [regexp {^\s*\+(.*)$} $line -> rest]} {
+            append card " $rest"
+        } else {
+            set inside 0
+        }
+    }
+    if {$card eq ""} {
+        error "no .model norquad_fit norquad card"
+    }
+    set params {}
+    foreach pair [regexp -all -inline {\S+} [regsub -all {\s*=\s*} $card =]] {
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=(.*)$} $pair -> name value]} {
+            error "card: $pair is no name=value"
+        }
+        if {![string is double -strict $value]} {
+            error "card: $name = $value is not a number"
+        }
+        dict set params [string tolower $name] $value
+    }
+    return $params
+}
+
+# [[kind]] blocks of a TOML file as dicts, strings unquoted, comments dropped, a list of
+# strings as a Tcl list
+proc toml_blocks {text kind} {
+    set blocks {}
+    set current {}
+    set inside 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[string match {\[*} $line]} {
+            if {$inside} {
+                lappend blocks $current
+            }
+            set inside [expr {$line eq "\[\[$kind\]\]"}]
+            set current {}
+            continue
+        }
+        if {!$inside || ![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*)$} $line -> key value]} {
+            continue
+        }
+        if {[regexp {^"([^"]*)"} $value -> quoted]} {
+            set value $quoted
+        } elseif {[regexp {^\[([^\]]*)\]} $value -> items]} {
+            set value [lmap item [split $items ,] {string trim [string trim $item] \"}]
+        } else {
+            regsub {\s*#.*$} $value {} value
+        }
+        dict set current $key $value
+    }
+    if {$inside} {
+        lappend blocks $current
+    }
+    return $blocks
+}
+
+# the limits' corner names, in order
+proc corner_names {text} {
+    set names [lmap block [toml_blocks $text corner] {dict get $block name}]
+    if {[llength $names] == 0} {
+        error "no \[\[corner\]\] in the limits"
+    }
+    return $names
+}
+
+# the first line of ngspice's output that voids a run, or ""
+proc run_failure {output} {
+    foreach line [split $output \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\M|timestep too small|failed!|non-existent node} $line]} {
+            return [string trim $line]
+        }
+    }
+    return ""
+}
+
+# why a fit failed, from make's output: the first line that is not make's own or an echo
+proc fit_reason {output} {
+    foreach line [split $output \n] {
+        set line [string trim $line]
+        if {$line eq "" || [regexp {^(make(\[\d+\])?:|mkdir |signoff sim |cp |test |\|\||child process )} $line]} {
+            continue
+        }
+        return $line
+    }
+    return "make failed with no message"
+}
+
+# a figure for the records, four significant digits
+proc fmt {value} {
+    return [format %.4g $value]
 }

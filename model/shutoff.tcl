@@ -28,36 +28,6 @@ set deck_seconds 120
 
 # ---- Model card
 
-# parameters of ".model norquad_fit norquad name=value ..." (continuation lines too), in order
-proc card_read {text} {
-    set card ""
-    set inside 0
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*\.model\s+norquad_fit\s+norquad\M(.*)$} $line -> rest]} {
-            set card $rest
-            set inside 1
-        } elseif {$inside && [regexp {^\s*\+(.*)$} $line -> rest]} {
-            append card " $rest"
-        } else {
-            set inside 0
-        }
-    }
-    if {$card eq ""} {
-        error "no .model norquad_fit norquad card"
-    }
-    set params {}
-    foreach pair [regexp -all -inline {\S+} [regsub -all {\s*=\s*} $card =]] {
-        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=(.*)$} $pair -> name value]} {
-            error "card: $pair is no name=value"
-        }
-        if {![string is double -strict $value]} {
-            error "card: $name = $value is not a number"
-        }
-        dict set params [string tolower $name] $value
-    }
-    return $params
-}
-
 proc card_text {params comment} {
     set card ".model norquad_fit norquad"
     dict for {name value} $params {
@@ -130,40 +100,6 @@ proc timer_ontime {rc vtimer vor} {
 
 # ---- Limits
 
-# [[kind]] blocks of a TOML file as dicts, strings unquoted, comments dropped, a list of
-# strings as a Tcl list
-proc toml_blocks {text kind} {
-    set blocks {}
-    set current {}
-    set inside 0
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {[string match {\[*} $line]} {
-            if {$inside} {
-                lappend blocks $current
-            }
-            set inside [expr {$line eq "\[\[$kind\]\]"}]
-            set current {}
-            continue
-        }
-        if {!$inside || ![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*)$} $line -> key value]} {
-            continue
-        }
-        if {[regexp {^"([^"]*)"} $value -> quoted]} {
-            set value $quoted
-        } elseif {[regexp {^\[([^\]]*)\]} $value -> items]} {
-            set value [lmap item [split $items ,] {string trim [string trim $item] \"}]
-        } else {
-            regsub {\s*#.*$} $value {} value
-        }
-        dict set current $key $value
-    }
-    if {$inside} {
-        lappend blocks $current
-    }
-    return $blocks
-}
-
 # a row's limit: {min value} or {max value}, and the corners it runs at ("" for every one)
 proc row_limit {texts name} {
     foreach text $texts {
@@ -210,14 +146,6 @@ proc corner_supplies {text name} {
         return [list $vdd $vdd2]
     }
     error "no corner $name"
-}
-
-proc corner_names {text} {
-    set names [lmap block [toml_blocks $text corner] {dict get $block name}]
-    if {[llength $names] == 0} {
-        error "no \[\[corner\]\] in the limits"
-    }
-    return $names
 }
 
 # ---- Verdicts
@@ -367,16 +295,6 @@ proc differences {reference run} {
 
 # ---- Runs
 
-# the first line of ngspice's output that voids a run, or ""
-proc run_failure {output} {
-    foreach line [split $output \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\M|timestep too small|failed!|non-existent node} $line]} {
-            return [string trim $line]
-        }
-    }
-    return ""
-}
-
 # one model deck: fill its blanks, run ngspice in the folder, return the figures asked for
 proc deck_run {folder deck name blanks names} {
     global root deck_seconds
@@ -471,22 +389,6 @@ proc xtor_figures {bench corner out names} {
         error "signoff sim left no log $log"
     }
     return [figures [read_file $log] $names]
-}
-
-# why a fit failed, from make's output: the first line that is not make's own or an echo
-proc fit_reason {output} {
-    foreach line [split $output \n] {
-        set line [string trim $line]
-        if {$line eq "" || [regexp {^(make(\[\d+\])?:|mkdir |signoff sim |cp |test |\|\||child process )} $line]} {
-            continue
-        }
-        return $line
-    }
-    return "make failed with no message"
-}
-
-proc fmt {value} {
-    return [format %.4g $value]
 }
 
 proc percent {model xtor} {

@@ -136,45 +136,6 @@ proc ramp_names {domains {tags {{}}}} {
     return $names
 }
 
-# blocks of one kind in a TOML file ([[corner]], [[spec]]), each a dict of its keys, with
-# quoted strings unquoted and comments dropped
-proc toml_blocks {text kind} {
-    set blocks {}
-    set current ""
-    set inside 0
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {[regexp {^\[} $line]} {
-            if {$inside} {
-                lappend blocks $current
-            }
-            set inside [expr {$line eq "\[\[$kind\]\]"}]
-            set current {}
-            continue
-        }
-        if {$inside && [regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*)$} $line -> key value]} {
-            if {[regexp {^"([^"]*)"} $value -> quoted]} {
-                set value $quoted
-            } else {
-                regsub {\s*#.*$} $value {} value
-            }
-            dict set current $key $value
-        }
-    }
-    if {$inside} {
-        lappend blocks $current
-    }
-    return $blocks
-}
-
-proc corner_names {text} {
-    set names [lmap block [toml_blocks $text corner] {dict get $block name}]
-    if {[llength $names] == 0} {
-        error "no \[\[corner\]\] in the limits"
-    }
-    return $names
-}
-
 # one key of a locked row, as a number
 proc row_limit {text row key} {
     foreach block [toml_blocks $text spec] {
@@ -192,36 +153,6 @@ proc row_limit {text row key} {
     error "no row $row in the limits"
 }
 
-# the parameters of the fitted card ".model norquad_fit norquad name=value ...", as a dict
-proc card_params {text} {
-    set card ""
-    set inside 0
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*\.model\s+norquad_fit\s+norquad\M(.*)$} $line -> rest]} {
-            set card $rest
-            set inside 1
-        } elseif {$inside && [regexp {^\s*\+(.*)$} $line -> rest]} {
-            append card " $rest"
-        } else {
-            set inside 0
-        }
-    }
-    if {$card eq ""} {
-        error "no .model norquad_fit norquad card"
-    }
-    set params {}
-    foreach pair [regexp -all -inline {\S+} [string map {" = " =} $card]] {
-        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=(.*)$} $pair -> name value]} {
-            error "card: $pair is no name=value"
-        }
-        if {![string is double -strict $value]} {
-            error "card: $name = $value is not a number"
-        }
-        dict set params [string tolower $name] $value
-    }
-    return $params
-}
-
 # a deck's blanks filled in; one left over is an error
 proc fill_blanks {text blanks} {
     set text [string map $blanks $text]
@@ -229,29 +160,6 @@ proc fill_blanks {text blanks} {
         error "$blank left unfilled"
     }
     return $text
-}
-
-# the first line of ngspice's output that voids a run, or ""
-proc run_failure {output} {
-    foreach line [split $output \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\M|timestep too small|failed!} $line]} {
-            return [string trim $line]
-        }
-    }
-    return ""
-}
-
-# why a fit failed, from make's output: the first line that is neither make's own nor an
-# echoed command
-proc fit_reason {output} {
-    foreach line [split $output \n] {
-        set line [string trim $line]
-        if {$line eq "" || [regexp {^(make(\[\d+\])?:|mkdir |signoff sim |cp |test |\|\||child process )} $line]} {
-            continue
-        }
-        return $line
-    }
-    return "make failed with no message"
 }
 
 # ---- Runs
@@ -302,10 +210,6 @@ proc xtor_figures {config bench corner names} {
     return [list $log [figures $log $names]]
 }
 
-proc fmt {value} {
-    return [format %.4g $value]
-}
-
 # ---- The sweep
 
 proc main {argv} {
@@ -342,7 +246,7 @@ proc main {argv} {
             set fit_failure "fit failed: [fit_reason $output]"
             lappend record "failed: $fit_failure"
             incr failures
-        } elseif {[catch {card_params [read_file [file join $root $card]]} params]} {
+        } elseif {[catch {card_read [read_file [file join $root $card]]} params]} {
             set fit_failure "card unreadable: $params"
             lappend record "failed: $fit_failure"
             set params {}

@@ -109,4 +109,22 @@ close_to "diode share, swapped lines" [diode_share $swapped] 0.05
 refuses "diode share, no diode" {diode_share "XMX1 VOR VDD2 VDD1 VOR sg13_hv_pmos w=8000u l=0.4u\n"} "*no XMD1*"
 refuses "diode share, garbled width" {diode_share "XMX1 VOR VDD2 VDD1 VOR sg13_hv_pmos w=80x0u l=0.4u\nXMD1 VOR VOR VDD1 VOR sg13_hv_pmos w=200u l=0.4u\n"} "*not a positive number*"
 
+# readers shared with the sweep and the shut-off study: the card, ngspice's failures, make's reason
+refuses "card, missing" {card_read "* nothing here\n"} "*no .model norquad_fit*"
+refuses "card, garbled" {card_read ".model norquad_fit norquad k=0.4x9\n"} "*k = 0.4x9 is not a number*"
+refuses "card, garbled after the first" {card_read ".model norquad_fit norquad r1=1e5 k=0.4x8\n"} "*k = 0.4x8 is not a number*"
+refuses "card, no value" {card_read ".model norquad_fit norquad k\n"} "*no name=value*"
+same "run, clean" [run_failure "No. of Data Rows : 12076\nvdd1_peak_ma = 9.1e+02\n"] ""
+same "run, error" [run_failure "vdd1_peak_ma = 9.1e+02\nError: vector sa is not available\n"] \
+    "Error: vector sa is not available"
+same "run, measure error" [run_failure "ontime_ns = 1.2e+03\nError: measure t_off out of interval\n"] \
+    "Error: measure t_off out of interval"
+same "run, timestep" [run_failure "doAnalyses: TRAN:  Timestep too small; time = 1.1e-06\n"] \
+    "doAnalyses: TRAN:  Timestep too small; time = 1.1e-06"
+set output "make\[1\]: Entering directory '/work/main'\nsignoff sim signoff/norquad.toml model --corner tt --out build/fit/tt/sim > build/fit/tt/sim.txt 2>&1 \\\n  || { cat build/fit/tt/sim.txt; exit 1; }\nmodel tt: the command of bench model exited with 1\nrow model_agreement, not measured\nmake\[1\]: *** \[Makefile:74: build/fit/tt/norquad_fit.spice\] Error 1\nchild process exited abnormally\n"
+same "fit reason" [fit_reason $output] "model tt: the command of bench model exited with 1"
+same "fit reason, short" [fit_reason "make\[1\]: Entering directory '/x'\nsignoff sim signoff/norquad.toml model --corner tt\nmodel tt: the command of bench model exited with 1\nmake: *** \[x\] Error 1\n"] \
+    "model tt: the command of bench model exited with 1"
+same "fit reason, make alone" [fit_reason "make: *** No rule to make target 'x'.  Stop.\n"] "make failed with no message"
+
 report "model fits"

@@ -14,9 +14,6 @@ set card [card_read $text]
 close_to "card r2" [dict get $card r2] 200e3
 close_to "card k, continued" [dict get $card k] 0.48
 same "card size" [dict size $card] 6
-refuses "card, missing" {card_read "* nothing\n"} "*no .model norquad_fit*"
-refuses "card, garbled" {card_read ".model norquad_fit norquad k=0.4x8\n"} "*k = 0.4x8 is not a number*"
-refuses "card, no value" {card_read ".model norquad_fit norquad k\n"} "*no name=value*"
 set again [card_read [card_text $card "test"]]
 same "card written, names" [dict keys $again] [dict keys $card]
 close_to "card written, rfb" [dict get $again rfb] 400e3
@@ -139,14 +136,6 @@ same "closing" [closing_rows $closed] ontime
 close_to "percent, model low" [percent 1124.0 1165.0] [expr {-100.0 * 41.0 / 1165.0}]
 close_to "percent, model high" [percent 1165.0 1124.0] [expr {100.0 * 41.0 / 1124.0}]
 refuses "percent, zero" {percent 1.0 0} "*is 0*"
-same "run, clean" [run_failure "No. of Data Rows : 120\nontime_ns = 1.2e+03\n"] ""
-same "run, error" [run_failure "ontime_ns = 1.2e+03\nError: measure t_off out of interval\n"] \
-    "Error: measure t_off out of interval"
-same "run, timestep" [run_failure "doAnalyses: TRAN:  Timestep too small; time = 1e-06\n"] \
-    "doAnalyses: TRAN:  Timestep too small; time = 1e-06"
-same "fit reason" [fit_reason "make\[1\]: Entering directory '/x'\nsignoff sim signoff/norquad.toml model --corner tt\nmodel tt: the command of bench model exited with 1\nmake: *** \[x\] Error 1\n"] \
-    "model tt: the command of bench model exited with 1"
-same "fit reason, make alone" [fit_reason "make: *** No rule to make target 'x'.  Stop.\n"] "make failed with no message"
 
 # figures against a reference, as printed
 set reference [reference_figures "# made by a command\nontime.ontime_ns = 1.741170e+03\nletgo.refires = 0.000000e+00\n"]
